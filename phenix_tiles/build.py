@@ -1,0 +1,58 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import design as design_file
+from . import hbt_array
+from .router import RouteError
+
+GENERATORS = {"hbt_array": hbt_array}
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+
+
+def schematic(design: dict, report: dict) -> str:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+    template = environment.get_template(f"{design['generator']}.spice.j2")
+    return template.render(
+        cell=design["cell"], units=report["units"], nx=design["emitters_per_unit"],
+        ballast_w=report["ballast_w_um"], ballast_l=design["ballast_length"],
+        feed_w=design["feed_width"], feed_l=design["feed_length"],
+        source=design["path"].as_posix())
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m phenix_tiles.build")
+    parser.add_argument("designs", nargs="+", help="design files")
+    parser.add_argument("--out", default="build", help="build folder")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+
+    # Every design is generated in memory first, so a bad file writes nothing.
+    built = []
+    for path in args.designs:
+        try:
+            design = design_file.load(path)
+            layout, cell, report = GENERATORS[design["generator"]].build(design)
+        except (design_file.DesignError, RouteError) as error:
+            print(f"build: {error}", file=sys.stderr)
+            return 1
+        built.append((design, layout, cell, report, schematic(design, report)))
+
+    for design, layout, cell, report, netlist in built:
+        for folder in ("gds", "schematic", "report"):
+            (out / folder).mkdir(parents=True, exist_ok=True)
+        layout.write(str(out / "gds" / f"{design['cell']}.gds"))
+        (out / "schematic" / f"{design['cell']}.spice").write_text(netlist)
+        (out / "report" / f"{design['cell']}.json").write_text(json.dumps(report, indent=1) + "\n")
+        print(f"build: {design['cell']} {report['emitters']} emitters, "
+              f"{report['width_um']} x {report['height_um']} um, ballast {report['ballast_w_um']} um "
+              f"({report['ballast_ohm']} ohm), feed {report['feed_pf']} pF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+import tomllib
+from pathlib import Path
+
+from .router import Current
+
+
+class DesignError(ValueError):
+    pass
+
+
+# SCHEMAS
+# Every key of a design file, with its type. A float key takes an integer too.
+SCHEMAS = {
+    "hbt_array": {
+        "cell": str,
+        "generator": str,
+        "emitters_per_unit": int,
+        "units": int,
+        "columns": int,
+        "ballast_length": float,
+        "ballast_ohm": float,
+        "feed_width": float,
+        "feed_length": float,
+        "ring_width": float,
+        "currents": str,
+    },
+}
+
+CURRENT_KEYS = {"dc_ma": float, "rms_ma": float}
+
+
+def _type_ok(value, expected) -> bool:
+    if isinstance(value, bool):
+        return expected is bool
+    if expected is float:
+        return isinstance(value, (int, float))
+    return isinstance(value, expected)
+
+
+def _check(path: Path, table: dict, schema: dict, where: str = "") -> None:
+    for key, expected in schema.items():
+        if key not in table:
+            raise DesignError(f"{path}: missing key {where}{key}")
+        if not _type_ok(table[key], expected):
+            raise DesignError(
+                f"{path}: key {where}{key} is {type(table[key]).__name__}, not {expected.__name__}")
+    for key in table:
+        if key not in schema:
+            raise DesignError(f"{path}: unknown key {where}{key}")
+
+
+def _read(path: Path) -> dict:
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not TOML ({error})") from None
+
+
+def load(path) -> dict:
+    path = Path(path)
+    table = _read(path)
+    generator = table.get("generator")
+    if generator not in SCHEMAS:
+        raise DesignError(f"{path}: key generator is {generator!r}, not one of {sorted(SCHEMAS)}")
+    _check(path, table, SCHEMAS[generator])
+    for key, value in table.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool) and value <= 0:
+            raise DesignError(f"{path}: key {key} must be positive")
+    table["path"] = path
+    table["currents"] = load_currents(path.parent / table["currents"])
+    return table
+
+
+def load_currents(path) -> dict:
+    """Current table: a source note and one DC and rms current for each terminal."""
+    path = Path(path)
+    table = _read(path)
+    if not isinstance(table.get("source"), str) or not table["source"].strip():
+        raise DesignError(f"{path}: missing key source")
+    terminals = table.get("terminal")
+    if not isinstance(terminals, dict) or not terminals:
+        raise DesignError(f"{path}: missing key terminal")
+    for key in table:
+        if key not in ("source", "terminal"):
+            raise DesignError(f"{path}: unknown key {key}")
+    currents = {}
+    for name, entry in terminals.items():
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: key terminal.{name} is not a table")
+        _check(path, entry, CURRENT_KEYS, f"terminal.{name}.")
+        if entry["dc_ma"] < 0 or entry["rms_ma"] < 0:
+            raise DesignError(f"{path}: key terminal.{name} has a negative current")
+        currents[name] = Current(float(entry["dc_ma"]), float(entry["rms_ma"]))
+    return {"source": table["source"], "terminal": currents, "path": path}
+
+
+def require(currents: dict, *names: str) -> None:
+    missing = [name for name in names if name not in currents["terminal"]]
+    if missing:
+        raise DesignError(f"{currents['path']}: missing key terminal.{missing[0]}")

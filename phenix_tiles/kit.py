@@ -1,0 +1,64 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(kit: str = KIT) -> str:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = os.path.join(root, kit)
+    if not os.path.isdir(path):
+        raise KitError(f"kit {kit} not found under {root}")
+    return path
+
+
+_loaded = False
+
+
+def load_pcells(kit: str = KIT) -> None:
+    """Register the kit's SG13_dev PCell library in the plain klayout module."""
+    global _loaded
+    if _loaded:
+        return
+    python = os.path.join(kit_root(kit), "libs.tech", "klayout", "python")
+    api = os.path.join(python, "pycell4klayout-api", "source", "python")
+    for path in (python, api):
+        if not os.path.isdir(path):
+            raise KitError(f"kit python folder missing: {path}")
+        if path not in sys.path:
+            sys.path.insert(0, path)
+
+    # The kit's PCell code imports pya, which is the GUI module's name.
+    sys.modules.setdefault("pya", db)
+    import sg13g2_pycell_lib  # noqa: F401
+
+    if db.Library.library_by_name(LIBRARY) is None:
+        raise KitError(f"PCell library {LIBRARY} did not register")
+    _loaded = True
+
+
+def new_layout() -> db.Layout:
+    load_pcells()
+    layout = db.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    return layout
+
+
+def device(layout: db.Layout, name: str, **params) -> db.Cell:
+    """Instantiate one kit PCell with string parameters such as w='1u'."""
+    load_pcells()
+    cell = layout.create_cell(name, LIBRARY, {k: v for k, v in params.items()})
+    if cell is None:
+        raise KitError(f"{LIBRARY} has no PCell {name}")
+    return cell
