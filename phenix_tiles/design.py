@@ -26,7 +26,7 @@ SCHEMAS = {
     },
 }
 
-CURRENT_KEYS = {"dc_ma": float, "rms_ma": float}
+CURRENT_KEYS = {"dc_ma": float, "rms_ma": float, "peak_ma": float}
 
 
 def _type_ok(value, expected) -> bool:
@@ -75,7 +75,7 @@ def load(path) -> dict:
 
 
 def load_currents(path) -> dict:
-    """Current table: a source note and one DC and rms current for each terminal."""
+    """Current table: a source note and the DC, rms and peak current of each terminal."""
     path = Path(path)
     table = _read(path)
     if not isinstance(table.get("source"), str) or not table["source"].strip():
@@ -87,14 +87,16 @@ def load_currents(path) -> dict:
         if key not in ("source", "terminal"):
             raise DesignError(f"{path}: unknown key {key}")
     currents = {}
+    peaks = {}
     for name, entry in terminals.items():
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: key terminal.{name} is not a table")
         _check(path, entry, CURRENT_KEYS, f"terminal.{name}.")
-        if entry["dc_ma"] < 0 or entry["rms_ma"] < 0:
+        if min(entry.values()) < 0:
             raise DesignError(f"{path}: key terminal.{name} has a negative current")
         currents[name] = Current(float(entry["dc_ma"]), float(entry["rms_ma"]))
-    return {"source": table["source"], "terminal": currents, "path": path}
+        peaks[name] = float(entry["peak_ma"])
+    return {"source": table["source"], "terminal": currents, "peak": peaks, "path": path}
 
 
 def require(currents: dict, *names: str) -> None:

@@ -7,6 +7,10 @@ from .design import DesignError, require
 from .router import Router, total
 
 EMITTER_PITCH = 1.85  # npn13G2 emitter step of the kit's PCell
+
+# Peak collector current of one emitter at the knee. Past it the model's alpha at 28 GHz
+# falls from 0.96 towards 0.81 at 4 mA, well before the kit's ICMAX of 3.5 mA.
+KNEE_PEAK_MA = 2.8
 TERMINALS = ("collector", "base", "emitter_dc", "emitter_rf")
 PORTS = ("c", "b", "erf", "edc", "gnd")
 
@@ -40,10 +44,10 @@ def check(design: dict) -> None:
     if design["emitters_per_unit"] < 2 or design["emitters_per_unit"] > 10:
         raise DesignError(f"{design['path']}: key emitters_per_unit must lie from 2 to 10 "
                           "(the collector stack needs two emitters of strip)")
-    peak = design["currents"]["terminal"]["collector"].rms_ma * math.sqrt(2)
-    per_emitter = peak / design["emitters_per_unit"]
-    if per_emitter > tech.NPN13G2_ICMAX_MA:
-        raise DesignError(f"{design['path']}: {per_emitter:.2f} mA peak per emitter is over ICMAX")
+    per_emitter = design["currents"]["peak"]["collector"] / design["emitters_per_unit"]
+    if per_emitter > KNEE_PEAK_MA + 1e-9:
+        raise DesignError(f"{design['path']}: {per_emitter:.3g} mA peak per emitter is over the "
+                          f"{KNEE_PEAK_MA} mA that the knee allows")
 
 
 def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:

@@ -1,0 +1,47 @@
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/.installed
+export PDK := ihp-sg13g2
+
+DESIGNS := $(filter-out %.currents.toml,$(wildcard cells/*/*.toml))
+CELLS := $(basename $(notdir $(DESIGNS)))
+CONFIGS := tiles output_stage cbdpa
+
+.PHONY: all setup build guard signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+
+all: build guard signoff
+
+# PYTHON ENVIRONMENT
+setup: $(SETUP)
+
+$(SETUP):
+	python3.11 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+# BUILD
+build: $(SETUP)
+	@for design in $(DESIGNS); do echo "make: building $$(basename $$design .toml)"; done
+	$(PYTHON) -m phenix_tiles.build $(DESIGNS) --out build
+
+# OWN LAYOUT CHECKS
+guard: build
+	@echo "make: guard ring check on $(CELLS)"
+	$(PYTHON) -m phenix_tiles.guard_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# SIGNOFF
+signoff: $(addprefix signoff-,$(CONFIGS))
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%: build
+	@echo "make: signoff run on $* (cells: $$(grep -h '^cells' signoff/$*.toml || echo none))"
+	signoff run signoff/$*.toml
+
+lock:
+	signoff lock
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build *.egg-info

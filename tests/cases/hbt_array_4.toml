@@ -1,0 +1,11 @@
+cell = "hbt_array_4"
+generator = "hbt_array"
+emitters_per_unit = 2
+units = 2
+columns = 2
+ballast_length = 0.5
+ballast_ohm = 40.0
+feed_width = 10.0
+feed_length = 12.0
+ring_width = 1.0
+currents = "unit_2e.currents.toml"

@@ -1,0 +1,68 @@
+# phenix-tiles
+
+phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams reuse across chips. Every cell is drawn by a Python generator from a small TOML design file, placed by our own common-centroid placer and wired by our own router, so a cell is rebuilt for a new chip rather than redrawn. The library is proven on a compact common-base Doherty PA at 28 GHz, with an npn13G2 output pair and a differential sg13_lv driver from one 1.5 V supply.
+
+## Cells
+
+| cell | design file | what it is |
+|---|---|---|
+| hbt_array_8 | cells/hbt_array/hbt_array_8.toml | four npn13G2 units of two emitters, each with its own rppd DC ballast and cap_cmim RF feed, in a substrate guard ring |
+| hbt_array_24 | cells/hbt_array/hbt_array_24.toml | the same with twelve units, the main stage of the PA |
+
+The ballast is DC only. Each unit's emitter returns to the edc port through its own rppd, while RF reaches the emitter from the erf port through its own MIM, so the ballast stays out of the 3 to 4 ohm common-base input. A current table beside each design file gives the DC and rms current of every device terminal, and the router sizes each wire and via array for the current it carries.
+
+| port | layer | use |
+|---|---|---|
+| c | TopMetal2 | collectors |
+| b | Metal2 | bases, to the bypass MIM of the stage |
+| erf | TopMetal1 | RF feed, top plates of the feed MIMs |
+| edc | TopMetal1 | DC return through the ballast resistors |
+| gnd | Metal1 | guard ring and substrate |
+
+## Tools
+
+The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+The Python packages are klayout, numpy, scipy, scikit-rf, jinja2 and pytest, all from PyPI. gdstk is not used yet.
+
+## Use
+
+On a fresh machine two commands do all the set-up and work.
+
+```
+make        # Python environment, every layout and netlist from source, own checks, signoff on every configuration
+make test   # the tests
+```
+
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make signoff-tiles` and `make lock`.
+
+CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
+
+## Sign-off
+
+| configuration | cells | specification |
+|---|---|---|
+| signoff/tiles.toml | hbt_array_8, hbt_array_24 | bias mirror ratio, spiral Q |
+| signoff/output_stage.toml | none yet | the rows the output stage must meet |
+| signoff/cbdpa.toml | none yet | every row of the specification |
+
+The specification is in the locked files signoff/*.limits.toml, copied unchanged from the project's lock.
+
+## Reading signoff/pending
+
+signoff/pending holds one row for each item that is not met or not built yet. A row starts with its key and gives its reason on the same line.
+
+- `NAME:spec:ROW` is a specification row of configuration NAME that fails, for example because its bench or cell does not exist yet.
+- `plan:PART` is a part of the plan or a planted fault not built yet. signoff does not read these rows, and a row is dropped once its part is built.
+- A reason that starts with `tool:` marks an item that signoff itself cannot judge, and says what was seen.
+
+No release is cut while the list holds a row.
+
+## Faults
+
+Each fault is a patch under tests/faults that signoff plants in a copy of the project.
+
+| fault | patch | must fail |
+|---|---|---|
+| collector line shorted | collector_short.patch | lvs |
+| guard ring removed in the generator | guard_ring_removed.patch | `make guard` |
