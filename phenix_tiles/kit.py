@@ -1,7 +1,9 @@
 import os
 import sys
+import types
 
 import klayout.db as db
+import klayout.tl as tl
 
 KIT = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
@@ -38,8 +40,13 @@ def load_pcells(kit: str = KIT) -> None:
         if path not in sys.path:
             sys.path.insert(0, path)
 
-    # The kit's PCell code imports pya, which is the GUI module's name.
-    sys.modules.setdefault("pya", db)
+    # The kit's PCell code imports pya, the application's module, which holds both the
+    # database and the utility classes (it logs through pya.Logger when psutil is missing).
+    if "pya" not in sys.modules:
+        pya = types.ModuleType("pya")
+        pya.__dict__.update({k: v for k, v in tl.__dict__.items() if not k.startswith("__")})
+        pya.__dict__.update({k: v for k, v in db.__dict__.items() if not k.startswith("__")})
+        sys.modules["pya"] = pya
     import sg13g2_pycell_lib  # noqa: F401
 
     if db.Library.library_by_name(LIBRARY) is None:

@@ -39,7 +39,7 @@ The runner builds hbt_array_8 and hbt_array_24 into ``build/``, then runs one ng
 Results
 -------
 
-The table is the output of ``python3 studies/base_inductance/run.py``. K min and the greatest ``|delta|`` are taken over 1 to 60 GHz, the last four columns at 28 GHz.
+The table is taken from the output of ``python3 studies/base_inductance/run.py``. K min and the greatest ``|delta|`` are taken over 1 to 60 GHz, the last four columns at 28 GHz.
 
 =====  ======  ======  =============  ===========  ======  =======  =======
 lb pH  K min   at GHz  \|delta\| max  K at 28 GHz  S21 dB  \|S11\|  \|S22\|
