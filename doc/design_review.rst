@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by three reviewers who each hunted one kind of
+The plan was reviewed before any design work by three reviewers, who each hunted one kind of
 failure. A second review read the plan and the specification again and found two more cases. This
 note keeps the project's table of those findings, with what the design does about each one and the
 test or run that covers it. A finding whose part is not built yet says so, and its rule stands in
@@ -124,8 +124,14 @@ Second review
        common base.
      - high
      - The own extraction must give every RF, base-bypass, supply and ground route its partial
-       inductance, and the benches run on that netlist.
-     - Not built yet. The rule stands in the plan:own_extraction row of signoff/pending.
+       inductance, and the benches run on that netlist. The array itself needs a base bypass at
+       each row.
+     - The case holds. The base inductance study (``python3 studies/base_inductance/run.py``) puts
+       25 pH at the base of hbt_array_8 at the typical corner, which turns K negative at 28 GHz and
+       gives the collector a negative resistance into 50 ohm, while the Metal2 base route of
+       hbt_array_24 is about 223 pH to its farthest unit. The extraction is not built yet, and its
+       rule stands in the plan:own_extraction row of signoff/pending. The missing base bypass of
+       the array stands in the plan:hbt_array row.
    * - S2
      - The kick test for internal stability runs with no RF drive, when the class C auxiliary
        stage has no gain and a loop between the paths is open. A slow oscillation under drive

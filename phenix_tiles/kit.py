@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 import types
 
 import klayout.db as db
@@ -47,7 +49,17 @@ def load_pcells(kit: str = KIT) -> None:
         pya.__dict__.update({k: v for k, v in tl.__dict__.items() if not k.startswith("__")})
         pya.__dict__.update({k: v for k, v in db.__dict__.items() if not k.startswith("__")})
         sys.modules["pya"] = pya
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit's library writes preprocessed modules under fixed names into the temporary
+    # folder and deletes them after import, so two builds at once collide. Each process
+    # gets a folder of its own for the import.
+    private = tempfile.mkdtemp(prefix="phenix-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     if db.Library.library_by_name(LIBRARY) is None:
         raise KitError(f"PCell library {LIBRARY} did not register")
