@@ -34,7 +34,7 @@ guard: build
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: build
-	@echo "make: signoff run on $* (cells: $$(grep -h '^cells' signoff/$*.toml || echo none))"
+	@echo "make: signoff run on $*"
 	signoff run signoff/$*.toml
 
 lock:
