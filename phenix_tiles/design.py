@@ -26,7 +26,7 @@ SCHEMAS = {
     },
 }
 
-CURRENT_KEYS = {"dc_ma": float, "rms_ma": float, "peak_ma": float}
+CURRENT_KEYS = {"dc_ma": float, "rms_ma": float, "peak_ma": float, "pins": list}
 
 
 def _type_ok(value, expected) -> bool:
@@ -75,7 +75,7 @@ def load(path) -> dict:
 
 
 def load_currents(path) -> dict:
-    """Current table: a source note and the DC, rms and peak current of each terminal."""
+    """Current table: a source note, and the DC, rms and peak current of each terminal with the device pins it flows in."""
     path = Path(path)
     table = _read(path)
     if not isinstance(table.get("source"), str) or not table["source"].strip():
@@ -88,15 +88,19 @@ def load_currents(path) -> dict:
             raise DesignError(f"{path}: unknown key {key}")
     currents = {}
     peaks = {}
+    pins = {}
     for name, entry in terminals.items():
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: key terminal.{name} is not a table")
         _check(path, entry, CURRENT_KEYS, f"terminal.{name}.")
-        if min(entry.values()) < 0:
+        if min(entry["dc_ma"], entry["rms_ma"], entry["peak_ma"]) < 0:
             raise DesignError(f"{path}: key terminal.{name} has a negative current")
+        if not entry["pins"] or not all(isinstance(pin, str) and pin.count(".") == 1 for pin in entry["pins"]):
+            raise DesignError(f"{path}: key terminal.{name}.pins must list DEVICE.PIN names")
+        pins[name] = list(entry["pins"])
         currents[name] = Current(float(entry["dc_ma"]), float(entry["rms_ma"]))
         peaks[name] = float(entry["peak_ma"])
-    return {"source": table["source"], "terminal": currents, "peak": peaks, "path": path}
+    return {"source": table["source"], "terminal": currents, "peak": peaks, "pins": pins, "path": path}
 
 
 def require(currents: dict, *names: str) -> None:

@@ -45,14 +45,16 @@ def test_bad_design_names_file_and_key(tmp_path, replace, append, message):
 
 
 @pytest.mark.parametrize("currents, message", [
-    ("[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\n", "missing key source"),
+    ("[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\npins = [\"rppd.ends\"]\n", "missing key source"),
     ('source = "x"\n', "missing key terminal"),
-    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\npeak_ma = 1.0\n', "missing key terminal.base.rms_ma"),
-    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\nrms_ma = "1"\npeak_ma = 1.0\n', "terminal.base.rms_ma is str"),
-    ('source = "x"\n[terminal.base]\ndc_ma = -1.0\nrms_ma = 1.0\npeak_ma = 1.0\n', "negative current"),
-    ('source = "x"\nscale = 2\n[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\n', "unknown key scale"),
-    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\nlimit = 2.0\n', "unknown key terminal.base.limit"),
+    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\npeak_ma = 1.0\npins = [\"rppd.ends\"]\n', "missing key terminal.base.rms_ma"),
+    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\nrms_ma = "1"\npeak_ma = 1.0\npins = [\"rppd.ends\"]\n', "terminal.base.rms_ma is str"),
+    ('source = "x"\n[terminal.base]\ndc_ma = -1.0\nrms_ma = 1.0\npeak_ma = 1.0\npins = [\"rppd.ends\"]\n', "negative current"),
+    ('source = "x"\nscale = 2\n[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\npins = [\"rppd.ends\"]\n', "unknown key scale"),
+    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\npins = [\"rppd.ends\"]\nlimit = 2.0\n', "unknown key terminal.base.limit"),
     ('source = "x"\n[terminal.base\n', "not TOML"),
+    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\npins = ["rppd"]\n', "must list DEVICE.PIN"),
+    ('source = "x"\n[terminal.base]\ndc_ma = 1.0\nrms_ma = 1.0\npeak_ma = 1.0\npins = []\n', "must list DEVICE.PIN"),
 ])
 def test_bad_current_table_names_file_and_key(tmp_path, currents, message):
     path = variant(tmp_path, currents=currents)
