@@ -6,10 +6,10 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import hbt_array
+from . import hbt_array, mirror
 from .router import RouteError
 
-GENERATORS = {"hbt_array": hbt_array}
+GENERATORS = {"hbt_array": hbt_array, "mirror": mirror}
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 
@@ -17,11 +17,8 @@ def schematic(design: dict, report: dict) -> str:
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
     template = environment.get_template(f"{design['generator']}.spice.j2")
-    return template.render(
-        cell=design["cell"], units=report["units"], nx=design["emitters_per_unit"],
-        ballast_w=report["ballast_w_um"], ballast_l=design["ballast_length"],
-        feed_w=design["feed_width"], feed_l=design["feed_length"],
-        source=design["path"].as_posix())
+    values = {key: value for key, value in design.items() if key not in ("path", "currents")}
+    return template.render(design=values, report=report, source=design["path"].as_posix())
 
 
 def main(argv=None) -> int:
@@ -48,9 +45,7 @@ def main(argv=None) -> int:
         layout.write(str(out / "gds" / f"{design['cell']}.gds"))
         (out / "schematic" / f"{design['cell']}.spice").write_text(netlist)
         (out / "report" / f"{design['cell']}.json").write_text(json.dumps(report, indent=1) + "\n")
-        print(f"build: {design['cell']} {report['emitters']} emitters, "
-              f"{report['width_um']} x {report['height_um']} um, ballast {report['ballast_w_um']} um "
-              f"({report['ballast_ohm']} ohm), feed {report['feed_pf']} pF")
+        print(f"build: {design['cell']} {report['width_um']} x {report['height_um']} um")
     return 0
 
 

@@ -24,6 +24,16 @@ SCHEMAS = {
         "ring_width": float,
         "currents": str,
     },
+    "mirror": {
+        "cell": str,
+        "generator": str,
+        "emitters_per_unit": int,
+        "ratio": int,
+        "degeneration_ohm": float,
+        "degeneration_width": float,
+        "ring_width": float,
+        "currents": str,
+    },
 }
 
 CURRENT_KEYS = {"dc_ma": float, "rms_ma": float, "peak_ma": float, "pins": list}

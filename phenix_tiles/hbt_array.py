@@ -2,11 +2,9 @@ import math
 
 import klayout.db as db
 
-from . import guard_ring, kit, placer, tech
+from . import geometry, guard_ring, kit, placer, tech
 from .design import DesignError, require
 from .router import Router, total
-
-EMITTER_PITCH = 1.85  # npn13G2 emitter step of the kit's PCell
 
 # Peak collector current of one emitter at the knee. Past it the model's alpha at 28 GHz
 # falls from 0.96 towards 0.81 at 4 mA, well before the kit's ICMAX of 3.5 mA.
@@ -54,7 +52,6 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     check(design)
     currents = design["currents"]["terminal"]
     nx = design["emitters_per_unit"]
-    stretch = EMITTER_PITCH * (nx - 1)
     width, ohm = ballast_width(design)
     length = design["ballast_length"]
     feed_width = design["feed_width"]
@@ -70,10 +67,13 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     feed_plate = feed.bbox_per_layer(layout.layer(*tech.LAYERS["TopMetal1"])).to_dtype(layout.dbu)
 
     # TILE GEOMETRY
-    ballast_x = -3.35 - RPPD_GAP - (width + 0.2)
+    strip = geometry.collector_strip(nx)
+    base = geometry.base_strip(nx)
+    outline = geometry.npn_outline(nx)
+    ballast_x = outline[0] - RPPD_GAP - (width + geometry.RPPD_MARGIN)
     ballast_y = -0.28 - length
-    left = ballast_x - 0.2
-    right = 3.35 + stretch
+    left = ballast_x - geometry.RPPD_MARGIN
+    right = outline[2]
     feed_x = (left + right) / 2 - feed_width / 2
     feed_y = FEED_TOP - 0.6 - feed_length
     left = min(left, feed_x - 0.6)
@@ -99,34 +99,31 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
         top.insert(db.DCellInstArray(feed.cell_index(), db.DTrans(db.DVector(x + feed_x, y + feed_y))))
 
     # UNIT WIRING
-    strip = (-0.925, 0.925 + stretch)
     for index, (_, x, y) in enumerate(units):
         unit = f"q{index + 1}"
 
         # collector strip up to TopMetal2
-        router.box("c", "Metal1", db.DBox(x + strip[0], y + 1.01, x + strip[1], y + LANDING[1]), f"{unit}.c")
+        router.box("c", "Metal1", db.DBox(x + strip[0], y + geometry.COLLECTOR_Y[0], x + strip[1], y + LANDING[1]),
+                   f"{unit}.c")
         router.stack("c", "Metal1", "TopMetal2",
                      db.DBox(x + strip[0], y + LANDING[0], x + strip[1], y + LANDING[1]),
                      currents["collector"], f"{unit}.c")
 
         # emitter plate up to Metal5 and down to the feed MIM
-        plate = db.DBox(x + strip[0], y - 0.785, x + strip[1], y + 0.77)
+        plate = db.DBox(x + strip[0], y + geometry.EMITTER_Y[0], x + strip[1], y + geometry.EMITTER_Y[1])
         router.stack(f"{unit}.e", "Metal2", "Metal5", plate, currents["emitter_rf"], f"{unit}.e")
         router.segment(f"{unit}.e", "Metal5", (x + (strip[0] + strip[1]) / 2, y),
                        (x + (strip[0] + strip[1]) / 2, y + FEED_TOP - 0.3), currents["emitter_rf"],
                        strip[1] - strip[0], f"{unit}.e.feed", extend=False)
 
         # emitter to ballast on Metal2
-        contact_top = y + ballast_y + length + 0.13
-        router.box(f"{unit}.e", "Metal2",
-                   db.DBox(x + ballast_x + 0.02, y - 0.785, x + strip[0] + 0.5, y + 0.77), f"{unit}.e.ballast")
-        router.via_array(f"{unit}.e", "Via1",
-                         db.DBox(x + ballast_x + 0.02, contact_top, x + ballast_x + width - 0.02,
-                                 contact_top + 0.3),
-                         currents["emitter_dc"], f"{unit}.e.ballast")
+        contact = geometry.box(x + ballast_x, y + ballast_y, geometry.rppd_top_contact(width, length))
+        router.box(f"{unit}.e", "Metal2", db.DBox(contact.left, y + geometry.EMITTER_Y[0],
+                                                  x + strip[0] + 0.5, y + geometry.EMITTER_Y[1]), f"{unit}.e.ballast")
+        router.via_array(f"{unit}.e", "Via1", contact, currents["emitter_dc"], f"{unit}.e.ballast")
 
         # ballast to the DC return trunk
-        contact_bottom = y + ballast_y - 0.13
+        contact_bottom = geometry.box(x + ballast_x, y + ballast_y, geometry.rppd_bottom_contact(width)).top
         ballast_center = x + ballast_x + width / 2
         half = max(EDC_HALF, (width - 0.04) / 2)
         router.segment("edc", "Metal1", (ballast_center, contact_bottom),
@@ -137,8 +134,8 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
                      currents["emitter_dc"], f"{unit}.edc")
 
         # base strip down to the base trunk
-        base = (-0.975, 0.975 + stretch)
-        router.box("b", "Metal1", db.DBox(x + base[0], y + BASE_Y - BASE_HALF, x + base[1], y - 1.02), f"{unit}.b")
+        router.box("b", "Metal1", db.DBox(x + base[0], y + BASE_Y - BASE_HALF, x + base[1], y + geometry.BASE_Y[1]),
+                   f"{unit}.b")
         router.via_array("b", "Via1",
                          db.DBox(x + base[0], y + BASE_Y - BASE_HALF, x + base[1], y + BASE_Y + BASE_HALF),
                          currents["base"], f"{unit}.b")
