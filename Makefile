@@ -7,9 +7,9 @@ DESIGNS := $(filter-out %.currents.toml,$(wildcard cells/*/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build guard signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build guard em signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
-all: build guard signoff
+all: build guard em signoff
 
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
@@ -29,6 +29,14 @@ build: $(SETUP)
 guard: build
 	@echo "make: guard ring check on $(CELLS)"
 	$(PYTHON) -m phenix_tiles.guard_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+em: build
+	@for design in $(DESIGNS); do \
+		cell=$$(basename $$design .toml); \
+		table=$$(dirname $$design)/$$(sed -n 's/^currents = "\(.*\)"/\1/p' $$design); \
+		echo "make: EM check on $$cell with $$table"; \
+		$(PYTHON) -m phenix_tiles.em_check build/gds/$$cell.gds $$table || exit 1; \
+	done
 
 # SIGNOFF
 signoff: $(addprefix signoff-,$(CONFIGS))

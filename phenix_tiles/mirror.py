@@ -13,8 +13,8 @@ PORTS = ("out", "ref", "gnd")
 # Offsets in um from the npn13G2 origin of each unit.
 LANDING = (4.3, 5.1)  # output collector stack up to Metal3
 BASE_TRUNK_Y = -4.3  # reference and base trunk on Metal2
-GROUND_TRUNK_Y = -5.6  # ground trunk on Metal2
 TRUNK_HALF = 0.3
+TRUNK_SPACE = 0.7  # ground trunk below the degeneration or the base trunk
 RPPD_GAP = 0.8  # rppd block to the npn13G2 substrate ring
 TILE_GAP = 1.0
 SPINE_STEP = 2.5
@@ -60,8 +60,9 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     rppd_x = outline[0] - RPPD_GAP - (width + geometry.RPPD_MARGIN)
     rppd_y = -0.28 - length
     left = rppd_x - geometry.RPPD_MARGIN
+    ground_y = tech.snap(min(BASE_TRUNK_Y, rppd_y - 0.43) - TRUNK_HALF - TRUNK_SPACE)
     pitch = (tech.snap(outline[2] - left + TILE_GAP),
-             tech.snap(LANDING[1] - (GROUND_TRUNK_Y - TRUNK_HALF) + TILE_GAP))
+             tech.snap(LANDING[1] - (ground_y - TRUNK_HALF) + TILE_GAP))
 
     placement = placer.place({"ref": 1, "out": design["ratio"]}, dummy_ring=True, pitch=pitch)
     tiles = [(placement.grid[row][column], row, *placement.position(row, column))
@@ -83,14 +84,14 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
 
         # degeneration bottom contact to the ground trunk
         contact = geometry.box(x + rppd_x, y + rppd_y, geometry.rppd_bottom_contact(width))
-        router.box("gnd", "Metal1", db.DBox(contact.left, y + GROUND_TRUNK_Y - TRUNK_HALF,
+        router.box("gnd", "Metal1", db.DBox(contact.left, y + ground_y - TRUNK_HALF,
                                             contact.right, contact.top), f"{unit}.gnd")
-        router.via_array("gnd", "Via1", db.DBox(contact.left, y + GROUND_TRUNK_Y - TRUNK_HALF,
-                                                contact.right, y + GROUND_TRUNK_Y + TRUNK_HALF),
+        router.via_array("gnd", "Via1", db.DBox(contact.left, y + ground_y - TRUNK_HALF,
+                                                contact.right, y + ground_y + TRUNK_HALF),
                          currents["degeneration"], f"{unit}.gnd")
 
         # base strip down to its trunk
-        trunk_y = BASE_TRUNK_Y if role != "dummy" else GROUND_TRUNK_Y
+        trunk_y = BASE_TRUNK_Y if role != "dummy" else ground_y
         router.box(base_net, "Metal1", db.DBox(x + base[0], y + trunk_y - TRUNK_HALF, x + base[1], y - 1.02),
                    f"{unit}.b")
         strap = currents["base"] + (currents["collector"] if role == "ref" else Current())
@@ -119,26 +120,20 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     tile_right = max(x for _, _, x, _ in tiles) + outline[2]
     ref_spine = tile_left - SPINE_STEP
     out_spine = tile_right + SPINE_STEP
-    inner = db.DBox(ref_spine - SPINE_STEP, min(y for *_, y in tiles) + GROUND_TRUNK_Y - TRUNK_HALF - 0.5,
-                    out_spine + SPINE_STEP, max(y for *_, y in tiles) + LANDING[1] + 0.5)
+    ground_spine = out_spine + SPINE_STEP
+    inner = db.DBox(ref_spine - SPINE_STEP, min(y for *_, y in tiles) + ground_y - TRUNK_HALF - 0.5,
+                    ground_spine + SPINE_STEP, max(y for *_, y in tiles) + LANDING[1] + 0.5)
     outer = guard_ring.draw_ring(layout, top, inner, width=design["ring_width"], net="gnd")
-    ring_left = inner.left - 1.0 - design["ring_width"] / 2
-    ring_right = inner.right + 1.0 + design["ring_width"] / 2
 
-    spine_taps = {"ref": [], "out": []}
+    spine_taps = {"ref": [], "out": [], "gnd": []}
     for row in range(placement.rows):
         y = placement.position(row, 0)[1]
         in_row = [tile for tile in tiles if tile[1] == row]
 
-        # The ground trunk is tied to the ring at both ends, and sized as if fed from the left alone.
-        ground = [(x + rppd_x + width / 2, currents["degeneration"]) for _, _, x, _ in in_row]
-        router.trunk("gnd", "Metal2", "x", y + GROUND_TRUNK_Y, ring_left, ground + [(ring_right, Current())],
-                     f"gnd.row{row}")
-        for ring_x in (ring_left, ring_right):
-            half = design["ring_width"] / 2
-            router.via_array("gnd", "Via1", db.DBox(ring_x - half, y + GROUND_TRUNK_Y - half,
-                                                    ring_x + half, y + GROUND_TRUNK_Y + half),
-                             total(c for _, c in ground), f"gnd.row{row}.ring")
+        ground = [(x + rppd_x + width / 2, currents["degeneration"] if role != "dummy" else Current())
+                  for role, _, x, _ in in_row]
+        router.trunk("gnd", "Metal2", "x", y + ground_y, ground_spine, ground, f"gnd.row{row}")
+        spine_taps["gnd"].append((y + ground_y, total(c for _, c in ground)))
 
         # The reference collector current reaches its diode through the base strap.
         bases = [(x + (base[0] + base[1]) / 2, currents["base"] + (currents["collector"] if role == "ref" else Current()))
@@ -163,6 +158,17 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
                 router.via_array("ref", "Via2", db.DBox(spine_x - 0.5, tap_y - 0.5, spine_x + 0.5, tap_y + 0.5),
                                  current, "ref.spine")
         router.label(net, "Metal3", (spine_x, outer.top))
+
+    # The ground current leaves on its own spine, and the ring is tied to that spine once,
+    # where it crosses the ring next to the port.
+    taps = spine_taps["gnd"]
+    spine = router.trunk("gnd", "Metal2", "y", ground_spine, outer.bottom, taps, "gnd.spine")
+    half = max(piece.width() for piece in spine) / 2
+    ring_y = inner.bottom - 1.0 - design["ring_width"] / 2
+    router.via_array("gnd", "Via1", db.DBox(ground_spine - half, ring_y - design["ring_width"] / 2,
+                                            ground_spine + half, ring_y + design["ring_width"] / 2),
+                     total(c for _, c in taps), "gnd.ring")
+    router.label("gnd", "Metal2", (ground_spine, outer.bottom))
 
     report = {
         "cell": design["cell"],

@@ -38,6 +38,14 @@ def _grid(value: float) -> float:
     return round(round(value / tech.GRID) * tech.GRID, 6)
 
 
+def _outward(box: db.DBox) -> db.DBox:
+    # Edges snap away from the centre, so a wire never ends up narrower than it was sized.
+    steps = [box.left / tech.GRID, box.bottom / tech.GRID, box.right / tech.GRID, box.top / tech.GRID]
+    left, bottom = (math.floor(round(step, 6)) for step in steps[:2])
+    right, top = (math.ceil(round(step, 6)) for step in steps[2:])
+    return db.DBox(*(round(step * tech.GRID, 6) for step in (left, bottom, right, top)))
+
+
 class Router:
     def __init__(self, layout: db.Layout, cell: db.Cell):
         self.layout = layout
@@ -49,7 +57,7 @@ class Router:
         return self.layout.layer(number, datatype)
 
     def box(self, net: str, layer: str, box: db.DBox, name: str = "") -> db.DBox:
-        box = db.DBox(_grid(box.left), _grid(box.bottom), _grid(box.right), _grid(box.top))
+        box = _outward(box)
         self.cell.shapes(self._layer(layer)).insert(box)
         self.drawn.append((net, name, layer, box))
         return box

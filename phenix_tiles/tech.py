@@ -139,6 +139,29 @@ CMIM_FF_PER_UM2 = 1.5
 CMIM_AF_PER_UM = 40.0
 
 
+# RESISTANCE
+# SG13G2 Process Specification, sections 2.13 and 2.14, typical values: ohm a square and ohm a cut.
+SHEET_OHM = {
+    "Metal1": 0.110,
+    "Metal2": 0.088,
+    "Metal3": 0.088,
+    "Metal4": 0.088,
+    "Metal5": 0.088,
+    "TopMetal1": 0.018,
+    "TopMetal2": 0.011,
+}
+
+CUT_OHM = {
+    "Cont": 17.0,
+    "Via1": 9.0,
+    "Via2": 9.0,
+    "Via3": 9.0,
+    "Via4": 9.0,
+    "TopVia1": 2.2,
+    "TopVia2": 1.1,
+}
+
+
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 6)
 

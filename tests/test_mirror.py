@@ -17,8 +17,8 @@ def built(tmp_path_factory):
 
 
 def test_degeneration_length_from_resistance():
-    # (300 ohm x 2 um - 2 x 35 ohm um) / 260 ohm/sq = 2.04 um
-    assert mirror.degeneration_length(design.load(DESIGN)) == pytest.approx(2.04)
+    # (1000 ohm x 2 um - 2 x 35 ohm um) / 260 ohm/sq = 7.423 um, rounded up to 7.43 um
+    assert mirror.degeneration_length(design.load(DESIGN)) == pytest.approx(7.43)
 
 
 @pytest.mark.parametrize("width, refused", [(0.22, False), (0.21, True)])
