@@ -7,7 +7,7 @@ DESIGNS := $(filter-out %.currents.toml,$(wildcard cells/*/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build guard em signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build guard em mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
 all: build guard em signoff
 
@@ -44,6 +44,11 @@ signoff: $(addprefix signoff-,$(CONFIGS))
 $(addprefix signoff-,$(CONFIGS)): signoff-%: build
 	@echo "make: signoff run on $*"
 	signoff run signoff/$*.toml
+
+# LONG MISMATCH RUNS
+mc: build
+	@echo "make: 300 mismatch samples of the mirror bench"
+	signoff sim signoff/tiles.toml mirror --samples 300
 
 lock:
 	signoff lock

@@ -63,8 +63,8 @@ First review
      - The ballast is DC only. Each unit's rppd sits in its DC return and is at least as wide as
        its DC current over 1.2 mA/um, and a per-unit MIM carries the RF.
      - ``test_ballast_width_from_resistance``, ``test_ballast_width_never_under_the_rppd_limit``
-       and the schematic test above. The self-heating bench and the EM check of the rppd width
-       wait for later parts (plan:router).
+       and the schematic test above. The EM check holds each ballast to 1.2 mA/um of its width
+       (``test_rppd_held_to_its_body_width``). The self-heating bench waits for the power bench.
    * - R7
      - Power transients of the extracted block cost 1 to 12 ms a time point, so the nine output
        stage runs and three PA runs take 12 to 90 minutes.
@@ -77,11 +77,15 @@ First review
        array, and a via stack thinned to 8 cuts passes because vias are not counted.
      - high
      - The router sizes every trunk piece for the taps beyond it and every via array for its own
-       current, and refuses anything narrower. The independent EM check that solves the network
-       is a later part.
-     - ``tests/test_router.py``, among them ``test_line_just_past_its_limit_is_refused``,
-       ``test_trunk_pieces_carry_the_taps_beyond_them`` and
-       ``test_via_array_one_cut_short_is_refused``. The EM check waits (plan:router).
+       current, and refuses anything narrower. The EM check, separate from the router, solves each
+       traced net's resistive network from the GDS and the current table, holds every rectangle
+       and via group to its own limit, stops at device pins where the kit's ratings apply, and
+       knows the rppd and contact limits.
+     - ``tests/test_router.py`` and ``tests/test_em_check.py``, among them
+       ``test_metal2_line_at_its_limit``, ``test_via_array_short_of_one_cut``,
+       ``test_tee_splits_by_the_conductance_of_its_arms`` and ``test_bad_current_table_fails``.
+       ``make em`` passes on every cell, and the ``em_narrow`` fault of signoff/tiles.toml is
+       caught by it.
    * - R9
      - AC at the quiescent point sees the class C auxiliary stage off and reads 45 to 90 degrees
        of phase error on a correct design.
@@ -141,3 +145,17 @@ Second review
        turn-on to Psat, and the difference from an unkicked run must decay over several periods of
        the lowest frequency of concern.
      - Not built yet. The rule stands in the stability_k rows of signoff/pending.
+
+Findings from the work
+----------------------
+
+- The first review found a 1:16 mirror within 5 % at every corner with 50 to 100 mV of
+  degeneration, which holds for the corners. With the kit's mismatch models it does not hold for
+  every sample: mirror_8 with 75 mV missed mirror_ratio_mc on 5 of 30 typical samples, because the
+  kit varies each npn13G2's area by 10 % one sigma. Its degeneration is now 250 mV, and the note on
+  the mirror gives the figures.
+- The EM check takes a substrate ring's diffusion out of its network, so the ring's metal carries
+  the whole current it is given. A mirror whose ground trunks were tied to the ring at both ends
+  sent its emitter current around the 1 um Metal1 of the ring, and its ground now leaves on a spine
+  of its own, tied to the ring once next to the port.
+

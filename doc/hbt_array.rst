@@ -44,11 +44,26 @@ Sizing from the current table
 -----------------------------
 
 The current table beside the design files gives the DC, rms and peak current of each unit
-terminal, taken for now from the budget of the plan. The router sizes every wire for the larger of
-its DC and rms current, and every trunk piece for the sum of the taps beyond it, and it refuses
-anything narrower. Every via array holds enough cuts for its current at the process
-specification's per-cut limit. The generator refuses a table whose collector peak exceeds 2.8 mA an
-emitter, where alpha at 28 GHz starts to fall at the knee.
+terminal, taken for now from the budget of the plan, and the device pins each one flows in. The
+router sizes every wire for the larger of its DC and rms current, and every trunk piece for the sum
+of the taps beyond it, and it refuses anything narrower. Every via array holds enough cuts for its
+current at the process specification's per-cut limit. The generator refuses a table whose
+collector peak exceeds 2.8 mA an emitter, where alpha at 28 GHz starts to fall at the knee.
+
+The EM check then reads the finished GDS and the same table on its own, and ``make em`` prints the
+worst utilisation of every net.
+
+==========  ============================  ============================
+net         hbt_array_8                   hbt_array_24
+==========  ============================  ============================
+c           0.76, npn13G2 collector pin   0.97, TopMetal2 spine
+b           1.00, Metal2 spine            1.00, Metal2 row trunk
+erf         0.31, TopMetal1 trunk         0.92, TopMetal1 spine
+edc         0.40, rppd head contacts      0.81, TopMetal1 spine
+emitters    0.54, Metal2 to the ballast   0.54, Metal2 to the ballast
+==========  ============================  ============================
+
+The base lines sit at 1.00 because the router draws them exactly as wide as their current needs.
 
 Sizes
 -----
@@ -70,6 +85,4 @@ Limits of the present cell
   between the b port and the farthest unit of hbt_array_24, and 25 pH at the base already gives
   hbt_array_8 a negative resistance at the collector at 28 GHz. A bypass at each row is still to
   be drawn, and the row stands in signoff/pending.
-- The wires are sized by the router alone. The independent current-density check of the finished
-  layout is a later part.
 - No thermal bench has run on the array yet.

@@ -4,26 +4,19 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 
 ## Cells
 
-| cell | design file | what it is |
-|---|---|---|
-| hbt_array_8 | cells/hbt_array/hbt_array_8.toml | four npn13G2 units of two emitters, each with its own rppd DC ballast and cap_cmim RF feed, in a substrate guard ring |
-| hbt_array_24 | cells/hbt_array/hbt_array_24.toml | the same with twelve units, the main stage of the PA |
+| cell | design file | what it is | note |
+|---|---|---|---|
+| hbt_array_8 | cells/hbt_array/hbt_array_8.toml | four npn13G2 units of two emitters, each with its own rppd DC ballast and cap_cmim RF feed | doc/hbt_array.rst |
+| hbt_array_24 | cells/hbt_array/hbt_array_24.toml | the same with twelve units, the main stage of the PA | doc/hbt_array.rst |
+| mirror_8 | cells/mirror/mirror_8.toml | 1:8 npn13G2 bias mirror with 1 kohm rppd degeneration, common centroid in a ring of dummies | doc/mirror.rst |
 
-The ballast is DC only. Each unit's emitter returns to the edc port through its own rppd, while RF reaches the emitter from the erf port through its own MIM, so the ballast stays out of the 3 to 4 ohm common-base input. A current table beside each design file gives the DC and rms current of every device terminal, and the router sizes each wire and via array for the current it carries.
-
-| port | layer | use |
-|---|---|---|
-| c | TopMetal2 | collectors |
-| b | Metal2 | bases, to the bypass MIM of the stage |
-| erf | TopMetal1 | RF feed, top plates of the feed MIMs |
-| edc | TopMetal1 | DC return through the ballast resistors |
-| gnd | Metal1 | guard ring and substrate |
+Each cell sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (doc/em_check.rst).
 
 ## Tools
 
 The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The Python packages are klayout, numpy, scipy, scikit-rf, jinja2 and pytest, all from PyPI. gdstk is not used yet.
+The Python packages are klayout, numpy, scipy, scikit-rf, jinja2 and pytest, all from PyPI. gdstk is not used yet. The kit's PCell library logs through a class that only the KLayout application's module has when psutil is missing, so the device loader gives it a stand-in module built from klayout.db and klayout.tl.
 
 ## Use
 
@@ -34,7 +27,7 @@ make        # Python environment, every layout and netlist from source, own chec
 make test   # the tests
 ```
 
-`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make signoff-tiles` and `make lock`.
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make em` (our current-density check on every built cell), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
 
 CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
 
@@ -42,7 +35,7 @@ CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `s
 
 | configuration | cells | specification |
 |---|---|---|
-| signoff/tiles.toml | hbt_array_8, hbt_array_24 | bias mirror ratio, spiral Q |
+| signoff/tiles.toml | hbt_array_8, hbt_array_24, mirror_8 | bias mirror ratio at every corner and over 30 mismatch samples (bench benches/mirror.sp), spiral Q |
 | signoff/output_stage.toml | none yet | the rows the output stage must meet |
 | signoff/cbdpa.toml | none yet | every row of the specification |
 
@@ -66,3 +59,4 @@ Each fault is a patch under tests/faults that signoff plants in a copy of the pr
 |---|---|---|
 | collector line shorted | collector_short.patch | lvs |
 | guard ring removed in the generator | guard_ring_removed.patch | `make guard` |
+| a router line narrowed below its current limit | em_narrow.patch | `make em` |
