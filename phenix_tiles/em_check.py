@@ -25,6 +25,7 @@ TINY_OHM = 1e-6  # same-layer overlap, and a pin to each rectangle it touches
 SLACK = 1e-6  # solved currents carry rounding of about 1e-8, so a utilisation this close to 1 is at the limit
 LISTED = 3  # places named in a message before the rest are counted
 
+PASS_THROUGH = ("rppd.ends", "cmim.plates")  # pins whose current leaves again at the other end
 DIFFUSION = ("Activ", "GatPoly")  # joined to Metal1 through Cont, never a current path here
 IGNORED = ("nSD", "pSD", "NWell")  # implants and wells carry no current
 LAYER_NAMES = {number: name for name, number in tech.LAYERS.items()}
@@ -775,10 +776,17 @@ def _net(rects: list[Rect], pins: list[Pin], net: dict, currents: dict, terminal
     elif not texts and len(unnamed) > 1:
         result.error = (f"{_pin_summary(unnamed)} have no current in the table, "
                         "and a net without a label takes one source pin at most")
-    elif not texts and not unnamed and named:
+    elif not texts and not unnamed and not any(pin.name in PASS_THROUGH for pin in named):
         result.error = "no label and no source pin to take the current of its pins"
     if result.error:
         return result
+
+    # A net between two devices that pass their current on, such as two rppd in series, has
+    # neither label nor source, and one of those pins feeds the others.
+    feeder = None
+    if not texts and not unnamed:
+        feeder = min((number for number in net["pins"] if pins[number].name in PASS_THROUGH),
+                     key=lambda number: (pins[number].name, pins[number].centre))
 
     # Diffusion and its contacts stay out of the network. They run beside the metal of a
     # substrate ring at far higher resistance, so leaving them out only puts more current
@@ -822,7 +830,9 @@ def _net(rects: list[Rect], pins: list[Pin], net: dict, currents: dict, terminal
     sinks = {}
     for number in net["pins"]:
         pin = pins[number]
-        if pin.name in terminal_of:
+        if number == feeder:
+            references.add(pin_nodes[number])
+        elif pin.name in terminal_of:
             current = currents["terminal"][terminal_of[pin.name]]
             sinks[pin_nodes[number]] = np.array([current.dc_ma, current.rms_ma])
         else:

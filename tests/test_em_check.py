@@ -283,3 +283,41 @@ def test_shorted_dummy_carries_no_current(top, tmp_path):
     report = em_check.check(write(top, tmp_path), table("em_feed_2.00"))
     assert report.passed, report.lines()
     assert report.nets["gnd"].utilisation == pytest.approx(0.0)
+
+
+# SERIES DEVICES
+
+def test_link_between_two_resistors_carries_their_current(top, tmp_path):
+    # Two rppd in series: the first feeds from label in, the second ends on in_out. The Metal1 link
+    # between their free ends has no label, and one rppd end feeds the other, so the 1.0 um link
+    # carries the table's 2.0 mA: 2.0 / 1.0 = 2.0 of its 1 mA/um.
+    layout = top.layout()
+    for x in (0.0, 10.0):
+        resistor = kit.device(layout, "rppd", w="6u", l=f"{LENGTH:g}u", b=0)
+        top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(db.DVector(x, 0))))
+    draw(top, "Metal1", 0.0, LENGTH + 0.13, 6.0, LENGTH + 0.43)
+    draw(top, "Metal1", 2.5, LENGTH + 0.13, 3.5, 6.0)
+    label(top, "Metal1", "in", 3.0, 6.0)
+    draw(top, "Metal1", 0.02, -0.43, 5.98, -0.13)
+    draw(top, "Metal1", 2.5, -3.0, 3.5, -0.13)
+    draw(top, "Metal1", 2.5, -3.0, 13.5, -2.0)
+    draw(top, "Metal1", 12.5, -3.0, 13.5, -0.13)
+    draw(top, "Metal1", 10.02, -0.43, 15.98, -0.13)
+    draw(top, "Metal1", 12.5, LENGTH + 0.13, 13.5, 6.0)
+    label(top, "Metal1", "in_out", 13.0, 6.0)
+    report = em_check.check(write(top, tmp_path), table("em_feed_2.00"))
+    link = [result for name, result in report.nets.items() if name.startswith("rppd.ends")]
+    assert len(link) == 1 and not link[0].error
+    assert link[0].utilisation == pytest.approx(2.0)
+    assert not report.passed
+
+
+def test_net_of_device_pins_without_a_source_fails(top, tmp_path):
+    # Collector and base of one npn13G2 joined, no label: nothing can supply the two pins.
+    layout = top.layout()
+    transistor = kit.device(layout, "npn13G2", Nx=1)
+    top.insert(db.DCellInstArray(transistor.cell_index(), db.DTrans(db.DVector(0.0, 0.0))))
+    draw(top, "Metal1", -0.925, -1.26, -0.6, 1.25)
+    report = em_check.check(write(top, tmp_path), CASES / "em_npn_pins.currents.toml")
+    assert not report.passed
+    assert any("no label and no source pin" in result.error for result in report.nets.values())
