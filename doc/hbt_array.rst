@@ -71,8 +71,8 @@ Sizes
 ==============  ========  =====  ======  =========  ==========  ===========
 cell            emitters  units  grid    feed MIM   area um2    size um
 ==============  ========  =====  ======  =========  ==========  ===========
-hbt_array_8     8         4      2 x 2   0.507 pF   4922.9      50.5 x 95.7
-hbt_array_24    24        12     3 x 4   0.507 pF   12169       84.9 x 141.6
+hbt_array_8     8         4      2 x 2   0.507 pF   4922.9      50.5 x 97.6
+hbt_array_24    24        12     3 x 4   0.507 pF   12169       84.9 x 143.4
 ==============  ========  =====  ======  =========  ==========  ===========
 
 The size comes from ``make build`` and the area from ``signoff run signoff/tiles.toml``, which

@@ -41,7 +41,7 @@ Each row has a Metal2 base trunk and a Metal2 ground trunk. The output collector
 Metal3 trunk in each row, and a Metal3 spine on each side takes ref and out to the top edge. The
 ground trunks end on a Metal2 spine of their own at the right edge, which leaves at the bottom
 edge and is tied to the guard ring once, where it crosses the ring next to the port. The ring so
-carries none of the emitter current. ``make build`` gives a cell of 70.06 x 81.76 um.
+carries none of the emitter current. ``make build`` gives a cell of 70.06 x 82.84 um.
 
 Bench
 -----

@@ -6,10 +6,10 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import hbt_array, mirror
+from . import hbt_array, mim_array, mirror, rppd_bias
 from .router import RouteError
 
-GENERATORS = {"hbt_array": hbt_array, "mirror": mirror}
+GENERATORS = {"hbt_array": hbt_array, "mim_array": mim_array, "mirror": mirror, "rppd_bias": rppd_bias}
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 
@@ -37,6 +37,8 @@ def main(argv=None) -> int:
         except (design_file.DesignError, RouteError) as error:
             print(f"build: {error}", file=sys.stderr)
             return 1
+        box = cell.dbbox()
+        report.update(width_um=round(box.width(), 2), height_um=round(box.height(), 2))
         built.append((design, layout, cell, report, schematic(design, report)))
 
     for design, layout, cell, report, netlist in built:

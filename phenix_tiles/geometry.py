@@ -38,6 +38,11 @@ def rppd_bottom_contact(width: float) -> tuple[float, float, float, float]:
     return 0.02, -0.43, width - 0.02, -0.13
 
 
+def rppd_beside_npn(nx: int, width: float, length: float, gap: float) -> tuple[float, float]:
+    """Origin of an rppd left of an npn13G2, its top contact level with the emitter plate."""
+    return npn_outline(nx)[0] - gap - (width + RPPD_MARGIN), -0.28 - length
+
+
 def box(x: float, y: float, corners: tuple[float, float, float, float]) -> db.DBox:
     """A box given relative to (x, y)."""
     left, bottom, right, top = corners

@@ -70,8 +70,7 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     strip = geometry.collector_strip(nx)
     base = geometry.base_strip(nx)
     outline = geometry.npn_outline(nx)
-    ballast_x = outline[0] - RPPD_GAP - (width + geometry.RPPD_MARGIN)
-    ballast_y = -0.28 - length
+    ballast_x, ballast_y = geometry.rppd_beside_npn(nx, width, length, RPPD_GAP)
     left = ballast_x - geometry.RPPD_MARGIN
     right = outline[2]
     feed_x = (left + right) / 2 - feed_width / 2
@@ -185,7 +184,5 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
         "feed_pf": round((feed_width * feed_length * tech.CMIM_FF_PER_UM2
                           + 2 * (feed_width + feed_length) * tech.CMIM_AF_PER_UM / 1000) / 1000, 3),
         "grid": str(placement),
-        "width_um": round(outer.width(), 2),
-        "height_um": round(outer.height(), 2),
     }
     return layout, top, report

@@ -57,8 +57,7 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     strip = geometry.collector_strip(nx)
     base = geometry.base_strip(nx)
     outline = geometry.npn_outline(nx)
-    rppd_x = outline[0] - RPPD_GAP - (width + geometry.RPPD_MARGIN)
-    rppd_y = -0.28 - length
+    rppd_x, rppd_y = geometry.rppd_beside_npn(nx, width, length, RPPD_GAP)
     left = rppd_x - geometry.RPPD_MARGIN
     ground_y = tech.snap(min(BASE_TRUNK_Y, rppd_y - 0.43) - TRUNK_HALF - TRUNK_SPACE)
     pitch = (tech.snap(outline[2] - left + TILE_GAP),
@@ -179,7 +178,5 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
         "degeneration_l_um": length,
         "degeneration_ohm": round((tech.RPPD_SHEET_OHM * length + 2 * tech.RPPD_END_OHM_UM) / width, 1),
         "grid": str(placement),
-        "width_um": round(outer.width(), 2),
-        "height_um": round(outer.height(), 2),
     }
     return layout, top, report

@@ -1,10 +1,10 @@
 import re
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from phenix_tiles import build, design, hbt_array, tech
+from helpers import build_cells, instance_names, port_labels, read_top
+from phenix_tiles import design, hbt_array, tech
 from phenix_tiles.router import Current
 
 ROOT = Path(__file__).parent.parent
@@ -13,9 +13,7 @@ DESIGNS = sorted((ROOT / "cells" / "hbt_array").glob("hbt_array_*.toml"))
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    assert build.main([str(path) for path in DESIGNS] + ["--out", str(out)]) == 0
-    return out
+    return build_cells(tmp_path_factory.mktemp("build"), *DESIGNS)
 
 
 def with_current(table, terminal, current):
@@ -91,18 +89,11 @@ def test_every_emitter_has_a_dc_return_and_an_rf_feed(built, path):
 @pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
 def test_layout_holds_each_unit_and_labels_every_port(built, path):
     table = design.load(path)
-    layout = db.Layout()
-    layout.read(str(built / "gds" / f"{table['cell']}.gds"))
-    top = layout.top_cell()
+    gds = built / "gds" / f"{table['cell']}.gds"
+    layout, top = read_top(gds)
     assert top.name == table["cell"]
-    devices = {}
-    for instance in top.each_inst():
-        name = instance.cell.basic_name()
-        devices[name] = devices.get(name, 0) + 1
-    assert devices == {"npn13G2": table["units"], "rppd": table["units"], "cmim": table["units"]}
-    labels = {shape.text_string for index in layout.layer_indexes() if layout.get_info(index).datatype == 25
-              for shape in top.shapes(index).each() if shape.is_text()}
-    assert set(hbt_array.PORTS) <= labels
+    assert instance_names(gds) == sorted(["npn13G2", "rppd", "cmim"] * table["units"])
+    assert port_labels(gds) == set(hbt_array.PORTS)
 
 
 def test_report_states_ballast_and_feed(built):

@@ -1,9 +1,9 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from phenix_tiles import build, design, mirror
+from helpers import build_cells, instance_names, port_labels
+from phenix_tiles import design, mirror
 
 ROOT = Path(__file__).parent.parent
 DESIGN = ROOT / "cells" / "mirror" / "mirror_8.toml"
@@ -11,9 +11,7 @@ DESIGN = ROOT / "cells" / "mirror" / "mirror_8.toml"
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    assert build.main([str(DESIGN), "--out", str(out)]) == 0
-    return out
+    return build_cells(tmp_path_factory.mktemp("build"), DESIGN)
 
 
 def test_degeneration_length_from_resistance():
@@ -56,13 +54,6 @@ def test_reference_sits_at_the_centre_of_the_core(built):
 
 
 def test_layout_holds_every_unit_and_labels_every_port(built):
-    layout = db.Layout()
-    layout.read(str(built / "gds" / "mirror_8.gds"))
-    top = layout.top_cell()
-    counts = {}
-    for instance in top.each_inst():
-        counts[instance.cell.basic_name()] = counts.get(instance.cell.basic_name(), 0) + 1
-    assert counts == {"npn13G2": 25, "rppd": 25}
-    labels = {shape.text_string for index in layout.layer_indexes() if layout.get_info(index).datatype == 25
-              for shape in top.shapes(index).each() if shape.is_text()}
-    assert set(mirror.PORTS) <= labels
+    gds = built / "gds" / "mirror_8.gds"
+    assert instance_names(gds) == sorted(["npn13G2", "rppd"] * 25)
+    assert port_labels(gds) == set(mirror.PORTS)

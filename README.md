@@ -9,8 +9,22 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 | hbt_array_8 | cells/hbt_array/hbt_array_8.toml | four npn13G2 units of two emitters, each with its own rppd DC ballast and cap_cmim RF feed | doc/hbt_array.rst |
 | hbt_array_24 | cells/hbt_array/hbt_array_24.toml | the same with twelve units, the main stage of the PA | doc/hbt_array.rst |
 | mirror_8 | cells/mirror/mirror_8.toml | 1:8 npn13G2 bias mirror with 1 kohm rppd degeneration, common centroid in a ring of dummies | doc/mirror.rst |
+| mim_array_124 | cells/mim_array/mim_array_124.toml | 1:2:4 cap_cmim trim array on a shared bottom plate, common centroid | doc/mim_array.rst |
+| mim_array_bypass | cells/mim_array/mim_array_bypass.toml | 2.07 pF cap_cmim base bypass of a common-base stage | doc/mim_array.rst |
+| rppd_bias_ref | cells/rppd_bias/rppd_bias_ref.toml | 1.74 kohm reference resistor of mirror_8, four rppd segments in series | doc/rppd_bias.rst |
+| rppd_bias_damp | cells/rppd_bias/rppd_bias_damp.toml | 25 ohm damping resistor for the driver's supply feed, six rppd segments in parallel | doc/rppd_bias.rst |
 
-Each cell sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (doc/em_check.rst).
+Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (doc/em_check.rst).
+
+## Studies
+
+| study | note | code |
+|---|---|---|
+| back-off bandwidth of the Doherty output network, after the broadband Doherty review (Section II-A) | doc/bandwidth_study.rst | phenix_tiles/doherty.py |
+| lumped quarter-wave values of the CB Doherty paper (Sections II and IV-B) | tests/test_paper_values.py | phenix_tiles/doherty.py |
+| base inductance of a common-base array | doc/studies/base_inductance.rst | studies/base_inductance |
+
+The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds; nothing else uses it.
 
 ## Tools
 
@@ -35,7 +49,7 @@ CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `s
 
 | configuration | cells | specification |
 |---|---|---|
-| signoff/tiles.toml | hbt_array_8, hbt_array_24, mirror_8 | bias mirror ratio at every corner and over 30 mismatch samples (bench benches/mirror.sp), spiral Q |
+| signoff/tiles.toml | hbt_array_8, hbt_array_24, mirror_8, mim_array_124, mim_array_bypass, rppd_bias_ref, rppd_bias_damp | bias mirror ratio at every corner and over 30 mismatch samples (bench benches/mirror.sp), spiral Q |
 | signoff/output_stage.toml | none yet | the rows the output stage must meet |
 | signoff/cbdpa.toml | none yet | every row of the specification |
 
