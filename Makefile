@@ -5,11 +5,12 @@ export PDK := ihp-sg13g2
 
 DESIGNS := $(filter-out %.currents.toml,$(wildcard cells/*/*.toml))
 CELLS := $(basename $(notdir $(DESIGNS)))
+SPIRAL_CELLS := $(basename $(notdir $(wildcard cells/spiral/spiral_*.toml)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build guard em mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build extract guard em coupling mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
-all: build guard em signoff
+all: build extract guard em coupling signoff
 
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
@@ -25,6 +26,12 @@ build: $(SETUP)
 	@for design in $(DESIGNS); do echo "make: building $$(basename $$design .toml)"; done
 	$(PYTHON) -m phenix_tiles.build $(DESIGNS) --out build
 
+# OWN EXTRACTION
+# Magic cannot extract an inductor, so every cell that holds a spiral gets our own netlist.
+extract: build
+	@echo "make: own extraction of $(SPIRAL_CELLS)"
+	$(PYTHON) -m phenix_tiles.extract $(SPIRAL_CELLS) --build build
+
 # OWN LAYOUT CHECKS
 guard: build
 	@echo "make: guard ring check on $(CELLS)"
@@ -38,10 +45,14 @@ em: build
 		$(PYTHON) -m phenix_tiles.em_check build/gds/$$cell.gds $$table || exit 1; \
 	done
 
+coupling: build
+	@echo "make: spiral coupling check on $(SPIRAL_CELLS)"
+	@for cell in $(SPIRAL_CELLS); do $(PYTHON) -m phenix_tiles.coupling build/gds/$$cell.gds || exit 1; done
+
 # SIGNOFF
 signoff: $(addprefix signoff-,$(CONFIGS))
 
-$(addprefix signoff-,$(CONFIGS)): signoff-%: build
+$(addprefix signoff-,$(CONFIGS)): signoff-%: build extract
 	@echo "make: signoff run on $*"
 	signoff run signoff/$*.toml
 

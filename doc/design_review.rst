@@ -24,9 +24,11 @@ First review
        drawn as one winding extracts as one turn. A 100 um spiral of w 8 and s 3 is 352 to 725 pH
        for 1.5 to 3 turns, while the model fed nr_r = 1 gives 202 pH.
      - high
-     - Spirals are to be drawn with one TopMetal2 piece per turn, and L is to be computed twice,
-       from (w, s, d, nr_r) and from the drawn segments.
-     - Waits for the spiral generator (plan:spiral, plan:inductor_model).
+     - Spirals are drawn with one TopMetal2 piece per turn, and L is computed twice, from
+       (w, s, d, nr_r) and from the drawn segments, which must agree within 10 %.
+     - ``test_deck_reads_back_the_design_file`` and ``test_one_continuous_winding_reads_as_one_turn``
+       in tests/test_spiral.py, and the agreement tests of tests/test_inductor_model.py, whose kit
+       PCell case is a listed miss at 17.6 %.
    * - R2
      - A CB stage whose emitter has no DC return biases itself off, and Psat falls about 5 dB.
      - high
@@ -133,9 +135,9 @@ Second review
      - The case holds. The base inductance study (``python3 studies/base_inductance/run.py``) puts
        25 pH at the base of hbt_array_8 at the typical corner, which turns K negative at 28 GHz and
        gives the collector a negative resistance into 50 ohm, while the Metal2 base route of
-       hbt_array_24 is about 223 pH to its farthest unit. The extraction is not built yet, and its
-       rule stands in the plan:own_extraction row of signoff/pending. The missing base bypass of
-       the array stands in the plan:hbt_array row.
+       hbt_array_24 is about 223 pH to its farthest unit. The own extraction serves the spiral
+       cells and gives routes no inductance yet, so its rule stands in the plan:own_extraction row
+       of signoff/pending. The missing base bypass of the array stands in the plan:hbt_array row.
    * - S2
      - The kick test for internal stability runs with no RF drive, when the class C auxiliary
        stage has no gain and a loop between the paths is open. A slow oscillation under drive

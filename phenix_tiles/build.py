@@ -6,10 +6,11 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import hbt_array, mim_array, mirror, rppd_bias
+from . import hbt_array, mim_array, mirror, rppd_bias, spiral
 from .router import RouteError
 
-GENERATORS = {"hbt_array": hbt_array, "mim_array": mim_array, "mirror": mirror, "rppd_bias": rppd_bias}
+GENERATORS = {"hbt_array": hbt_array, "mim_array": mim_array, "mirror": mirror, "rppd_bias": rppd_bias,
+              "spiral": spiral}
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 

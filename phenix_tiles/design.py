@@ -52,6 +52,15 @@ SCHEMAS = {
         "ring_width": float,
         "currents": str,
     },
+    "spiral": {
+        "cell": str,
+        "generator": str,
+        "width": float,
+        "spacing": float,
+        "inner_diameter": float,
+        "turns": int,
+        "currents": str,
+    },
 }
 
 CURRENT_KEYS = {"dc_ma": float, "rms_ma": float, "peak_ma": float, "pins": list}

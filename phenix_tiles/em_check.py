@@ -25,9 +25,12 @@ TINY_OHM = 1e-6  # same-layer overlap, and a pin to each rectangle it touches
 SLACK = 1e-6  # solved currents carry rounding of about 1e-8, so a utilisation this close to 1 is at the limit
 LISTED = 3  # places named in a message before the rest are counted
 
-PASS_THROUGH = ("rppd.ends", "cmim.plates")  # pins whose current leaves again at the other end
+PASS_THROUGH = ("rppd.ends", "cmim.plates", "inductor2.ends")  # pins whose current leaves again at the other end
 DIFFUSION = ("Activ", "GatPoly")  # joined to Metal1 through Cont, never a current path here
-IGNORED = ("nSD", "pSD", "NWell")  # implants and wells carry no current
+IGNORED = ("nSD", "pSD", "NWell", "PWell.block", "TEXT", "IND.text",  # no current on these
+           *(name for name in tech.LAYERS if name.endswith(".nofill")))
+MARKER = ("IND", "IND.pin")  # a spiral's marker and pins, read as a device
+WINDING = ("TopMetal2", "TopMetal1", "TopVia2")
 LAYER_NAMES = {number: name for name, number in tech.LAYERS.items()}
 TEXT_LAYERS = {f"{metal}.text": metal for metal in tech.METALS}
 CUT_LAYERS = {"Cont": (DIFFUSION, "Metal1")}
@@ -250,7 +253,7 @@ class _Problems:
 
 # TOP CELL SHAPES
 
-def _read_shapes(layout: db.Layout, top: db.Cell, problems: _Problems):
+def _read_shapes(layout: db.Layout, top: db.Cell, problems: _Problems, windings: db.Region):
     boxes: dict[str, set] = defaultdict(set)
     cuts: dict[str, list[db.Box]] = defaultdict(list)
     labels: list[Label] = []
@@ -260,7 +263,7 @@ def _read_shapes(layout: db.Layout, top: db.Cell, problems: _Problems):
             continue
         info = layout.get_info(index)
         name = LAYER_NAMES.get((info.layer, info.datatype))
-        if name in IGNORED:
+        if name in IGNORED or name in MARKER:
             continue
         if name not in tech.METALS and name not in DIFFUSION and name not in CUT_LAYERS and name not in TEXT_LAYERS:
             for shape in shapes.each():
@@ -282,10 +285,16 @@ def _read_shapes(layout: db.Layout, top: db.Cell, problems: _Problems):
                                            or shape.is_simple_polygon()):
                 problems.add(f"{name} shape that is neither a text nor a polygon", corner.left, corner.bottom)
                 continue
-            pieces = _rectangles(shape.polygon)
-            if pieces is None:
+
+            # A spiral's winding inside its marker belongs to the inductor2; its leads and pins stay.
+            polygons = [shape.polygon]
+            if name in WINDING and not windings.is_empty():
+                polygons = list((db.Region(shape.polygon) - windings).each())
+            split = [_rectangles(polygon) for polygon in polygons]
+            if any(found is None for found in split):
                 problems.add(f"{name} polygon that is not Manhattan", corner.left, corner.bottom)
                 continue
+            pieces = [piece for found in split for piece in found]
             for piece in pieces:
                 if piece.width() <= 0 or piece.height() <= 0:
                     problems.add(f"{name} shape without area", piece.left, piece.bottom)
@@ -378,6 +387,46 @@ def _cmim(layout: db.Layout, cell: db.Cell, trans: db.ICplxTrans) -> Device:
 
 
 DEVICES = {"npn13G2": _npn13g2, "rppd": _rppd, "cmim": _cmim}
+
+
+def _spirals(layout: db.Layout, top: db.Cell) -> tuple[list[Device], db.Region]:
+    """Each IND marker of the top cell as an inductor2, and the winding area the trace leaves to it.
+
+    The winding is held to its own width at the layer's density, with the width the kit's deck
+    reads from the drawing.
+    """
+    from .spiral import marker_parameters
+
+    markers = db.Region(top.shapes(layout.layer(*tech.LAYERS["IND"])))
+    if markers.is_empty():
+        return [], db.Region()
+    pins = db.Region(top.shapes(layout.layer(*tech.LAYERS["IND.pin"])))
+
+    devices = []
+    dbu = layout.dbu
+    for marker in markers.merged().each():
+        try:
+            width = marker_parameters(layout, top, marker)["w"]
+        except ValueError as error:
+            raise EmError(f"a spiral the check cannot read: {error}") from None
+        ends = [box.bbox() for box in (pins & db.Region(marker)).each()]
+        if len(ends) != 2:
+            raise EmError(f"the IND marker at {_at(*(v * dbu for v in _centre(marker.bbox())))} has "
+                          f"{len(ends)} pins, not 2")
+        metal_pins = []
+        for end in ends:
+            for layer in ("TopMetal2", "TopMetal1"):
+                metal = db.Region(top.shapes(layout.layer(*tech.LAYERS[layer]))) & db.Region(end)
+                if not metal.is_empty():
+                    metal_pins.append(Pin("inductor2.ends", layer, [metal.bbox()]))
+                    break
+        if len(metal_pins) != 2:
+            raise EmError("a spiral pin carries no top metal")
+        x, y = _centre(marker.bbox())
+        allowed = min(tech.CURRENT_DENSITY_MA_PER_UM[layer] for layer in ("TopMetal2", "TopMetal1")) * width
+        devices.append(Device("inductor2", metal_pins,
+                              [Rating("inductor2 winding", x * dbu, y * dbu, allowed, metal_pins)]))
+    return devices, markers.merged() - pins
 
 
 def _kind(cell: db.Cell) -> str:
@@ -642,8 +691,9 @@ def check(gds_path, table_path, cell: str | None = None) -> Report:
 def _check_cell(layout: db.Layout, top: db.Cell, currents: dict, report: Report) -> None:
     dbu = layout.dbu
     problems = _Problems(dbu)
-    rects, cuts, labels = _read_shapes(layout, top, problems)
-    devices = _read_devices(layout, top)
+    spirals, windings = _spirals(layout, top)
+    rects, cuts, labels = _read_shapes(layout, top, problems, windings)
+    devices = _read_devices(layout, top) + spirals
     pins = [pin for device in devices for pin in device.pins]
 
     # table pins

@@ -43,6 +43,20 @@ LAYERS = {
     "TopMetal2": (134, 0),
     "TopMetal2.pin": (134, 2),
     "TopMetal2.text": (134, 25),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "TEXT": (63, 0),
+    "PWell.block": (46, 21),
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23),
+    "Metal3.nofill": (30, 23),
+    "Metal4.nofill": (50, 23),
+    "Metal5.nofill": (67, 23),
+    "TopMetal1.nofill": (126, 23),
+    "TopMetal2.nofill": (134, 23),
 }
 
 # Routing stack from the bottom: each metal and the via above it.
@@ -151,6 +165,16 @@ SHEET_OHM = {
     "TopMetal2": 0.011,
 }
 
+# Section 2.13, temperature coefficients of the sheet resistances, ppm/K about T0 = 27 C.
+SHEET_TC_PPM = {
+    "TopMetal1": 3700.0,
+    "TopMetal2": 3800.0,
+}
+T0_C = 27.0
+
+# Section 2.13, substrate resistivity RSBLK.
+SUBSTRATE_OHM_CM = 50.0
+
 CUT_OHM = {
     "Cont": 17.0,
     "Via1": 9.0,
@@ -186,3 +210,46 @@ def width_for_current(layer: str, current_ma: float) -> float:
     if narrow:
         needed = max(needed, narrow[0] + GRID)
     return round(math.ceil(needed / GRID - 1e-6) * GRID, 6)
+
+
+# STACK
+# SG13G2 Process Specification, section 2.16 (Layer Thickness Values), targets in um. Over field
+# the stack starts on the shallow trench oxide, so heights count from the silicon under it.
+METAL_THICKNESS_UM = {
+    "Metal1": 0.42,
+    "Metal2": 0.49,
+    "Metal3": 0.49,
+    "Metal4": 0.49,
+    "Metal5": 0.49,
+    "TopMetal1": 2.0,
+    "TopMetal2": 3.0,
+}
+
+ISOLATOR_BELOW_UM = {  # oxide under each metal, from the metal or field below
+    "Metal1": 0.40 + 0.64,  # shallow trench and ILD0 to Activ
+    "Metal2": 0.54,
+    "Metal3": 0.54,
+    "Metal4": 0.54,
+    "Metal5": 0.54,
+    "TopMetal1": 0.85,
+    "TopMetal2": 2.8,
+}
+
+# Section 2.17 (Parasitic Capacitances), aF/um2.
+TOPMETAL2_TOPMETAL1_AF_PER_UM2 = 13.0
+
+
+def metal_bottom_um(metal: str) -> float:
+    """Height of a metal's underside above the substrate silicon under field oxide."""
+    height = 0.0
+    for layer in METALS:
+        height += ISOLATOR_BELOW_UM[layer]
+        if layer == metal:
+            return round(height, 6)
+        height += METAL_THICKNESS_UM[layer]
+    raise KeyError(metal)
+
+
+def oxide_permittivity() -> float:
+    """Relative permittivity of the top oxide, from the TopMetal2 to TopMetal1 area capacitance."""
+    return TOPMETAL2_TOPMETAL1_AF_PER_UM2 * 1e-18 / 1e-12 * ISOLATOR_BELOW_UM["TopMetal2"] * 1e-6 / 8.8541878128e-12

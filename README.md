@@ -13,6 +13,7 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 | mim_array_bypass | cells/mim_array/mim_array_bypass.toml | 2.07 pF cap_cmim base bypass of a common-base stage | doc/mim_array.rst |
 | rppd_bias_ref | cells/rppd_bias/rppd_bias_ref.toml | 1.74 kohm reference resistor of mirror_8, four rppd segments in series | doc/rppd_bias.rst |
 | rppd_bias_damp | cells/rppd_bias/rppd_bias_damp.toml | 25 ohm damping resistor for the driver's supply feed, six rppd segments in parallel | doc/rppd_bias.rst |
+| spiral_100p, spiral_300p, spiral_600p | cells/spiral/spiral_*.toml | octagonal TopMetal2 spirals of about 100, 300 and 600 pH, one TopMetal2 piece per turn, with our own inductor2 model and extraction | doc/spiral.rst |
 
 Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (doc/em_check.rst).
 
@@ -41,7 +42,7 @@ make        # Python environment, every layout and netlist from source, own chec
 make test   # the tests
 ```
 
-`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make em` (our current-density check on every built cell), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
 
 CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
 
@@ -49,7 +50,7 @@ CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `s
 
 | configuration | cells | specification |
 |---|---|---|
-| signoff/tiles.toml | hbt_array_8, hbt_array_24, mirror_8, mim_array_124, mim_array_bypass, rppd_bias_ref, rppd_bias_damp | bias mirror ratio at every corner and over 30 mismatch samples (bench benches/mirror.sp), spiral Q |
+| signoff/tiles.toml | every cell above | bias mirror ratio at every corner and over 30 mismatch samples (bench benches/mirror.sp), spiral Q of spiral_300p (bench benches/spiral.sp) |
 | signoff/output_stage.toml | none yet | the rows the output stage must meet |
 | signoff/cbdpa.toml | none yet | every row of the specification |
 
