@@ -22,7 +22,8 @@ How it works
 
 - **Geometry.** The routing is the top cell's own metal, cut into rectangles. Child cells are kit
   devices, and the trace stops at their pins: the C, B and E pins of npn13G2, both ends of rppd
-  and both plates of cap_cmim.
+  and both plates of cap_cmim. A spiral's winding inside its IND marker is a device too, an
+  inductor2 whose pins are its IndPin boxes, and its leads outside the marker are routing.
 - **Nets.** Rectangles that touch on one layer, via cut groups between two rectangles, and device
   pins make the nets. A net is named by its label, or after its first device pin.
 - **Currents.** Each terminal of the table names the device pins it flows in, and its DC and rms
@@ -53,6 +54,8 @@ via group                        cuts times the per-cut limit, 0.3 mA for Cont
 npn13G2 collector pin            3.5 mA an emitter, against the table's peak current
 rppd body                        1.2 mA/um of its width
 rppd head                        0.3 mA a contact, a slot contact counted by its length
+inductor2 winding                its width, as the deck reads it, at 15 mA/um, the lower
+                                 of TopMetal1 and TopMetal2
 ===============================  ======================================================
 
 Results on the library's cells are in the notes on hbt_array and mirror.

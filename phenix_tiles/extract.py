@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -65,15 +64,16 @@ def cut_windings(layout: db.Layout, cell: db.Cell, found: list[dict]) -> None:
 
 def label_pins(layout: db.Layout, cell: db.Cell, found: list[dict], ports: list[dict]) -> list[dict]:
     """Name each pin's net: its port where it has one, else a label of ours that Magic keeps."""
-    text = _layer(layout, "TopMetal2.text")
     nets = []
     for number, (spiral, named) in enumerate(zip(found, ports), start=1):
         ends = {}
         for end in ("LA", "LB"):
-            ends[end] = named[end]
-            if ends[end] is None:
+            port, metal = named[end]
+            ends[end] = port
+            if port is None:
                 ends[end] = f"ind{number}_{end.lower()}"
                 centre = spiral[end].center()
+                text = _layer(layout, f"{metal}.text")
                 cell.shapes(text).insert(db.Text(ends[end], db.Trans(db.Vector(centre.x, centre.y))))
         nets.append(ends)
     return nets
@@ -174,7 +174,7 @@ def net_of(magic_netlist: str, label: str) -> str:
 # PIN NETS
 
 def pin_ports(layout: db.Layout, cell: db.Cell, found: list[dict]) -> list[dict]:
-    """The label already on the net of each LA and LB pin, or None where the net has none."""
+    """The label already on the net of each LA and LB pin, or None where it has none, and the pin's metal."""
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     metals = []
     for name in tech.METALS:
@@ -192,17 +192,19 @@ def pin_ports(layout: db.Layout, cell: db.Cell, found: list[dict]) -> list[dict]
     netlist.extract_netlist()
 
     # A multi-turn spiral brings a lead to its pin on TopMetal1, so both top metals are probed.
-    tops = [metals[tech.METALS.index(name)] for name in ("TopMetal2", "TopMetal1")]
+    tops = {name: metals[tech.METALS.index(name)] for name in ("TopMetal2", "TopMetal1")}
     named = []
     for spiral in found:
         ends = {}
         for end in ("LA", "LB"):
             centre = spiral[end].center()
             point = db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu)
-            nets = [net for net in (netlist.probe_net(layer, point) for layer in tops) if net is not None]
+            nets = [(netlist.probe_net(layer, point), name) for name, layer in tops.items()]
+            nets = [(net, name) for net, name in nets if net is not None]
             if not nets:
                 raise ExtractError(f"no top metal at the {end} pin at {point}")
-            ends[end] = nets[0].name or None
+            net, metal = nets[0]
+            ends[end] = (net.name or None, metal)
         named.append(ends)
     return named
 

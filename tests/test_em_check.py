@@ -321,3 +321,22 @@ def test_net_of_device_pins_without_a_source_fails(top, tmp_path):
     report = em_check.check(write(top, tmp_path), CASES / "em_npn_pins.currents.toml")
     assert not report.passed
     assert any("no label and no source pin" in result.error for result in report.nets.values())
+
+
+# SPIRALS
+
+@pytest.mark.parametrize("milliamps, passed", [(104.9, True), (105.1, False)])
+def test_spiral_winding_held_to_its_width(tmp_path, milliamps, passed):
+    # spiral_100p winds 7 um of TopMetal2, and its crossings would be TopMetal1 at 15 mA/um: 105 mA.
+    # The 45-degree winding inside the marker is the inductor2 and is not traced as routing.
+    from helpers import build_cells
+    built = build_cells(tmp_path / "build", Path(__file__).parent.parent / "cells" / "spiral" / "spiral_100p.toml")
+    table = tmp_path / "winding.currents.toml"
+    table.write_text(f'source = "a test table"\n\n[terminal.winding]\npins = ["inductor2.ends"]\n'
+                     f"dc_ma = {milliamps}\nrms_ma = {milliamps}\npeak_ma = {milliamps}\n")
+    report = em_check.check(built / "gds" / "spiral_100p.gds", table)
+    assert not report.errors
+    worst = report.worst.worst
+    assert worst.what == "inductor2 winding"
+    assert worst.utilisation == pytest.approx(milliamps / 105.0)
+    assert report.passed is passed

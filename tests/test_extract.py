@@ -109,3 +109,15 @@ def test_missing_magic_fails(monkeypatch, tmp_path):
 def test_command_line_fails_on_an_unknown_cell(tmp_path, capsys):
     assert extract.main(["nokit_cell", "--build", str(tmp_path)]) == 1
     assert "nokit_cell" in capsys.readouterr().err
+
+
+def test_pins_without_ports_get_nets_of_their_own(built, tmp_path):
+    # Inside a larger cell a spiral's ends need not be ports; the multi-turn LB lead reaches its
+    # pin on TopMetal1, so its label goes there.
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "spiral_600p.gds"))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*tech.LAYERS["TopMetal2.text"])).clear()
+    layout.write(str(tmp_path / "bare.gds"))
+    netlist = extract.extract(tmp_path / "bare.gds", "spiral_600p", [], tmp_path / "run")
+    assert "XL1 ind1_la ind1_lb sub! inductor2 w=7u s=2u d=71.5u nr_r=2 shunt=0" in netlist.splitlines()
