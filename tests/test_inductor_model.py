@@ -100,7 +100,7 @@ def mark(cell, box, la, lb):
 
 
 def draw_spiral(cell, w, s, d, turns, lead=10.0, origin=(0.0, 0.0), marker=True, shuffle=None):
-    """Spiral about origin; the leads end lead below the outer ring, on the marker's bottom edge."""
+    """Spiral about origin whose leads end the distance `lead` below the outer ring, on the marker's bottom edge."""
     ox, oy = origin
     pieces = [(name, [(x + ox, y + oy) for x, y in points]) for name, points in spiral_pieces(w, s, d, turns, lead)]
     drawn = list(pieces)

@@ -25,13 +25,13 @@ Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. 
 | lumped quarter-wave values of the CB Doherty paper (Sections II and IV-B) | tests/test_paper_values.py | phenix_tiles/doherty.py |
 | base inductance of a common-base array | doc/studies/base_inductance.rst | studies/base_inductance |
 
-The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds; nothing else uses it.
+The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds. Nothing else uses it.
 
 ## Tools
 
 The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The Python packages are klayout, numpy, scipy, scikit-rf, jinja2 and pytest, all from PyPI. gdstk is not used yet. The kit's PCell library logs through a class that only the KLayout application's module has when psutil is missing, so the device loader gives it a stand-in module built from klayout.db and klayout.tl.
+The Python packages are klayout, numpy, scipy, scikit-rf, jinja2 and pytest, all from PyPI. gdstk is not used yet. The kit's PCell library imports KLayout's application module pya and logs through pya.Logger when psutil is absent. The device loader therefore gives it a stand-in pya built from klayout.db and klayout.tl.
 
 ## Use
 
@@ -61,7 +61,7 @@ The specification is in the locked files signoff/*.limits.toml, copied unchanged
 signoff/pending holds one row for each item that is not met or not built yet. A row starts with its key and gives its reason on the same line.
 
 - `NAME:spec:ROW` is a specification row of configuration NAME that fails, for example because its bench or cell does not exist yet.
-- `plan:PART` is a part of the plan or a planted fault not built yet. signoff does not read these rows, and a row is dropped once its part is built.
+- `plan:PART` is a part of the plan or a planted fault not built yet, or a built part with a known gap that its reason names. signoff does not read these rows, and a row is dropped once its part is done.
 - A reason that starts with `tool:` marks an item that signoff itself cannot judge, and says what was seen.
 
 No release is cut while the list holds a row.
