@@ -15,6 +15,9 @@ from scipy.sparse.linalg import spsolve
 
 from . import tech
 from .design import DesignError, load_currents
+from .extract import ExtractError
+from .extract import spirals as find_spirals
+from .spiral import WINDING_LAYERS, marker_parameters
 
 
 class EmError(ValueError):
@@ -30,7 +33,7 @@ DIFFUSION = ("Activ", "GatPoly")  # joined to Metal1 through Cont, never a curre
 IGNORED = ("nSD", "pSD", "NWell", "PWell.block", "TEXT", "IND.text",  # no current on these
            *(name for name in tech.LAYERS if name.endswith(".nofill")))
 MARKER = ("IND", "IND.pin")  # a spiral's marker and pins, read as a device
-WINDING = ("TopMetal2", "TopMetal1", "TopVia2")
+
 LAYER_NAMES = {number: name for name, number in tech.LAYERS.items()}
 TEXT_LAYERS = {f"{metal}.text": metal for metal in tech.METALS}
 CUT_LAYERS = {"Cont": (DIFFUSION, "Metal1")}
@@ -288,7 +291,7 @@ def _read_shapes(layout: db.Layout, top: db.Cell, problems: _Problems, windings:
 
             # A spiral's winding inside its marker belongs to the inductor2; its leads and pins stay.
             polygons = [shape.polygon]
-            if name in WINDING and not windings.is_empty():
+            if name in WINDING_LAYERS and not windings.is_empty():
                 polygons = list((db.Region(shape.polygon) - windings).each())
             split = [_rectangles(polygon) for polygon in polygons]
             if any(found is None for found in split):
@@ -395,38 +398,36 @@ def _spirals(layout: db.Layout, top: db.Cell) -> tuple[list[Device], db.Region]:
     The winding is held to its own width at the layer's density, with the width the kit's deck
     reads from the drawing.
     """
-    from .spiral import marker_parameters
-
-    markers = db.Region(top.shapes(layout.layer(*tech.LAYERS["IND"])))
-    if markers.is_empty():
-        return [], db.Region()
-    pins = db.Region(top.shapes(layout.layer(*tech.LAYERS["IND.pin"])))
+    try:
+        found = find_spirals(layout, top)
+    except ExtractError as error:
+        raise EmError(f"a spiral the check cannot read: {error}") from None
 
     devices = []
+    windings = db.Region()
     dbu = layout.dbu
-    for marker in markers.merged().each():
+    for item in found:
+        marker = item["marker"]
         try:
             width = marker_parameters(layout, top, marker)["w"]
         except ValueError as error:
             raise EmError(f"a spiral the check cannot read: {error}") from None
-        ends = [box.bbox() for box in (pins & db.Region(marker)).each()]
-        if len(ends) != 2:
-            raise EmError(f"the IND marker at {_at(*(v * dbu for v in _centre(marker.bbox())))} has "
-                          f"{len(ends)} pins, not 2")
         metal_pins = []
-        for end in ends:
+        for end in (item["LA"], item["LB"]):
             for layer in ("TopMetal2", "TopMetal1"):
                 metal = db.Region(top.shapes(layout.layer(*tech.LAYERS[layer]))) & db.Region(end)
                 if not metal.is_empty():
                     metal_pins.append(Pin("inductor2.ends", layer, [metal.bbox()]))
                     break
         if len(metal_pins) != 2:
-            raise EmError("a spiral pin carries no top metal")
+            raise EmError(f"a pin of the spiral at {_at(*(v * dbu for v in _centre(marker.bbox())))} "
+                          "carries no top metal")
         x, y = _centre(marker.bbox())
         allowed = min(tech.CURRENT_DENSITY_MA_PER_UM[layer] for layer in ("TopMetal2", "TopMetal1")) * width
         devices.append(Device("inductor2", metal_pins,
                               [Rating("inductor2 winding", x * dbu, y * dbu, allowed, metal_pins)]))
-    return devices, markers.merged() - pins
+        windings += db.Region(marker) - db.Region(item["LA"]) - db.Region(item["LB"])
+    return devices, windings
 
 
 def _kind(cell: db.Cell) -> str:

@@ -8,9 +8,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, tech
+from .spiral import WINDING_LAYERS
 
 MAGIC_TIMEOUT = 600  # s, for one cell
-WINDING = ("TopMetal2", "TopMetal1", "TopVia2")
 SUBSTRATE = "sub!"
 
 
@@ -55,7 +55,7 @@ def cut_windings(layout: db.Layout, cell: db.Cell, found: list[dict]) -> None:
         keep.insert(spiral["LA"])
         keep.insert(spiral["LB"])
     removed = cut - keep
-    for name in WINDING:
+    for name in WINDING_LAYERS:
         index = _layer(layout, name)
         shapes = db.Region(cell.shapes(index))
         cell.shapes(index).clear()

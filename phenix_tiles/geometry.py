@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 # NPN13G2
@@ -41,6 +43,15 @@ def rppd_bottom_contact(width: float) -> tuple[float, float, float, float]:
 def rppd_beside_npn(nx: int, width: float, length: float, gap: float) -> tuple[float, float]:
     """Origin of an rppd left of an npn13G2, its top contact level with the emitter plate."""
     return npn_outline(nx)[0] - gap - (width + RPPD_MARGIN), -0.28 - length
+
+
+# OCTAGONAL SPIRAL
+OCTAGON_TAN = math.tan(math.pi / 8)  # half a side over the apothem of a regular octagon
+
+
+def spiral_outer_diameter(inner: float, width: float, spacing: float, turns: int) -> float:
+    """Across flats, as the kit's LVS deck measures a spiral: d = dout - 2 (n - 1) s - 2 n w."""
+    return inner + 2 * turns * width + 2 * (turns - 1) * spacing
 
 
 def box(x: float, y: float, corners: tuple[float, float, float, float]) -> db.DBox:

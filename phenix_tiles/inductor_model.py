@@ -10,17 +10,17 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from . import tech
+from . import geometry, tech
 
 
 class InductorError(ValueError):
     pass
 
 
-MU0 = 4e-7 * math.pi
-EPS0 = 8.8541878128e-12
+MU0 = tech.MU0
+EPS0 = tech.EPS0
 SILICON_PERMITTIVITY = 11.9
-TAN_EIGHTH = math.sqrt(2) - 1  # tan(pi / 8): side of a regular octagon over its width across flats
+TAN_EIGHTH = geometry.OCTAGON_TAN  # side of a regular octagon over its width across flats
 
 DESIGN_HZ = 28e9
 AGREEMENT = 0.10
@@ -53,7 +53,7 @@ def checked_geometry(w, s, d, turns) -> tuple[float, float, float, int]:
 def outer_diameter(w, s, d, turns) -> float:
     """Across flats, as the kit's LVS deck measures it: d = dout - 2 (n - 1) s - 2 n w."""
     w, s, d, turns = checked_geometry(w, s, d, turns)
-    return d + 2 * turns * w + 2 * (turns - 1) * s
+    return geometry.spiral_outer_diameter(d, w, s, turns)
 
 
 def current_sheet_inductance(w, s, d, turns) -> float:
@@ -207,7 +207,7 @@ def quality(values: Model, hz: float = DESIGN_HZ) -> float:
 
 
 # LAYOUT
-IND = (27, 0)
+IND = tech.LAYERS["IND"]
 VIA = tech.LAYERS["TopVia2"]
 WINDING = ("TopMetal2", "TopMetal1")
 PINS = ("LA", "LB")

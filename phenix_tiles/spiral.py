@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import kit, tech
+from . import geometry, kit, tech
 from .design import DesignError, require
 from .router import Router
 
@@ -11,13 +11,12 @@ TERMINALS = ("winding",)
 PORTS = ("a", "b")  # at LA and LB
 MODEL = "inductor2"
 
-TAN = math.tan(math.pi / 8)  # half a flat over the apothem of a regular octagon
 CLEARANCE = 10.0  # um, winding to the IND marker's edge
 PIN_INSIDE = 1.0  # um, reach of an IndPin into the marker, as the kit's PCell draws it
 WHEELER_K1 = 2.25  # modified Wheeler coefficients of an octagonal spiral
 WHEELER_K2 = 3.55
-MU0 = 4e-7 * math.pi
 DBU = 0.001  # um, of the layouts the generators write
+WINDING_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2")  # of the winding inside the IND marker
 PIN_REACH = 5000  # dbu beyond a marker's box that its pins and leads may reach
 
 # Fill and the p-well implant stay out of the marker, as the kit's PCell keeps them.
@@ -28,7 +27,7 @@ BLOCKS = ("Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "M
 # ESTIMATE
 
 def outer_diameter(turns: int, width: float, spacing: float, inner_diameter: float) -> float:
-    return inner_diameter + 2 * turns * width + 2 * (turns - 1) * spacing
+    return geometry.spiral_outer_diameter(inner_diameter, width, spacing, turns)
 
 
 def wheeler_ph(turns: int, width: float, spacing: float, inner_diameter: float) -> float:
@@ -36,7 +35,7 @@ def wheeler_ph(turns: int, width: float, spacing: float, inner_diameter: float) 
     outer = outer_diameter(turns, width, spacing, inner_diameter)
     average = (outer + inner_diameter) / 2 * 1e-6
     fill = (outer - inner_diameter) / (outer + inner_diameter)
-    return WHEELER_K1 * MU0 * turns ** 2 * average / (1 + WHEELER_K2 * fill) * 1e12
+    return WHEELER_K1 * tech.MU0 * turns ** 2 * average / (1 + WHEELER_K2 * fill) * 1e12
 
 
 # CORNERS
@@ -47,7 +46,7 @@ def wheeler_ph(turns: int, width: float, spacing: float, inner_diameter: float) 
 def corner_offset(width: float) -> float | None:
     """Distance in um from a 45-degree bend's centreline corner to its inner outline corner, or None off the grid."""
     apothem = tech.snap(10 * width)
-    half = tech.snap(apothem * TAN)
+    half = tech.snap(apothem * geometry.OCTAGON_TAN)
     end = tech.snap(half / 2)
     points = [(end, -apothem)] + _octagon(apothem, half, 0.0) + [(-end, -apothem)]
     polygon = db.DPath([db.DPoint(x, y) for x, y in points], width).to_itype(DBU).polygon()
@@ -61,7 +60,7 @@ def corner_offset(width: float) -> float | None:
     offset = round(half - max(point.x for point in hull if point.y == level) * DBU, 6)
 
     # An offset under the exact one narrows the diagonal, and the deck reads the narrowest width.
-    if offset < width / 2 * TAN - 1e-9:
+    if offset < width / 2 * geometry.OCTAGON_TAN - 1e-9:
         return None
     return offset
 
@@ -124,7 +123,7 @@ def plan(width: float, spacing: float, inner_diameter: float, turns: int, cuts: 
     apothems = [round(inner_diameter / 2 + width / 2 + turn * pitch, 6) for turn in range(turns)]
 
     # Each flat grows by enough that the diagonal gap between turns is never under the spacing.
-    first = tech.snap(apothems[0] * TAN)
+    first = tech.snap(apothems[0] * geometry.OCTAGON_TAN)
     step = _ceil_grid(spacing * (math.sqrt(2) - 1) + 2 * offset)
     halves = [round(first + turn * step, 6) for turn in range(turns)]
     inner_flats = [half - offset for half in halves]
@@ -143,7 +142,7 @@ def plan(width: float, spacing: float, inner_diameter: float, turns: int, cuts: 
     rule = tech.VIA_RULES["TopVia2"]
     depth = _ceil_grid(rows * rule.size + (rows - 1) * rule.space + 2 * max(rule.enclosure_below, rule.enclosure_above))
     marker_apothem = round(apothems[-1] + width / 2 + CLEARANCE, 6)
-    return Plan(apothems, halves, columns, marker_apothem, tech.snap(marker_apothem * TAN), depth)
+    return Plan(apothems, halves, columns, marker_apothem, tech.snap(marker_apothem * geometry.OCTAGON_TAN), depth)
 
 
 def least_inner_diameter(width: float, spacing: float, turns: int, cuts: int) -> float | None:

@@ -186,6 +186,11 @@ CUT_OHM = {
 }
 
 
+# PHYSICS
+MU0 = 4e-7 * math.pi  # H/m
+EPS0 = 8.8541878128e-12  # F/m
+
+
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 6)
 

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
