@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 SPIRAL_CELLS := $(basename $(notdir $(wildcard cells/spiral/spiral_*.toml)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build extract guard em coupling mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build extract guard em coupling route bypass mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
-all: build extract guard em coupling signoff
+all: build extract guard em coupling route bypass signoff
 
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
@@ -48,6 +48,20 @@ em: build
 coupling: build
 	@echo "make: spiral coupling check on $(SPIRAL_CELLS)"
 	@for cell in $(SPIRAL_CELLS); do $(PYTHON) -m phenix_tiles.coupling build/gds/$$cell.gds || exit 1; done
+
+route: build
+	@for gds in build/gds/hbt_array_*.gds; do \
+		cell=$$(basename $$gds .gds); \
+		echo "make: route netlist of $$cell"; \
+		$(PYTHON) -m phenix_tiles.route $$gds build/schematic/$$cell.spice --out build/route || exit 1; \
+	done
+
+bypass: build
+	@for gds in build/gds/hbt_array_*.gds; do \
+		cell=$$(basename $$gds .gds); \
+		echo "make: bypass check on $$cell"; \
+		$(PYTHON) -m phenix_tiles.bypass_check $$gds cells/hbt_array/$$cell.toml || exit 1; \
+	done
 
 # SIGNOFF
 signoff: $(addprefix signoff-,$(CONFIGS))

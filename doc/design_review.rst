@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by three reviewers, who each hunted one kind of
-failure. A second review read the plan and the specification again and found two more cases. This
+failure. A second review read the plan and the specification again and found two more cases, and a
+review of the plan's Release 2 part, before the output stage was started, found five more. This
 note keeps the project's table of those findings, with what the design does about each one and the
 test or run that covers it. A finding whose part is not built yet says so, and its rule stands in
 the part's row of signoff/pending until the part exists.
@@ -129,15 +130,16 @@ Second review
        route is invisible to gain, K, Psat and PAE, although a base inductance is regenerative in
        common base.
      - high
-     - The own extraction must give every RF, base-bypass, supply and ground route its partial
-       inductance, and the benches run on that netlist. The array itself needs a base bypass at
-       each row.
-     - The case holds. The base inductance study (``python3 studies/base_inductance/run.py``) puts
-       25 pH at the base of hbt_array_8 at the typical corner, which turns K negative at 28 GHz and
-       gives the collector a negative resistance into 50 ohm, while the Metal2 base route of
-       hbt_array_24 is about 223 pH to its farthest unit. The own extraction serves the spiral
-       cells and gives routes no inductance yet, so its rule stands in the plan:own_extraction row
-       of signoff/pending. The missing base bypass of the array stands in the plan:hbt_array row.
+     - Every unit of hbt_array has its own base bypass MIM to a TopMetal2 ground mesh. The route
+       extractor gives every route of a cell its series R and L in a netlist with the schematic's
+       interface, and the benches are to run on it.
+     - The case held on the first array. The first part of the base inductance study put 25 pH at
+       the base of hbt_array_8 and turned K negative at 28 GHz, while the Metal2 base route of
+       hbt_array_24 was about 223 pH to its farthest unit. Its second part
+       (``python3 studies/base_inductance/run.py route``) finds both power arrays with the bypass
+       unconditionally stable at their ports from 1 to 60 GHz at all three corners on the route
+       netlist. No signoff bench runs on the route netlist yet, which stands in the
+       plan:route_netlist row of signoff/pending.
    * - S2
      - The kick test for internal stability runs with no RF drive, when the class C auxiliary
        stage has no gain and a loop between the paths is open. A slow oscillation under drive
@@ -147,6 +149,74 @@ Second review
        turn-on to Psat, and the difference from an unkicked run must decay over several periods of
        the lowest frequency of concern.
      - Not built yet. The rule stands in the stability_k rows of signoff/pending.
+
+Release 2 review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - what the design does
+     - covered by
+   * - R12
+     - The route netlist may make each time point of a power transient 5 to 10 times dearer than
+       the schematic, because its inductance matrix is dense, so nine power runs alone could take
+       27 to 54 minutes of CI. The kick test was not in the budget.
+     - high
+     - Each route branch gets one lumped R and L. Mutual terms are kept only for the groups of
+       branches that a rule names as parallel within three widths, the kept matrix is checked
+       positive definite, and on hbt_array_24 the kept terms are compared with the full sum.
+     - ``tests/test_route.py`` (the rule just inside and outside three widths, the groups, a matrix
+       that is not positive definite), the report of ``make route``, the full-sum rows of the base
+       inductance study, and the timing of the route netlist in doc/studies/route_cost.rst.
+   * - R13
+     - One bypass per row leaves the end units of hbt_array_24 about 24 pH of Metal2 from the
+       MIM, where the first base inductance study found K negative from 10 pH, and no schematic
+       bench can see it.
+     - high
+     - A bypass MIM at every unit, its bottom plate reached from the base strip by a stack, its
+       top plate joined to the TopMetal2 ground mesh. The design file states a limit in pH on the
+       inductance from any base to its bypass, and RF routes have least widths of their own.
+     - ``make bypass`` reads 3.00 pH on every unit of the three arrays against the 10 pH limit,
+       and ``tests/test_bypass_check.py`` holds a base just under and just past its limit and a
+       missing bypass. The second part of the base inductance study runs both power arrays on
+       their route netlists, b fed through 25 ohm of rppd and the collector through spiral_300p.
+   * - R14
+     - A load-pull source matched at small signal to the class C auxiliary stage passes about 1 %
+       of the power at saturation and lifts the emitter about 3 V above the base in the off
+       half-cycle.
+     - high
+     - The main stage is to be driven from its large-signal conjugate and the auxiliary stage
+       from the source its branch presents, with the reverse emitter-base voltage printed and held
+       to the kit's rating.
+     - Waits for the load-pull bench (plan:loadpull) and the safe operating area check
+       (plan:soa).
+   * - R15
+     - With Magic keeping to capacitance in a cell with no MOS, routes have no resistance. A 100 um
+       emitter feed at its EM width is about 0.36 ohm in series with a 3 to 4 ohm input, 0.4 dB of
+       gain that no figure shows.
+     - medium
+     - Each route branch gets its R from the sheet resistance with its temperature coefficient and
+       the skin ladder of the inductor model, from the same code as its L. The erf routes have a
+       least width of 10 um of TopMetal1.
+     - The straight-bar test of ``tests/test_route.py`` against the bar formula and its DC
+       resistance by hand. ``make route`` gives the emitter feed of hbt_array_24 0.143 ohm at
+       28 GHz, 3.6 to 4.8 % of the input (doc/hbt_array.rst). The gain budget with the measured CB
+       gain at slow_hot waits for the load-pull bench.
+   * - R16
+     - At a 150 degree conduction angle a 32 mA fundamental needs 70.4 mA peak, 2.93 mA on each
+       of 24 emitters, over the 2.8 mA knee limit. The halved copy runs past the model card's range.
+     - medium
+     - The auxiliary array hbt_array_28 has 28 emitters, with a class C current table at 2.51 mA
+       an emitter.
+     - The generator's knee check, which ``test_emitter_peak_held_to_the_knee`` holds at 2.8 mA,
+       passes hbt_array_28 in ``make build``. Each stage's own Cdev in the combiner and the model's
+       range in the fault record wait for the output stage (output_stage rows,
+       plan:fault_aux_emitters).
 
 Findings from the work
 ----------------------
@@ -160,4 +230,15 @@ Findings from the work
   the whole current it is given. A mirror whose ground trunks were tied to the ring at both ends
   sent its emitter current around the 1 um Metal1 of the ring, and its ground now leaves on a spine
   of its own, tied to the ring once next to the port.
-
+- The route extractor's rule first kept only the pairs it names, and the matrix of hbt_array_24
+  came out indefinite, with a least eigenvalue of -2.0 pH, where the 24 um TopMetal2 ground strips
+  run beside the 10 um erf trunks. Branches the rule names together now share a group that keeps
+  every term among them, which holds the matrix positive definite wherever the full one is, and
+  parallel pieces close together average their term over a grid of filaments across their
+  sections instead of one centreline each.
+- With the bypass on every unit, b became a port that carries DC only, and the EM check takes the
+  bypass plates as the return of the bases' RF current. The narrowed-line fault used to narrow the
+  b spine, which now carries far less than it is drawn for, so the fault narrows the first piece
+  of a DC return row instead, whose width the router sets exactly.
+- The array's ground label sits on the TopMetal2 mesh, which reaches the guard ring through a full
+  stack, so the guard ring check now follows the ring's net up the whole metal stack.

@@ -39,6 +39,17 @@ How it works
   they only share its current, so leaving them out is on the safe side, and metal joined through
   diffusion alone fails as a network that does not connect.
 
+DC ports
+--------
+
+A port that carries DC only is named in the current table's top-level list ``dc_ports``, such as
+``dc_ports = ["b", "edc"]`` for an array whose base RF current returns through a bypass MIM at each
+unit. In a net whose label is a DC port and which holds capacitor plates, the rms solve takes those
+plates as its reference instead of the label, so the RF current of each pin comes from the plates
+and none of it from the port. The DC solve keeps the label. A DC port net without plates keeps its
+label for both solves. A ``dc_ports`` that is not a list of names, or that names a port no label
+marks, fails the check.
+
 Limits
 ------
 

@@ -21,6 +21,13 @@ SCHEMAS = {
         "ballast_ohm": float,
         "feed_width": float,
         "feed_length": float,
+        "bypass_width": float,
+        "bypass_length": float,
+        "bypass_limit_ph": float,
+        "collector_width": float,
+        "emitter_feed_width": float,
+        "base_width": float,
+        "ground_width": float,
         "ring_width": float,
         "currents": str,
     },
@@ -86,7 +93,7 @@ def _check(path: Path, table: dict, schema: dict, where: str = "") -> None:
             raise DesignError(f"{path}: unknown key {where}{key}")
 
 
-def _read(path: Path) -> dict:
+def read_toml(path: Path) -> dict:
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -98,7 +105,7 @@ def _read(path: Path) -> dict:
 
 def load(path) -> dict:
     path = Path(path)
-    table = _read(path)
+    table = read_toml(path)
     generator = table.get("generator")
     if generator not in SCHEMAS:
         raise DesignError(f"{path}: key generator is {generator!r}, not one of {sorted(SCHEMAS)}")
@@ -112,16 +119,17 @@ def load(path) -> dict:
 
 
 def load_currents(path) -> dict:
-    """Current table: a source note, and the DC, rms and peak current of each terminal with the device pins it flows in."""
+    """Current table: a source note, the DC, rms and peak current of each terminal with the device pins it
+    flows in, and the ports that carry DC only."""
     path = Path(path)
-    table = _read(path)
+    table = read_toml(path)
     if not isinstance(table.get("source"), str) or not table["source"].strip():
         raise DesignError(f"{path}: missing key source")
     terminals = table.get("terminal")
     if not isinstance(terminals, dict) or not terminals:
         raise DesignError(f"{path}: missing key terminal")
     for key in table:
-        if key not in ("source", "terminal"):
+        if key not in ("source", "terminal", "dc_ports"):
             raise DesignError(f"{path}: unknown key {key}")
     currents = {}
     peaks = {}
@@ -137,7 +145,13 @@ def load_currents(path) -> dict:
         pins[name] = list(entry["pins"])
         currents[name] = Current(float(entry["dc_ma"]), float(entry["rms_ma"]))
         peaks[name] = float(entry["peak_ma"])
-    return {"source": table["source"], "terminal": currents, "peak": peaks, "pins": pins, "path": path}
+    dc_ports = table.get("dc_ports", [])
+    if not isinstance(dc_ports, list) or not all(isinstance(port, str) and port for port in dc_ports):
+        raise DesignError(f"{path}: key dc_ports must list port names")
+    if len(set(dc_ports)) != len(dc_ports):
+        raise DesignError(f"{path}: key dc_ports names a port twice")
+    return {"source": table["source"], "terminal": currents, "peak": peaks, "pins": pins, "dc_ports": dc_ports,
+            "path": path}
 
 
 def require(currents: dict, *names: str) -> None:

@@ -5,14 +5,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .tech import LAYERS
+from .tech import LAYERS, METALS, VIAS
 
-LABEL_LAYERS = {  # label layer: the metal it names
-    "Metal1.text": "Metal1",
-    "Metal1.pin": "Metal1",
-    "Metal2.text": "Metal2",
-    "Metal2.pin": "Metal2",
-}
+LABEL_LAYERS = {f"{metal}.{kind}": metal for metal in METALS for kind in ("text", "pin")}  # label layer: its metal
 
 LISTED_DEVICES = 3  # misses named in a reason before the rest are counted
 
@@ -146,21 +141,24 @@ def _encloses(loop: Loop, devices: dict[str, db.Region]) -> bool:
 # CONNECTIVITY
 
 def _tied(flat: Flat, cuts: db.Region, ground: str) -> bool:
-    metal1 = flat.region("Metal1")
-    via1 = flat.region("Via1")
-    metal2 = flat.region("Metal2")
+    metals = {name: flat.region(name) for name in METALS}
+    vias = [flat.region(name) for name in VIAS]
 
-    # Grow the net from the ring's cuts until it stops changing.
-    net = {"Metal1": metal1.interacting(cuts), "Metal2": db.Region()}
+    # Grow the net from the ring's cuts up the whole stack until it stops changing.
+    net = {name: db.Region() for name in METALS}
+    net["Metal1"] = metals["Metal1"].interacting(cuts)
     while True:
-        vias = via1.interacting(net["Metal1"]) + via1.interacting(net["Metal2"])
-        grown_metal2 = metal2.interacting(vias) + net["Metal2"]
-        grown_metal1 = metal1.interacting(vias) + net["Metal1"]
-        grown_metal1.merge()
-        grown_metal2.merge()
-        if grown_metal1.area() == net["Metal1"].area() and grown_metal2.area() == net["Metal2"].area():
+        grown = {name: region.dup() for name, region in net.items()}
+        for index, via in enumerate(vias):
+            lower, upper = METALS[index], METALS[index + 1]
+            joined = via.interacting(net[lower]) + via.interacting(net[upper])
+            grown[lower] += metals[lower].interacting(joined)
+            grown[upper] += metals[upper].interacting(joined)
+        for region in grown.values():
+            region.merge()
+        if all(grown[name].area() == net[name].area() for name in METALS):
             break
-        net = {"Metal1": grown_metal1, "Metal2": grown_metal2}
+        net = grown
 
     wanted = ground.casefold()
     for layer, metal in LABEL_LAYERS.items():

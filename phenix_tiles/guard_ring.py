@@ -46,10 +46,13 @@ def draw_ring(
     cell: db.Cell,
     inner: db.DBox,
     width: float = 1.0,
-    net: str = "gnd",
+    net: str | None = "gnd",
     clearance: float = 1.0,
 ) -> db.DBox:
-    """Draw a contacted p+ substrate ring around inner (um) and return the box it covers."""
+    """Draw a contacted p+ substrate ring around inner (um) and return the box it covers.
+
+    With net None the ring gets no label, for a cell that labels its ground elsewhere.
+    """
     width = snap(width)
     clearance = snap(clearance)
     if width < MIN_WIDTH:
@@ -89,7 +92,8 @@ def draw_ring(
 
     # METAL1 AND LABEL
     cell.shapes(layer("Metal1")).insert(_ring(outer, hole))
-    label = db.DText(net, db.DTrans(db.DVector(snap(centre.center().x), centre.bottom)))
-    cell.shapes(layer("Metal1.text")).insert(label)
+    if net is not None:
+        label = db.DText(net, db.DTrans(db.DVector(snap(centre.center().x), centre.bottom)))
+        cell.shapes(layer("Metal1.text")).insert(label)
 
     return implant_outer

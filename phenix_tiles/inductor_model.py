@@ -128,6 +128,24 @@ def ac_resistance(w, s, d, turns, hz: float) -> float:
     return topmetal2 * factors[0] + topmetal1 * factors[1] + via
 
 
+def skin_ladder(first: float, second: float, hz: float = DESIGN_HZ) -> tuple[float, float]:
+    """Skin resistance and the inductance across it that put a series R on given rises over its DC value
+    at hz and 2 hz.
+
+    The skin resistance R1 sits across L1 and in series with R0 and the rest of L, which rises
+    from R0 towards R0 + R1 with one pole, so the rise at 2 hz lies between 1 and 4 times the one at hz.
+    """
+    if not first > 0 or not math.isfinite(second):
+        raise InductorError(f"skin rise of {first!r} ohm at {hz / 1e9:g} GHz is not a positive number")
+    ratio = second / first
+    if not 1 < ratio < 4:
+        raise InductorError(f"skin rise from {hz / 1e9:g} to {2 * hz / 1e9:g} GHz is {ratio:.3f}, "
+                            "outside the one-pole ladder's 1 to 4")
+    corner = (4 - ratio) / (4 * (ratio - 1))  # (f / fc)^2 at hz
+    resistance = first * (1 + corner) / corner
+    return resistance, resistance * math.sqrt(corner) / (2 * math.pi * hz)
+
+
 def model(w, s, d, turns, temperature: float = tech.T0_C) -> Model:
     w, s, d, turns = checked_geometry(w, s, d, turns)
     if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not math.isfinite(temperature):
@@ -139,18 +157,10 @@ def model(w, s, d, turns, temperature: float = tech.T0_C) -> Model:
     dc = topmetal2 + topmetal1 + via
     tc = (topmetal2 * tech.SHEET_TC_PPM["TopMetal2"] + topmetal1 * tech.SHEET_TC_PPM["TopMetal1"]) * 1e-6 / dc
 
-    # Skin ladder. The skin resistance R1 sits across L1 and in series with R0 and the rest of
-    # L, which rises from R0 towards R0 + R1 with one pole. R1 and L1 put R(f) on the shell
-    # curve at the carrier and at its second harmonic, and L1 comes off the series L so the
-    # inductance at DC stays the current-sheet value.
-    first = ac_resistance(w, s, d, turns, DESIGN_HZ) - dc
-    second = ac_resistance(w, s, d, turns, 2 * DESIGN_HZ) - dc
-    ratio = second / first
-    if not 1 < ratio < 4:
-        raise InductorError(f"skin rise from 28 to 56 GHz is {ratio:.3f}, outside the one-pole ladder's 1 to 4")
-    corner = (4 - ratio) / (4 * (ratio - 1))  # (f / fc)^2 at the carrier
-    skin_resistance = first * (1 + corner) / corner
-    skin_inductance = skin_resistance * math.sqrt(corner) / (2 * math.pi * DESIGN_HZ)
+    # Skin ladder. R1 and L1 put R(f) on the shell curve at the carrier and at its second
+    # harmonic, and L1 comes off the series L so the inductance at DC stays the current-sheet value.
+    skin_resistance, skin_inductance = skin_ladder(ac_resistance(w, s, d, turns, DESIGN_HZ) - dc,
+                                                   ac_resistance(w, s, d, turns, 2 * DESIGN_HZ) - dc)
     if skin_inductance >= inductance:
         raise InductorError("the skin ladder needs more inductance than the spiral has")
 

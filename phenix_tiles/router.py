@@ -65,14 +65,18 @@ class Router:
     # WIRES
 
     def segment(self, net: str, layer: str, start: tuple, end: tuple, current: Current,
-                width: float | None = None, name: str = "", extend: bool = True) -> db.DBox:
-        """Straight Manhattan wire from start to end, extended by half its width at both ends unless told not to."""
+                width: float | None = None, name: str = "", extend: bool = True,
+                min_width: float = 0.0) -> db.DBox:
+        """Straight Manhattan wire from start to end, extended by half its width at both ends unless told not to.
+
+        Without a width the wire takes the larger of its current's width and min_width.
+        """
         (x1, y1), (x2, y2) = start, end
         if x1 != x2 and y1 != y2:
             raise RouteError(f"net {net}: segment {name or (start, end)} on {layer} is not Manhattan")
         needed = tech.width_for_current(layer, current.design_ma)
         if width is None:
-            width = needed
+            width = max(needed, tech.snap(min_width))
         elif tech.line_capacity_ma(layer, width) < current.design_ma - 1e-9:
             raise RouteError(
                 f"net {net}: segment {name or (start, end)} on {layer} is {width:g} um wide "
@@ -92,7 +96,7 @@ class Router:
 
     def trunk(self, net: str, layer: str, axis: str, at: float, feed: float,
               taps: list[tuple[float, Current]], name: str = "",
-              width: float | None = None) -> list[db.DBox]:
+              width: float | None = None, min_width: float = 0.0) -> list[db.DBox]:
         """Tapered trunk along x or y at coordinate `at`, fed at `feed`.
 
         Each piece carries the sum of the taps beyond it, seen from the feed, and is sized for that sum.
@@ -111,7 +115,7 @@ class Router:
                 start = (position, at) if axis == "x" else (at, position)
                 end = (coordinate, at) if axis == "x" else (at, coordinate)
                 boxes.append(self.segment(net, layer, start, end, current, piece_width,
-                                          f"{name}.{'+' if side > 0 else '-'}{index}"))
+                                          f"{name}.{'+' if side > 0 else '-'}{index}", min_width=min_width))
                 position = coordinate
         return boxes
 

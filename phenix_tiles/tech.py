@@ -165,8 +165,14 @@ SHEET_OHM = {
     "TopMetal2": 0.011,
 }
 
-# Section 2.13, temperature coefficients of the sheet resistances, ppm/K about T0 = 27 C.
+# Section 2.13, temperature coefficients of the sheet resistances, ppm/K about T0 = 27 C. The via
+# resistances have no coefficient there and get none.
 SHEET_TC_PPM = {
+    "Metal1": 3400.0,
+    "Metal2": 3500.0,
+    "Metal3": 3500.0,
+    "Metal4": 3500.0,
+    "Metal5": 3500.0,
     "TopMetal1": 3700.0,
     "TopMetal2": 3800.0,
 }

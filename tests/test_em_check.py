@@ -340,3 +340,53 @@ def test_spiral_winding_held_to_its_width(tmp_path, milliamps, passed):
     assert worst.what == "inductor2 winding"
     assert worst.utilisation == pytest.approx(milliamps / 105.0)
     assert report.passed is passed
+
+
+# DC PORTS
+
+def base_with_bypass(top):
+    """npn13G2 at the origin whose base reaches label b on a 0.5 um Metal1 trunk, and whose base plate
+    climbs to Metal5 on the bottom plate of a 10 x 10 um bypass MIM; the top plate goes to label gnd."""
+    layout = top.layout()
+    transistor = kit.device(layout, "npn13G2", Nx=1)
+    top.insert(db.DCellInstArray(transistor.cell_index(), db.DTrans()))
+    draw(top, "Metal1", -0.975, -6.5, 2.825, -1.02)
+    draw(top, "Metal1", -10.975, -2.0, -0.975, -1.5)
+    label(top, "Metal1", "b", -10.9, -1.75)
+
+    # stack to Metal5
+    for lower, via in zip(tech.METALS[:4], tech.VIAS[:4]):
+        if lower != "Metal1":
+            draw(top, lower, -0.6, -6.5, 2.4, -3.5)
+        via_array(top, via, 0.9, -5.0, 5, 5)
+    draw(top, "Metal5", -0.6, -8.0, 2.4, -3.5)
+
+    bypass = kit.device(layout, "cmim", w="10u", l="10u")
+    top.insert(db.DCellInstArray(bypass.cell_index(), db.DTrans(db.DVector(-4.0, -18.0))))
+    draw(top, "TopMetal1", 0.0, -20.0, 2.0, -17.5)
+    label(top, "TopMetal1", "gnd", 1.0, -19.5)
+
+
+@pytest.mark.parametrize("name, trunk, passed", [
+    ("bypass_base", 4.0 / 0.5, False),  # both 2 mA rms sinks fed through the trunk
+    ("bypass_base_dc", 0.017 / 0.5, True),  # the bypass feeds the base, the trunk carries the base DC
+])
+def test_dc_port_takes_no_rf_current_past_a_bypass(top, tmp_path, name, trunk, passed):
+    base_with_bypass(top)
+    report = em_check.check(write(top, tmp_path), table(name))
+    assert not report.messages(), report.messages()
+    line = [item for item in report.nets["b"].items if item.what == "Metal1 segment" and item.x < -1.0]
+    assert max(item.utilisation for item in line) == pytest.approx(trunk)
+    assert report.passed is passed
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bypass_ports_garbled", "key dc_ports must list port names"),
+    ("bypass_ports_number", "key dc_ports must list port names"),
+    ("bypass_port_unknown", "table names DC port bias, which labels no net"),
+])
+def test_bad_dc_ports_fail(top, tmp_path, name, message):
+    base_with_bypass(top)
+    report = em_check.check(write(top, tmp_path), table(name))
+    assert not report.passed
+    assert any(message in text for text in report.messages()), report.messages()

@@ -110,6 +110,35 @@ def test_untied_ring_fails(tmp_path, label):
     assert result.reason == "ring not tied to label gnd"
 
 
+def _stack(layout, top, box, up_to):
+    # One cut of every via from Metal1 up to the metal named, each landing 2 um square.
+    levels = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    vias = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+    sizes = [0.19, 0.19, 0.19, 0.19, 0.42, 0.9]
+    centre = box.center()
+    for index in range(levels.index(up_to) + 1):
+        _shapes(layout, top, levels[index]).insert(box)
+        if index < levels.index(up_to):
+            half = sizes[index] / 2
+            cut = db.DBox(centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+            _shapes(layout, top, vias[index]).insert(cut)
+
+
+@pytest.mark.parametrize("joined, ok", [(True, True), (False, False)], ids=["stacked", "apart"])
+def test_ring_tied_through_the_stack_to_a_top_label(tmp_path, joined, ok):
+    # The label sits on TopMetal2 at the top of a full stack, which lands on the ring or beside it.
+    layout, top, _, outer = _ringed_npn()
+    _shapes(layout, top, "Metal1.text").clear()
+    left = outer.left if joined else outer.right + 3.0
+    box = db.DBox(left, outer.bottom, left + 2.0, outer.bottom + 2.0)
+    _stack(layout, top, box, "TopMetal2")
+    _shapes(layout, top, "TopMetal2.text").insert(db.DText("gnd", db.DTrans(box.center() - db.DPoint())))
+
+    result = _check(_write(layout, tmp_path / "stack.gds"))
+    assert result.ok is ok
+    assert result.reason == ("" if ok else "ring not tied to label gnd")
+
+
 def test_cell_without_ring_fails(tmp_path):
     layout, _, _ = _cell(("npn13G2", NPN, 0.0))
     result = _check(_write(layout, tmp_path / "bare.gds"))

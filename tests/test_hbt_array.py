@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from helpers import build_cells, instance_names, port_labels, read_top
@@ -55,6 +56,25 @@ def test_emitter_peak_held_to_the_knee(peak_ma, refused):
         hbt_array.check(table)
 
 
+@pytest.mark.parametrize("key, value", [("bypass_width", 1.1), ("bypass_length", 810.0), ("feed_width", 1.1)])
+def test_mim_outside_the_kit_limits_is_refused(key, value):
+    # 1.1 um is under MIM.a, and 7 x 810 um is over the 5625 um2 of MIM.g.
+    table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), **{key: value})
+    with pytest.raises(design.DesignError, match="outside the kit's MIM limits"):
+        hbt_array.check(table)
+
+
+@pytest.mark.parametrize("base_width, refused", [(1.3, False), (1.31, True)])
+def test_base_stack_held_to_the_base_width(base_width, refused):
+    # The stack from the base into the bypass is 1.3 um wide, from x = -2.6 to the plate edge at -1.3.
+    table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), base_width=base_width)
+    if refused:
+        with pytest.raises(design.DesignError, match="narrower than key base_width"):
+            hbt_array.check(table)
+    else:
+        hbt_array.check(table)
+
+
 def test_missing_terminal_is_refused():
     table = design.load(ROOT / "cells/hbt_array/hbt_array_8.toml")
     terminals = {k: v for k, v in table["currents"]["terminal"].items() if k != "base"}
@@ -84,6 +104,16 @@ def test_every_emitter_has_a_dc_return_and_an_rf_feed(built, path):
         assert [line[1] for line in feeds] == ["erf"]  # top plate first
 
 
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_every_unit_has_a_base_bypass_to_ground(built, path):
+    table = design.load(path)
+    lines = parse((built / "schematic" / f"{table['cell']}.spice").read_text())
+    bypasses = [line for line in lines if line[3] == "cap_cmim" and line[2] == "b"]
+    assert len(bypasses) == table["units"]
+    assert {line[1] for line in bypasses} == {"gnd"}  # top plate on the RF ground
+    assert {line[4] for line in bypasses} == {f"w={table['bypass_width']}e-6"}
+
+
 # LAYOUT
 
 @pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
@@ -92,8 +122,18 @@ def test_layout_holds_each_unit_and_labels_every_port(built, path):
     gds = built / "gds" / f"{table['cell']}.gds"
     layout, top = read_top(gds)
     assert top.name == table["cell"]
-    assert instance_names(gds) == sorted(["npn13G2", "rppd", "cmim"] * table["units"])
+    assert instance_names(gds) == sorted(["npn13G2", "rppd", "cmim", "cmim"] * table["units"])
     assert port_labels(gds) == set(hbt_array.PORTS)
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_ground_mesh_needs_no_slits(built, path):
+    # The layout rules ask for slits in metal wider than 30 um; no 30 um square fits in the mesh.
+    table = design.load(path)
+    layout, top = read_top(built / "gds" / f"{table['cell']}.gds")
+    mesh = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["TopMetal2"]))).merged()
+    assert not mesh.is_empty()
+    assert mesh.sized(-round(15.0 / layout.dbu)).is_empty()
 
 
 def test_report_states_ballast_and_feed(built):
@@ -101,3 +141,5 @@ def test_report_states_ballast_and_feed(built):
     assert re.search(r'"ballast_ohm": 40.0', report)
     # 14 x 24 um at 1.5 fF/um2 and 40 aF/um of perimeter
     assert re.search(r'"feed_pf": 0.507', report)
+    # 7 x 24 um: 252 fF of area and 2.5 fF of perimeter
+    assert re.search(r'"bypass_pf": 0.254', report)

@@ -7,5 +7,12 @@ ballast_length = 0.5
 ballast_ohm = 40.0
 feed_width = 10.0
 feed_length = 12.0
+bypass_width = 5.0
+bypass_length = 12.0
+bypass_limit_ph = 10.0
+collector_width = 2.0
+emitter_feed_width = 4.0
+base_width = 1.3
+ground_width = 5.0
 ring_width = 1.0
 currents = "unit_2e.currents.toml"

@@ -6,8 +6,9 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 
 | cell | design file | what it is | note |
 |---|---|---|---|
-| hbt_array_8 | cells/hbt_array/hbt_array_8.toml | four npn13G2 units of two emitters, each with its own rppd DC ballast and cap_cmim RF feed | doc/hbt_array.rst |
+| hbt_array_8 | cells/hbt_array/hbt_array_8.toml | four npn13G2 units of two emitters, each with its own rppd DC ballast, cap_cmim RF feed and cap_cmim base bypass to a TopMetal2 RF ground mesh | doc/hbt_array.rst |
 | hbt_array_24 | cells/hbt_array/hbt_array_24.toml | the same with twelve units, the main stage of the PA | doc/hbt_array.rst |
+| hbt_array_28 | cells/hbt_array/hbt_array_28.toml | the same with fourteen units, the class C auxiliary stage | doc/hbt_array.rst |
 | mirror_8 | cells/mirror/mirror_8.toml | 1:8 npn13G2 bias mirror with 1 kohm rppd degeneration, common centroid in a ring of dummies | doc/mirror.rst |
 | mim_array_124 | cells/mim_array/mim_array_124.toml | 1:2:4 cap_cmim trim array on a shared bottom plate, common centroid | doc/mim_array.rst |
 | mim_array_bypass | cells/mim_array/mim_array_bypass.toml | 2.07 pF cap_cmim base bypass of a common-base stage | doc/mim_array.rst |
@@ -17,15 +18,17 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 
 Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (doc/em_check.rst).
 
+The route extractor reads a built cell's GDS and schematic and writes a netlist of the same subcircuit that gives every route its series R, with its temperature coefficient and skin effect, and its L with the mutual terms its rule keeps (doc/route_extractor.rst). The bypass check reads the inductance from every base of an array to its bypass plate back from the GDS and holds it to the design file's limit.
+
 ## Studies
 
 | study | note | code |
 |---|---|---|
 | back-off bandwidth of the Doherty output network, after the broadband Doherty review (Section II-A) | doc/bandwidth_study.rst | phenix_tiles/doherty.py |
 | lumped quarter-wave values of the CB Doherty paper (Sections II and IV-B) | tests/test_paper_values.py | phenix_tiles/doherty.py |
-| base inductance of a common-base array | doc/studies/base_inductance.rst | studies/base_inductance |
+| base inductance of a common-base array, before and after the distributed bypass | doc/studies/base_inductance.rst | studies/base_inductance |
 
-The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds. Nothing else uses it.
+The studies run in the project's Python environment, so their commands, such as `python3 studies/base_inductance/run.py route`, are given with `.venv/bin/activate` sourced after `make setup`. The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds. Nothing else uses it.
 
 ## Tools
 
@@ -42,9 +45,9 @@ make        # Python environment, every layout and netlist from source, own chec
 make test   # the tests
 ```
 
-`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the route netlist of every array, into build/route), `make bypass` (the base bypass check of every array), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
 
-CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
+CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs our own checks and the route extractor, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
 
 ## Sign-off
 
@@ -74,4 +77,4 @@ Each fault is a patch under tests/faults that signoff plants in a copy of the pr
 |---|---|---|
 | collector line shorted | collector_short.patch | lvs |
 | guard ring removed in the generator | guard_ring_removed.patch | `make guard` |
-| a router line narrowed below its current limit | em_narrow.patch | `make em` |
+| a DC return row narrowed below its current limit by the router | em_narrow.patch | `make em` |
