@@ -1,0 +1,1 @@
+* The made-up feeds above use no inductor2.
