@@ -171,8 +171,11 @@ Release 2 review
        branches that a rule names as parallel within three widths, the kept matrix is checked
        positive definite, and on hbt_array_24 the kept terms are compared with the full sum.
      - ``tests/test_route.py`` (the rule just inside and outside three widths, the groups, a matrix
-       that is not positive definite), the report of ``make route``, the full-sum rows of the base
-       inductance study, and the timing of the route netlist in doc/studies/route_cost.rst.
+       that is not positive definite), the report of ``make route``, and the rows of the base
+       inductance study with every and with no mutual term. The case holds, and worse than the
+       review feared: ``python3 studies/route_cost/run.py`` times the route netlist of hbt_array_24
+       at 577 times the schematic a time point (doc/studies/route_cost.rst). No bench of the stage
+       runs on the route netlist until that is mended, which stands in the plan:route_netlist row.
    * - R13
      - One bypass per row leaves the end units of hbt_array_24 about 24 pH of Metal2 from the
        MIM, where the first base inductance study found K negative from 10 pH, and no schematic
@@ -242,3 +245,15 @@ Findings from the work
   of a DC return row instead, whose width the router sets exactly.
 - The array's ground label sits on the TopMetal2 mesh, which reaches the guard ring through a full
   stack, so the guard ring check now follows the ring's net up the whole metal stack.
+- The route netlist of hbt_array_24 keeps 9,541 mutual terms, nearly all of them, and ngspice spends
+  nearly all of a power transient factoring the matrix they fill: 204 ms a time point against
+  0.353 ms for the schematic, and 15 ms under the KLU solver. The output stage's CI transients would
+  take some 1,800 minutes on two cores. Dropping the terms costs only 1.2 ms a point, but then the
+  least K of the array falls from 1.30 to 0.87, because the coupling between the ground mesh and
+  the routes beside it shortens the ground path. The plan's route netlist in command benches so
+  needs a sparser form of the coupling that keeps this term before it serves the stage's
+  transients.
+- At the same base voltage the route netlist of hbt_array_24 idles at 8.03 mA against 9.60 mA on
+  the schematic and gives 2.1 dB less output in the power transient of the route cost study. The
+  resistance of the DC return routes adds to the ballast, so the stage's bias has to be set on the
+  route netlist, as the base inductance study's bias search already does.

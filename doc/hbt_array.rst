@@ -157,3 +157,6 @@ Limits of the present cell
   currents.
 - The stage's ground plane is not drawn yet, so how well the input and output returns reach the
   mesh is still open.
+- The DC return routes add to the ballast. At the same base voltage the route netlist of
+  hbt_array_24 idles at 8.03 mA against 9.60 mA on the schematic (doc/studies/route_cost.rst), so
+  the stage's bias has to be set on the route netlist.

@@ -19,8 +19,8 @@ Use
    make route
 
 ``make route`` runs it on every built hbt_array cell. ``--cell NAME`` picks a cell other than the
-single top cell, and ``--mutual all`` writes every mutual term between branches instead of those
-the rule below keeps, for comparison runs.
+single top cell. ``--mutual all`` writes every mutual term between branches instead of those the
+rule below keeps, and ``--mutual none`` writes none, both for comparison runs.
 
 ================  ==============================================================================
 output            content
@@ -51,7 +51,8 @@ metals.
 - Dead ends carry no current and are left out. A piece whose two ends a join without length
   shorts, such as a strip that touches one pin at two points, is left out too.
 - A ring with no end node gets one, and a chain that comes back to its start is split in the
-  middle, so the guard ring becomes two branches between its label and the far side.
+  middle, so the guard ring becomes two branches between the point where it joins its net and the
+  far side.
 - Pins or labels that meet only through diffusion fail the run, as the route cannot be traced in
   metal.
 
@@ -66,7 +67,8 @@ upper's, with the group's box as its section.
 The L of a branch is its partial self inductance, the Grover and Rosa bar value of each piece plus
 the filament mutual term of every pair of its pieces, signed by the direction of the current along
 the branch. This is the code of the spiral model (phenix_tiles/inductor_model.py), and pieces at
-right angles have no mutual term.
+right angles have no mutual term. Parallel pieces close together take the mean over a grid of
+filaments across their sections, as described under mutual terms below.
 
 Resistance
 ----------
@@ -225,7 +227,11 @@ Known limits
 - The filament grid takes the current as uniform over a section, which a wide conductor at 28 GHz
   does not quite have.
 - On the arrays the groups of the rule take in nearly every branch, so their netlists carry nearly
-  the full matrix and the rule saves little there.
+  the full matrix and the rule saves little there. In a power transient that matrix makes the route
+  netlist of hbt_array_24 577 times dearer a time point than the schematic
+  (doc/studies/route_cost.rst), while without any mutual term its least K falls from 1.30 to 0.87
+  (doc/studies/base_inductance.rst). A sparser rule that keeps the coupling of the ground mesh to
+  the routes beside it is still to be found.
 - The rule names no pair of collinear pieces of neighbouring branches, which do not overlap along
   their axis, unless a group joins them. The report of each cell gives what the neglected terms
   change on its port impedances.

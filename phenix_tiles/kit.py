@@ -26,6 +26,14 @@ def kit_root(kit: str = KIT) -> str:
     return path
 
 
+def spiceinit(kit: str = KIT) -> str:
+    """The kit's ngspice start-up file, which every deck of ours gets a copy of beside it."""
+    path = os.path.join(kit_root(kit), "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(path):
+        raise KitError(f"kit {kit} has no ngspice .spiceinit")
+    return path
+
+
 _loaded = False
 
 

@@ -490,7 +490,7 @@ def ngspice(name: str, deck: str) -> str:
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     shutil.copy(MODEL, folder / MODEL.name)
-    shutil.copy(Path(kit.kit_root()) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     log = folder / "ngspice.log"
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK=kit.KIT),

@@ -323,7 +323,7 @@ def run_ngspice(folder: Path, deck: str) -> str:
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     (folder / "run.sp").write_text(deck)
-    shutil.copy(Path(kit.kit_root()) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK=kit.KIT),
                             capture_output=True, text=True, timeout=120)
     text = result.stdout + result.stderr

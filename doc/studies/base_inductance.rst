@@ -222,6 +222,16 @@ Below its table, ``python3 studies/base_inductance/run.py route`` prints the ope
 - The bias search ends at 9.6003 mA with ``Vref`` at 0.891843 V, and the op of the sp run prints 9.6003 mA. Node edc sits 12.728 mV above ground. The inductor2 model gives spiral_600p 1.324 ohm at DC (0.911 ohm of TopMetal2, 0.046 ohm of TopMetal1 and 0.367 ohm of TopVia2), so 9.612 mA leave the emitters. That matches the 9.6003 mA of collector and 0.0116 mA of base current to 0.01 %.
 - At 28 GHz the run prints S11 = -0.76056 + 0.16072j, S12 = 0.03479 + 0.01625j, S21 = 1.52461 - 0.14397j and S22 = 0.88758 + 0.14161j. They give ``|S11|^2`` = 0.6043, ``|S22|^2`` = 0.8079, ``|S12 S21|`` = 0.05880 and ``|delta|^2`` = 0.5675, so K = (1 - 0.6043 - 0.8079 + 0.5675) / (2 x 0.05880) = 1.321, as the table has it. Renormalised to 50 ohm at both ports, K is again 1.32144.
 
+Cost of the route netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small-signal runs above take seconds, but the route netlist is far dearer in a power transient.
+``python3 studies/route_cost/run.py`` runs hbt_array_24 for 1,000 cycles at 28 GHz with a 1 ps
+maximum step on both netlists in one invocation. The route netlist costs 204 ms a time point
+against 0.353 ms for the schematic, a ratio of 577, nearly all of it in factoring the matrix that
+its 9,541 K lines fill. doc/studies/route_cost.rst gives the runs and what they mean for the CI
+budget of the output stage.
+
 What follows for the design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -15,6 +15,8 @@ import klayout.db as db
 import numpy as np
 import skrf
 
+from phenix_tiles import kit
+
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = Path(__file__).resolve().parent
 RUNS = ROOT / "build" / "studies" / "base_inductance"
@@ -162,13 +164,10 @@ def build_cells() -> Path:
 
 
 def spiceinit() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise StudyError(f"kit {KIT} has no ngspice .spiceinit under $PDK_ROOT")
-    return path
+    try:
+        return Path(kit.spiceinit(KIT))
+    except kit.KitError as error:
+        raise StudyError(str(error)) from None
 
 
 def shown(path: Path) -> Path:

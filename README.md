@@ -27,6 +27,7 @@ The route extractor reads a built cell's GDS and schematic and writes a netlist 
 | back-off bandwidth of the Doherty output network, after the broadband Doherty review (Section II-A) | doc/bandwidth_study.rst | phenix_tiles/doherty.py |
 | lumped quarter-wave values of the CB Doherty paper (Sections II and IV-B) | tests/test_paper_values.py | phenix_tiles/doherty.py |
 | base inductance of a common-base array, before and after the distributed bypass | doc/studies/base_inductance.rst | studies/base_inductance |
+| cost of the route netlist in a power transient | doc/studies/route_cost.rst | studies/route_cost |
 
 The studies run in the project's Python environment, so their commands, such as `python3 studies/base_inductance/run.py route`, are given with `.venv/bin/activate` sourced after `make setup`. The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds. Nothing else uses it.
 
