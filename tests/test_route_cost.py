@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -283,3 +284,18 @@ def test_bias_within_tolerance(ma):
 def test_bias_off_target_fails(ma):
     with pytest.raises(study.StudyError):
         study.check_bias(ma)
+
+
+@pytest.mark.parametrize("route_first, fresh", [(True, False), (False, True)], ids=["stale", "fresh"])
+def test_route_netlist_older_than_its_layout_fails(tmp_path, route_first, fresh):
+    gds, route = tmp_path / "cell.gds", tmp_path / "cell.spice"
+    first, second = (route, gds) if route_first else (gds, route)
+    first.write_text("first")
+    os.utime(first, (1_000_000, 1_000_000))
+    second.write_text("second")
+    os.utime(second, (2_000_000, 2_000_000))
+    if fresh:
+        study.check_fresh(gds, route)
+    else:
+        with pytest.raises(study.StudyError, match="older than its GDS"):
+            study.check_fresh(gds, route)

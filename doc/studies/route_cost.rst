@@ -73,7 +73,9 @@ is enough to measure their cost per point but not to settle the stage.
 - The route netlist under ngspice's KLU solver (``.options klu``), which the kit's .spiceinit
   leaves off.
 
-The schematic runs a second time at the end, so that the spread between two equal runs shows. The
+The runner reads the netlists that ``make build route`` leaves in build/ and fails when the route
+netlist is older than its GDS. The schematic runs a second time at the end, so that the spread
+between two equal runs shows. The
 runner prints the load average of the machine before each run. Each run has its own folder under
 ``build/studies/route_cost``.
 

@@ -370,7 +370,7 @@ def with_bypass_rppd(text: str, w_um: float, l_um: float) -> str:
 class Case:
     cell: str
     corner: Corner
-    netlist: str  # SCHEMATIC, ROUTE, ROUTE_ALL or FALLBACK
+    netlist: str  # SCHEMATIC, ROUTE, ROUTE_ALL, ROUTE_NONE or FALLBACK
     path: Path
 
     @property

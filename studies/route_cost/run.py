@@ -319,6 +319,12 @@ def extract_every_mutual(gds: Path, schematic: Path) -> Path:
     return netlist
 
 
+def check_fresh(gds: Path, route: Path) -> None:
+    """A route netlist older than its layout describes a layout that is gone."""
+    if route.stat().st_mtime < gds.stat().st_mtime:
+        raise StudyError(f"{route.name} in build/route is older than its GDS, run make route first")
+
+
 def reached(end: float, stop: float) -> bool:
     """Whether a run got to its stop time; ngspice rounds the stop time it is given to six digits."""
     return end >= stop * (1 - STOP_TOLERANCE)
@@ -430,6 +436,7 @@ def main() -> int:
         for path in inputs.values():
             if not path.is_file():
                 raise StudyError(f"{path.relative_to(ROOT)} is missing, run make build route first")
+        check_fresh(inputs["gds"], inputs["route"])
         template = (STUDY / DECK).read_text()
         settings = parameters(template, ("frequency", "cycles", "pav_dbm", "rsource", "rload"))
 
