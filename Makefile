@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 SPIRAL_CELLS := $(basename $(notdir $(wildcard cells/spiral/spiral_*.toml)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build extract guard em coupling route bypass mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build extract guard em coupling route bypass loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
 all: build extract guard em coupling route bypass signoff
 
@@ -18,7 +18,7 @@ setup: $(SETUP)
 $(SETUP):
 	python3.11 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q -e ".[test]"
+	$(PYTHON) -m pip install -q -e ".[test,plot]"
 	touch $@
 
 # BUILD
@@ -62,6 +62,17 @@ bypass: build
 		echo "make: bypass check on $$cell"; \
 		$(PYTHON) -m phenix_tiles.bypass_check $$gds cells/hbt_array/$$cell.toml || exit 1; \
 	done
+
+# LOAD-PULL
+# Each load point runs in its own folder under build/loadpull, on as many cores as the machine has.
+loadpull: build extract
+	@echo "make: load-pull of both CB stages at three corners"
+	$(PYTHON) -m phenix_tiles.loadpull
+	$(PYTHON) doc/plot_loadpull.py
+
+loadpull-short: build extract
+	@echo "make: short load-pull of the main stage at the typical corner"
+	$(PYTHON) -m phenix_tiles.loadpull --short --stage main --corner typical --out build/loadpull_short
 
 # SIGNOFF
 signoff: $(addprefix signoff-,$(CONFIGS))

@@ -1,0 +1,656 @@
+import argparse
+import cmath
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import kit
+from .large_signal import (MeasureError, Step, am_pm_deg, average, best, conduction_deg, dbm, load_line_w,
+                           measure_step, read_raw, saturation)
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "benches" / "loadpull.toml"
+DECK = ROOT / "benches" / "loadpull.sp"
+LIMITS = ROOT / "signoff" / "output_stage.limits.toml"
+INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
+CORNERS = ("typical", "slow_hot", "fast_cold")
+STAGES = ("main", "aux")
+NGSPICE = ("ngspice", "-b")
+HAND_AGREEMENT_DB = 1.5  # a factor of 2 in power is 3 dB
+EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CONFIGURATION
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    hbt: str
+    res: str
+    cap: str
+    temp: float
+    vdd: float
+
+
+def read_config(path: Path = CONFIG) -> dict:
+    if not path.is_file():
+        raise BenchError(f"no bench configuration {path.name}")
+    try:
+        config = tomllib.loads(path.read_text())
+        for key in ("frequency_hz", "available_dbm", "grid_size", "grid_step", "reference_ohm", "peak_emitter_ma",
+                    "stage", "rating"):
+            config[key]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
+    missing = [stage for stage in STAGES if stage not in config["stage"]]
+    if missing:
+        raise BenchError(f"{path.name} has no stage {', '.join(missing)}")
+    return config
+
+
+def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
+    """The specification's corners, as the sections of the kit's corner libraries they name."""
+    if not path.is_file():
+        raise BenchError(f"no limits file {path.name}")
+    try:
+        corners = {entry["name"]: Corner(entry["name"], f"hbt_{entry.get('hbt', 'typ')}",
+                                         f"res_{entry.get('res', 'typ')}", f"cap_{entry.get('cap', 'typ')}",
+                                         float(entry["temp"]), float(entry["vdd"]))
+                   for entry in tomllib.loads(path.read_text())["corner"]}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path.name}: corners cannot be read ({type(error).__name__}: {error})") from None
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise BenchError(f"{path.name} has no corner {', '.join(missing)}")
+    return corners
+
+
+# IDEAL NETWORKS
+
+@dataclass(frozen=True)
+class LoadNetwork:
+    resistance: float
+    series_l: float
+    block_c: float
+    trap_c: float
+    trap2_l: float
+    trap3_l: float
+    choke: float
+
+    def impedance(self, frequency: float) -> complex:
+        omega = 2 * math.pi * frequency
+        branches = [self.resistance + 1j * omega * self.series_l + 1 / (1j * omega * self.block_c),
+                    1j * omega * self.choke]
+        branches += [1j * omega * inductance + 1 / (1j * omega * self.trap_c)
+                     for inductance in (self.trap2_l, self.trap3_l)]
+        admittance = sum(1 / z if z != 0 else math.inf for z in branches)
+        return 0j if admittance == math.inf else 1 / admittance
+
+
+def load_network(load: complex, frequency: float, trap_c: float, block_c: float) -> LoadNetwork:
+    """Ideal collector network: the load at f0, shorts at 2f0 and 3f0, the supply at DC."""
+    if not load.real > 0:
+        raise BenchError(f"load {load:.3f} ohm has no positive real part")
+    if not (frequency > 0 and trap_c > 0 and block_c > 0):
+        raise BenchError("network needs a positive frequency, trap and block capacitance")
+    omega = 2 * math.pi * frequency
+    traps = [1 / ((order * omega) ** 2 * trap_c) for order in (2, 3)]
+    trap_susceptance = sum(omega * trap_c / (1 - 1 / order ** 2) for order in (2, 3))
+    choke = 1 / (omega * trap_susceptance)  # parallel resonance with the traps at f0
+    reactance = load.imag + 1 / (omega * block_c)
+    if reactance >= 0:
+        series_l, block = reactance / omega, block_c
+    else:
+        series_l, block = 0.0, -1 / (omega * load.imag)
+    return LoadNetwork(load.real, series_l, block, trap_c, traps[0], traps[1], choke)
+
+
+@dataclass(frozen=True)
+class SourceNetwork:
+    resistance: float
+    series_l: float  # zero where the source is capacitive
+    series_c: float  # zero where it is inductive
+
+    def impedance(self, frequency: float) -> complex:
+        omega = 2 * math.pi * frequency
+        if self.series_l > 0:
+            return complex(self.resistance, omega * self.series_l)
+        return complex(self.resistance, -1 / (omega * self.series_c))
+
+
+def source_network(source: complex, frequency: float) -> SourceNetwork:
+    if not source.real > 0:
+        raise BenchError(f"source {source:.3f} ohm has no positive real part")
+    omega = 2 * math.pi * frequency
+    if source.imag >= 0:
+        return SourceNetwork(source.real, max(source.imag, 1e-6) / omega, 0.0)
+    return SourceNetwork(source.real, 0.0, -1 / (omega * source.imag))
+
+
+def gamma(load: complex, reference: float) -> complex:
+    return (load - reference) / (load + reference)
+
+
+def impedance(reflection: complex, reference: float) -> complex:
+    return reference * (1 + reflection) / (1 - reflection)
+
+
+def load_grid(centre: complex, size: int, step: float) -> list[complex]:
+    """Reflection coefficients of a square grid around centre, row by row from the lowest imaginary part."""
+    if size < 3 or size % 2 == 0 or not step > 0:
+        raise BenchError(f"a grid of {size} by {size} points {step:g} apart has no centre")
+    half = size // 2
+    points = [centre + step * complex(column, row) for row in range(-half, half + 1)
+              for column in range(-half, half + 1)]
+    outside = [point for point in points if abs(point) >= EDGE_MARGIN]
+    if outside:
+        raise BenchError(f"{len(outside)} grid points lie at |gamma| of {EDGE_MARGIN} or more")
+    return points
+
+
+def on_edge(index: int, size: int) -> bool:
+    row, column = divmod(index, size)
+    return row in (0, size - 1) or column in (0, size - 1)
+
+
+# ARRAY UNITS
+
+@dataclass(frozen=True)
+class Unit:
+    name: str
+    collector: str
+    base: str
+    emitter: str
+    emitters: int
+
+
+def array_units(netlist: str, cell: str) -> list[Unit]:
+    """The npn13G2 instances of a cell's subcircuit with the nodes of their pins."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    units = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5] == "npn13G2":
+            nx = re.search(r"\bNx=(\d+)", line)
+            if not nx:
+                raise BenchError(f"{fields[0]} states no Nx")
+            units.append(Unit(fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower(),
+                              int(nx.group(1))))
+    if not units:
+        raise BenchError(f"{cell} holds no npn13G2")
+    return units
+
+
+def unit_vectors(unit: Unit) -> dict[str, str]:
+    device = f"@q.x1.{unit.name}.qnpn13g2"
+    return {"c": f"v(x1.{unit.collector})", "b": f"v(x1.{unit.base})", "e": f"v(x1.{unit.emitter})",
+            "t": f"v(x1.{unit.name}.t)", "ic": f"{device}[ic]", "ie": f"{device}[ie]"}
+
+
+def raw_name(vector: str) -> str:
+    return f"i({vector})" if vector.startswith("@") else vector
+
+
+PORT_VECTORS = {"source": "v(source)", "input_v": "v(erf)", "input_i": "i(vin)", "output_v": "v(c)",
+                "load_i": "i(vload)", "supply": "i(vsupply)", "reference": "i(vref)", "return": "i(vreturn)"}
+
+
+# NGSPICE
+
+def ngspice(folder: Path, deck: str, label: str) -> str:
+    log = folder / f"{Path(deck).stem}.log"
+    try:
+        result = subprocess.run([*NGSPICE, deck], cwd=folder, capture_output=True, text=True,
+                                env={**os.environ, "PDK": kit.KIT})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exited {result.returncode}, see {log}")
+    return result.stdout
+
+
+def printed(text: str, name: str, label: str) -> float:
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{label}: ngspice printed {name} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{label}: {name} = {found[0]} is no number") from None
+
+
+# BENCH
+
+@dataclass(frozen=True)
+class Case:
+    stage: str
+    cell: str
+    corner: Corner
+    emitters: int
+    vref: float
+    source: complex
+    load: complex
+    folder: Path
+
+
+class Bench:
+    def __init__(self, config: dict, netlists: Path, support: tuple[Path, ...]):
+        self.config = config
+        self.netlists = netlists
+        self.support = support
+        self.frequency = float(config["frequency_hz"])
+        if not DECK.is_file():
+            raise BenchError(f"no bench deck {DECK.name}")
+        self.deck = DECK.read_text()
+
+    # DECK
+
+    def prepare(self, case: Case) -> list[Unit]:
+        netlist = self.netlists / f"{case.cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"no route netlist {netlist}")
+        if case.folder.exists():
+            shutil.rmtree(case.folder)
+        case.folder.mkdir(parents=True)
+        text = netlist.read_text()
+        (case.folder / netlist.name).write_text(text)
+        init, *includes = self.support
+        shutil.copy(init, case.folder / ".spiceinit")
+        for path in includes:
+            shutil.copy(path, case.folder / path.name)
+        return array_units(text, case.cell)
+
+    def amplitude(self, source: SourceNetwork) -> tuple[str, float]:
+        period = 1 / self.frequency
+        step = self.config["cycles_per_step"] * period
+        ramp = self.config["ramp_cycles"] * period
+        points = []
+        for index, level in enumerate(self.config["available_dbm"]):
+            volts = math.sqrt(8 * source.resistance * 1e-3 * 10 ** (level / 10))
+            begin = index * step + (ramp if index else 0)
+            points += [f"{begin:.6e} {volts:.6e}", f"{(index + 1) * step:.6e} {volts:.6e}"]
+        return " ".join(points), len(self.config["available_dbm"]) * step
+
+    def render(self, case: Case, analysis: str, units: list[Unit] = ()) -> str:
+        network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
+                               self.config["block_pf"] * 1e-12)
+        source = source_network(case.source, self.frequency)
+        amplitude, stop = self.amplitude(source)
+        saved = [*PORT_VECTORS.values()]
+        for unit in units:
+            saved += unit_vectors(unit).values()
+        corner = case.corner
+        environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+        return environment.from_string(self.deck).render(
+            stage=case.stage, cell=case.cell, corner=corner.name, load=case.load, hbt=corner.hbt, res=corner.res,
+            cap=corner.cap, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", vref=case.vref, network=network,
+            source=source, amplitude=amplitude, omega=2 * math.pi * self.frequency, analysis=analysis,
+            sweep=self.config["bias_sweep"], frequency=f"{self.frequency:g}", saved=saved,
+            step=f"{self.config['time_step_s']:g}", stop=stop)
+
+    # BIAS
+
+    def quiescent_vref(self, case: Case, target_ma: float) -> float:
+        """Vref whose collector current with no drive is the target, from a DC sweep."""
+        self.prepare(case)
+        (case.folder / "bias.sp").write_text(self.render(case, "bias"))
+        ngspice(case.folder, "bias.sp", f"{case.stage} {case.corner.name} bias")
+        try:
+            table = np.loadtxt(case.folder / "bias.txt", skiprows=1)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{case.stage} {case.corner.name}: bias sweep unreadable ({error})") from None
+        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2:
+            raise BenchError(f"{case.stage} {case.corner.name}: bias sweep of shape {table.shape}")
+        volts, current = table[:, 0], table[:, 1] * 1e3
+        if np.any(np.diff(current) <= 0):
+            raise BenchError(f"{case.stage} {case.corner.name}: collector current does not rise with Vref")
+        if not current[0] <= target_ma <= current[-1]:
+            raise BenchError(f"{case.stage} {case.corner.name}: {target_ma:g} mA lies outside "
+                             f"{current[0]:.3g} to {current[-1]:.3g} mA of the bias sweep")
+        return float(np.interp(target_ma, current, volts))
+
+    def output_capacitance(self, case: Case) -> tuple[float, float]:
+        """Small-signal capacitance at the collector at the bias point, and the quiescent current."""
+        self.prepare(case)
+        (case.folder / "ac.sp").write_text(self.render(case, "ac"))
+        text = ngspice(case.folder, "ac.sp", f"{case.stage} {case.corner.name} output admittance")
+        label = f"{case.stage} {case.corner.name}"
+        total = complex(printed(text, "z_real", label), printed(text, "z_imag", label))
+        network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
+                               self.config["block_pf"] * 1e-12)
+        device = 1 / total - 1 / network.impedance(self.frequency)
+        return device.imag / (2 * math.pi * self.frequency), printed(text, "quiescent_ma", label)
+
+    # ONE SWEEP
+
+    def sweep(self, case: Case) -> dict:
+        label = f"{case.stage} {case.corner.name} at {case.load:.2f} ohm"
+        units = self.prepare(case)
+        (case.folder / "loadpull.sp").write_text(self.render(case, "tran", units))
+        text = ngspice(case.folder, "loadpull.sp", label)
+        quiescent = printed(text, "quiescent_ma", label)
+        raw = case.folder / "loadpull.raw"
+        try:
+            record = self.measure(case, units, raw)
+        except MeasureError as error:
+            raise BenchError(f"{label}: {error}") from None
+        finally:
+            raw.unlink(missing_ok=True)
+        record["quiescent_ma"] = quiescent
+        return record
+
+    def measure(self, case: Case, units: list[Unit], raw: Path) -> dict:
+        names = [raw_name(vector) for vector in PORT_VECTORS.values()]
+        for unit in units:
+            names += [raw_name(vector) for vector in unit_vectors(unit).values()]
+        vectors = read_raw(raw, tuple(names))
+        wave = {key: vectors[raw_name(vector)] for key, vector in PORT_VECTORS.items()}
+        wave["time"] = vectors["time"]
+        time = wave["time"]
+        network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
+                               self.config["block_pf"] * 1e-12)
+        supplies = {"supply": case.corner.vdd, "reference": case.vref}
+        period = 1 / self.frequency
+        window = self.config["window_cycles"] * period
+        length = self.config["cycles_per_step"] * period
+
+        steps = []
+        for index, level in enumerate(self.config["available_dbm"]):
+            stop = (index + 1) * length
+            steps.append(measure_step(wave, level, self.frequency, stop - window, stop, stop - 2 * window,
+                                      network.resistance, supplies))
+        top = saturation(steps)
+        unsettled = [step for step in steps[:top + 1] if step.settle_db > self.config["settle_db"]]
+        if unsettled:
+            raise MeasureError(f"Pout moves {unsettled[0].settle_db:.3f} dB between the last two windows "
+                               f"at {unsettled[0].available_dbm:g} dBm available")
+        start, stop = (top + 1) * length - window, (top + 1) * length
+        up_to = time <= stop
+        inside = (time >= start) & up_to
+
+        records, emitter_total = [], np.zeros_like(time)
+        vcb = vce = veb = -math.inf
+        for unit in units:
+            named = {key: vectors[raw_name(vector)] for key, vector in unit_vectors(unit).items()}
+            base_current = -(named["ic"] + named["ie"])
+            emitter_total -= named["ie"]
+            vcb = max(vcb, float(np.max((named["c"] - named["b"])[up_to])))
+            vce = max(vce, float(np.max((named["c"] - named["e"])[up_to])))
+            veb = max(veb, float(np.max((named["e"] - named["b"])[up_to])))
+            power = named["ic"] * (named["c"] - named["e"]) + base_current * (named["b"] - named["e"])
+            records.append({
+                "name": unit.name.upper(),
+                "rise_k": average(time, named["t"], self.frequency, start, stop),
+                "ic_dc_ma": 1e3 * average(time, named["ic"], self.frequency, start, stop),
+                "vce_dc_v": average(time, named["c"] - named["e"], self.frequency, start, stop),
+                "power_mw": 1e3 * average(time, power, self.frequency, start, stop),
+                "peak_collector_ma": 1e3 * float(np.max(named["ic"][inside])) / unit.emitters,
+                "peak_emitter_ma": 1e3 * float(np.max(-named["ie"][inside])) / unit.emitters,
+            })
+        saturated = steps[top]
+        return {
+            "load_ohm": [case.load.real, case.load.imag],
+            "steps": [{**asdict(step), "input_ohm": [step.input_ohm.real, step.input_ohm.imag],
+                       "gain_db": step.gain_db, "pae": step.pae} for step in steps],
+            "saturation": top,
+            "pout_dbm": dbm(saturated.pout_w),
+            "pae_pct": 100 * saturated.pae,
+            "gain_db": saturated.gain_db,
+            "small_signal_gain_db": steps[0].gain_db,
+            "ampm_deg": am_pm_deg(steps, top),
+            "input_ohm": [saturated.input_ohm.real, saturated.input_ohm.imag],
+            "supply_ma": -1e3 * average(time, wave["supply"], self.frequency, start, stop),
+            "conduction_deg": conduction_deg(time, emitter_total, self.frequency, start, stop),
+            "knee_v": float(np.min(wave["output_v"][inside])),
+            "peak_collector_ma": max(record["peak_collector_ma"] for record in records),
+            "peak_emitter_ma": max(record["peak_emitter_ma"] for record in records),
+            "vcb_max": vcb,
+            "vce_max": vce,
+            "veb_reverse_max": veb,
+            "units": records,
+        }
+
+
+def complex_of(pair) -> complex:
+    return complex(pair[0], pair[1])
+
+
+# SOURCE AND BIAS SEARCH
+
+def settle_stage(bench: Bench, stage: str, corner: Corner, folder: Path) -> dict:
+    """Bias, grid centre and source of one stage at one corner."""
+    config = bench.config
+    settings = config["stage"][stage]
+    cell = settings["cell"]
+    emitters = design_emitters(cell)
+    reference = float(config["reference_ohm"])
+    case = Case(stage, cell, corner, emitters, 0.0, complex(config["first_source_ohm"], 0), complex(reference, 0),
+                folder / "bias")
+    log = []
+
+    if "quiescent_ma" in settings:
+        vref = bench.quiescent_vref(case, float(settings["quiescent_ma"]))
+    else:
+        vref = bench.quiescent_vref(case, 0.01 * emitters)  # 10 uA an emitter, the start of the search
+    case = replace(case, vref=vref, folder=folder / "ac")
+    cdev, quiescent = bench.output_capacitance(case)
+    omega = 2 * math.pi * bench.frequency
+    centre = 1 / complex(1 / reference, -omega * cdev)
+    case = replace(case, load=centre)
+    log.append(f"Vref {vref:.4f} V, {quiescent:.3f} mA quiescent, small-signal Cdev {cdev * 1e15:.1f} fF, "
+               f"grid centre {centre.real:.2f}{centre.imag:+.2f}j ohm")
+
+    target = settings.get("conduction_deg")
+    bracket = [None, None]
+    rounds = int(settings.get("conduction_rounds", config["source_rounds"]))
+    for number in range(rounds):
+        record = bench.sweep(replace(case, folder=folder / f"search_{number}"))
+        wanted = complex_of(record["input_ohm"]).conjugate()
+        moved = abs(wanted - case.source) / abs(case.source)
+        log.append(f"round {number}: Vref {case.vref:.4f} V, source {case.source.real:.3f}{case.source.imag:+.3f}j "
+                   f"ohm, Zin at saturation {wanted.real:.3f}{-wanted.imag:+.3f}j ohm, "
+                   f"conduction {record['conduction_deg']:.1f} deg, Pout {record['pout_dbm']:.2f} dBm, "
+                   f"PAE {record['pae_pct']:.1f} %")
+        conducting = target is None or abs(record["conduction_deg"] - target) <= settings["conduction_tolerance_deg"]
+        if moved <= config["source_tolerance"] and conducting:
+            return {"vref": case.vref, "source": case.source, "centre": centre, "cdev_small_f": cdev,
+                    "quiescent_ma": record["quiescent_ma"], "log": log, "rounds": number + 1,
+                    "off_input_ohm": record["steps"][0]["input_ohm"]}
+        vref = case.vref
+        if not conducting:
+            side = 0 if record["conduction_deg"] < target else 1
+            bracket[side] = vref
+            if None in bracket:
+                vref += 0.03 if side == 0 else -0.03
+            else:
+                vref = sum(bracket) / 2
+        case = replace(case, source=wanted, vref=vref)
+    raise BenchError(f"{stage} {corner.name}: source and bias not settled after {rounds} rounds:\n  "
+                     + "\n  ".join(log))
+
+
+def design_emitters(cell: str) -> int:
+    path = ROOT / "cells" / "hbt_array" / f"{cell}.toml"
+    if not path.is_file():
+        raise BenchError(f"no design file for {cell}")
+    design = tomllib.loads(path.read_text())
+    return int(design["units"]) * int(design["emitters_per_unit"])
+
+
+# RUN
+
+def settle_task(arguments) -> dict:
+    bench, stage, corner, folder = arguments
+    return settle_stage(bench, stage, corner, folder)
+
+
+def point_task(arguments) -> dict:
+    bench, case = arguments
+    return bench.sweep(case)
+
+
+def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, short: bool) -> dict:
+    index = best([point["pae_pct"] for point in points])
+    if not short and on_edge(index, size):
+        load = complex_of(points[index]["load_ohm"])
+        raise BenchError(f"the highest PAE lies on the grid's edge, at {load:.2f} ohm; the grid does not surround it")
+    chosen = points[index]
+    load = complex_of(chosen["load_ohm"])
+    admittance = 1 / load
+    hand = dbm(load_line_w(corner.vdd, chosen["knee_v"], 1 / admittance.real))
+    return {**chosen, "index": index, "ropt_ohm": 1 / admittance.real,
+            "cdev_ff": -admittance.imag / (2 * math.pi * config["frequency_hz"]) * 1e15,
+            "hand_dbm": hand, "hand_error_db": chosen["pout_dbm"] - hand}
+
+
+def verdicts(config: dict, chosen: dict) -> list[str]:
+    rating = config["rating"]
+    failures = []
+    for key, limit, what in (("peak_collector_ma", config["peak_emitter_ma"], "peak collector current per emitter"),
+                             ("vcb_max", rating["collector_base_v"], "collector-base voltage"),
+                             ("vce_max", rating["collector_emitter_v"], "collector-emitter voltage"),
+                             ("veb_reverse_max", rating["emitter_base_reverse_v"], "reverse emitter-base voltage")):
+        if not chosen[key] <= limit:
+            failures.append(f"{what} {chosen[key]:.3f} over {limit:g}")
+    if not abs(chosen["hand_error_db"]) <= HAND_AGREEMENT_DB:
+        failures.append(f"Pout {chosen['pout_dbm']:.2f} dBm against the load line's {chosen['hand_dbm']:.2f} dBm")
+    return failures
+
+
+def netlists_for(out: Path, mutual: str) -> Path:
+    folder = out / f"route_{mutual}"
+    for cell in ("hbt_array_24", "hbt_array_28"):
+        gds, schematic = ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "build" / "schematic" / f"{cell}.spice"
+        for path in (gds, schematic):
+            if not path.is_file():
+                raise BenchError(f"no {path.relative_to(ROOT)}; run make build first")
+        result = subprocess.run([sys.executable, "-m", "phenix_tiles.route", str(gds), str(schematic),
+                                 "--out", str(folder), "--mutual", mutual], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"route netlist of {cell} failed:\n{result.stdout}{result.stderr}")
+    return folder
+
+
+def support_files(return_cell: str) -> tuple[Path, ...]:
+    build = ROOT / "build"
+    files = (Path(kit.spiceinit()), build / "schematic" / "rppd_bias_damp.spice",
+             build / "extracted" / f"{return_cell}.spice", INDUCTOR_MODEL)
+    missing = [path for path in files if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing {', '.join(str(path) for path in missing)}; run make build extract first")
+    return files
+
+
+def summary(stage: str, corner: Corner, setting: dict, chosen: dict, emitters: int) -> list[str]:
+    load, source = complex_of(chosen["load_ohm"]), setting["source"]
+    hottest = max(chosen["units"], key=lambda unit: unit["rise_k"])
+    return [
+        f"{stage} {corner.name}: Vref {setting['vref']:.4f} V, quiescent {setting['quiescent_ma']:.2f} mA, "
+        f"source {source.real:.2f}{source.imag:+.2f}j ohm after {setting['rounds']} rounds",
+        f"  load {load.real:.2f}{load.imag:+.2f}j ohm (Ropt {chosen['ropt_ohm']:.2f} ohm, Cdev {chosen['cdev_ff']:.1f} fF), "
+        f"Pout {chosen['pout_dbm']:.2f} dBm, PAE {chosen['pae_pct']:.1f} %, gain {chosen['gain_db']:.2f} dB "
+        f"(small signal {chosen['small_signal_gain_db']:.2f} dB), AM-PM {chosen['ampm_deg']:.1f} deg",
+        f"  supply {chosen['supply_ma']:.2f} mA, conduction {chosen['conduction_deg']:.0f} deg, peak collector "
+        f"{chosen['peak_collector_ma']:.2f} mA and emitter {chosen['peak_emitter_ma']:.2f} mA an emitter "
+        f"({emitters} emitters), Vcb {chosen['vcb_max']:.3f} V, "
+        f"Vce {chosen['vce_max']:.3f} V, reverse Veb {chosen['veb_reverse_max']:.3f} V",
+        f"  hottest unit {hottest['name']} {hottest['rise_k']:.2f} K over ambient at {hottest['power_mw']:.2f} mW, "
+        f"knee {chosen['knee_v']:.3f} V, load line {chosen['hand_dbm']:.2f} dBm "
+        f"({chosen['hand_error_db']:+.2f} dB)",
+    ]
+
+
+def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool, mutual: str) -> int:
+    config = read_config()
+    all_corners = read_corners()
+    support = support_files(config["return_cell"])
+    netlists = netlists_for(out, mutual)
+    bench = Bench(config, netlists, support)
+    size = 3 if short else int(config["grid_size"])
+    pairs = [(stage, all_corners[name]) for stage in stages for name in corners]
+
+    with ProcessPoolExecutor(max_workers=min(jobs, len(pairs))) as pool:
+        settings = list(pool.map(settle_task, [(bench, stage, corner, out / stage / corner.name)
+                                               for stage, corner in pairs]))
+    for (stage, corner), setting in zip(pairs, settings):
+        print(f"{stage} {corner.name}:")
+        for line in setting["log"]:
+            print(f"  {line}")
+
+    tasks = []
+    for (stage, corner), setting in zip(pairs, settings):
+        cell = config["stage"][stage]["cell"]
+        grid = load_grid(gamma(setting["centre"], config["reference_ohm"]), size, config["grid_step"])
+        for index, reflection in enumerate(grid):
+            tasks.append((bench, Case(stage, cell, corner, design_emitters(cell), setting["vref"], setting["source"],
+                                      impedance(reflection, config["reference_ohm"]),
+                                      out / stage / corner.name / "points" / f"{index:02d}")))
+    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
+        points = list(pool.map(point_task, tasks))
+
+    failures, lines = [], []
+    per_pair = size * size
+    for number, ((stage, corner), setting) in enumerate(zip(pairs, settings)):
+        group = points[number * per_pair:(number + 1) * per_pair]
+        cell = config["stage"][stage]["cell"]
+        chosen = chosen_figures(config, corner, group, size, short)
+        emitters = design_emitters(cell)
+        lines += summary(stage, corner, setting, chosen, emitters)
+        failures += [f"{stage} {corner.name}: {failure}" for failure in verdicts(config, chosen)]
+        result = {"stage": stage, "cell": cell, "corner": corner.name, "temp_c": corner.temp, "supply_v": corner.vdd,
+                  "emitters": emitters, "vref_v": setting["vref"], "quiescent_ma": setting["quiescent_ma"],
+                  "source_ohm": [setting["source"].real, setting["source"].imag],
+                  "off_input_ohm": setting["off_input_ohm"], "search": setting["log"],
+                  "cdev_small_ff": setting["cdev_small_f"] * 1e15, "grid_size": size, "mutual": mutual,
+                  "chosen": chosen, "points": group}
+        (out / stage / corner.name / "result.json").write_text(json.dumps(result, indent=1))
+
+    print()
+    print("\n".join(lines))
+    (out / ("short.txt" if short else "loadpull.txt")).write_text("\n".join(lines) + "\n")
+    if failures:
+        print("\n".join(f"loadpull: {failure}" for failure in failures), file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m phenix_tiles.loadpull",
+                                     description="load-pull of the CB stages on the arrays' route netlists")
+    parser.add_argument("--stage", nargs="+", choices=STAGES, default=list(STAGES))
+    parser.add_argument("--corner", nargs="+", choices=CORNERS, default=list(CORNERS))
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "loadpull")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    parser.add_argument("--short", action="store_true", help="a 3 by 3 grid, which claims no optimum")
+    parser.add_argument("--mutual", choices=("none", "kept"), default="none")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    try:
+        return run(arguments.stage, arguments.corner, arguments.out, arguments.jobs, arguments.short,
+                   arguments.mutual)
+    except (BenchError, MeasureError, kit.KitError) as error:
+        print(f"loadpull: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
