@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 SAMPLES_PER_PERIOD = 64
+CONDUCTION_SAMPLES = 3600  # a period, a tenth of a degree each
 WHOLE_TOLERANCE = 1e-6  # periods
 EDGE_TOLERANCE = 1e-3  # of a period, between the record's ends and the window's
 COMPRESSION_DB = 3.0
@@ -71,7 +72,8 @@ def read_raw(path: Path, names: tuple[str, ...] = ()) -> dict[str, np.ndarray]:
 
 # FOURIER COMPONENTS
 
-def _resampled(time, values, frequency: float, start: float, stop: float) -> tuple[np.ndarray, int]:
+def _resampled(time, values, frequency: float, start: float, stop: float,
+               samples: int = SAMPLES_PER_PERIOD) -> tuple[np.ndarray, int]:
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
@@ -90,7 +92,7 @@ def _resampled(time, values, frequency: float, start: float, stop: float) -> tup
     if time[0] > start + edge or time[-1] < stop - edge:
         raise MeasureError(f"the record spans {time[0]:.4g} to {time[-1]:.4g} s, "
                            f"not the window {start:.4g} to {stop:.4g} s")
-    count = SAMPLES_PER_PERIOD * whole
+    count = samples * whole
     grid = start + np.arange(count) * (stop - start) / count
     return np.interp(grid, time, values), whole
 
@@ -112,7 +114,7 @@ def average(time, values, frequency: float, start: float, stop: float) -> float:
 
 def conduction_deg(time, current, frequency: float, start: float, stop: float) -> float:
     """Share of the period, in degrees, in which a current exceeds a tenth of its peak."""
-    samples, _ = _resampled(time, current, frequency, start, stop)
+    samples, _ = _resampled(time, current, frequency, start, stop, CONDUCTION_SAMPLES)
     peak = samples.max()
     if not peak > 0:
         raise MeasureError("the current never flows forward in the window")
@@ -172,7 +174,7 @@ def measure_step(wave: dict, available_dbm: float, frequency: float, start: floa
     earlier = 0.5 * load_ohm * abs(fundamental("load_i", previous, start)) ** 2
     voltage, current = fundamental("input_v"), fundamental("input_i")
     pin = 0.5 * (voltage * current.conjugate()).real
-    if not pin > 0:
+    if not pin > 1e-6 * 0.5 * abs(voltage) * abs(current):
         raise MeasureError(f"the input takes {pin:g} W at {available_dbm:g} dBm available")
     if abs(current) == 0 or abs(fundamental("source")) == 0:
         raise MeasureError(f"no drive at {available_dbm:g} dBm available")

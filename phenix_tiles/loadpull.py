@@ -31,6 +31,11 @@ HAND_AGREEMENT_DB = 1.5  # a factor of 2 in power is 3 dB
 EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 
 
+KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "settle_db",
+        "available_dbm", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf", "first_source_ohm",
+        "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "stage", "rating")
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -52,10 +57,11 @@ def read_config(path: Path = CONFIG) -> dict:
         raise BenchError(f"no bench configuration {path.name}")
     try:
         config = tomllib.loads(path.read_text())
-        for key in ("frequency_hz", "available_dbm", "grid_size", "grid_step", "reference_ohm", "peak_emitter_ma",
-                    "stage", "rating"):
+        for key in KEYS:
             config[key]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
+        if not isinstance(config["stage"], dict):
+            raise TypeError("stage is not a table")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
     missing = [stage for stage in STAGES if stage not in config["stage"]]
     if missing:
@@ -157,13 +163,15 @@ def load_grid(centre: complex, size: int, step: float) -> list[complex]:
     half = size // 2
     points = [centre + step * complex(column, row) for row in range(-half, half + 1)
               for column in range(-half, half + 1)]
-    outside = [point for point in points if abs(point) >= EDGE_MARGIN]
+    outside = [point for point in points if not abs(point) < EDGE_MARGIN]
     if outside:
         raise BenchError(f"{len(outside)} grid points lie at |gamma| of {EDGE_MARGIN} or more")
     return points
 
 
 def on_edge(index: int, size: int) -> bool:
+    if not 0 <= index < size * size:
+        raise BenchError(f"point {index} of a grid of {size} by {size}")
     row, column = divmod(index, size)
     return row in (0, size - 1) or column in (0, size - 1)
 
@@ -187,8 +195,8 @@ def array_units(netlist: str, cell: str) -> list[Unit]:
     units = []
     for line in match.group(0).splitlines():
         fields = line.split()
-        if len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5] == "npn13G2":
-            nx = re.search(r"\bNx=(\d+)", line)
+        if len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5].lower() == "npn13g2":
+            nx = re.search(r"\bNx=(\d+)", line, re.IGNORECASE)
             if not nx:
                 raise BenchError(f"{fields[0]} states no Nx")
             units.append(Unit(fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower(),
@@ -508,6 +516,8 @@ def point_task(arguments) -> dict:
 
 
 def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, short: bool) -> dict:
+    if len(points) != size * size:
+        raise BenchError(f"{len(points)} points for a grid of {size} by {size}")
     index = best([point["pae_pct"] for point in points])
     if not short and on_edge(index, size):
         load = complex_of(points[index]["load_ohm"])

@@ -1,0 +1,429 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from phenix_tiles import kit, loadpull
+from phenix_tiles.large_signal import MeasureError, dbm, load_line_w, phasor, read_raw
+from phenix_tiles.loadpull import (BenchError, Corner, array_units, chosen_figures, gamma, impedance, load_grid,
+                                   load_network, on_edge, read_config, read_corners, source_network, verdicts)
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+F0 = 28e9
+OMEGA = 2 * math.pi * F0
+TRAP_C, BLOCK_C = 0.3e-12, 20e-12  # trap_pf and block_pf of the bench
+LOADS = [35 + 0j, 25 + 15j, 5 + 40j, 30 - 0.1j, 20 - 10j, 60 - 80j]  # 1 / (omega x block_c) is 0.284 ohm
+
+
+# NGSPICE
+
+def ngspice(folder: Path, deck: str) -> str:
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
+                            env={**os.environ, "PDK": kit.KIT})
+    text = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(text)
+    assert result.returncode == 0 and not re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE), text
+    return text
+
+
+def printed(text: str, name: str) -> float:
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+def printed_impedance(text: str, name: str) -> complex:
+    return complex(printed(text, f"{name}_real"), printed(text, f"{name}_imag"))
+
+
+def ac_lines(frequencies: list[float], nodes: list[str]) -> list[str]:
+    lines = []
+    for index, frequency in enumerate(frequencies):
+        lines.append(f"ac lin 1 {frequency:.9e} {frequency:.9e}")
+        for node in nodes:
+            lines += [f"let {node}_{index}_real = real(v({node}))", f"let {node}_{index}_imag = imag(v({node}))",
+                      f"print {node}_{index}_real {node}_{index}_imag"]
+    return lines
+
+
+# LOAD NETWORK
+
+@pytest.mark.parametrize("load", LOADS)
+def test_load_network_presents_the_load_at_f0_and_shorts_the_harmonics(load):
+    network = load_network(load, F0, TRAP_C, BLOCK_C)
+    assert abs(network.impedance(F0) - load) <= 1e-9 * abs(load)
+    for order in (2, 3):
+        assert abs(network.impedance(order * F0)) <= 1e-6
+
+
+def test_load_network_takes_the_series_branch_that_fits_the_reactance():
+    inductive = load_network(30 - 0.1j, F0, TRAP_C, BLOCK_C)
+    assert inductive.series_l == pytest.approx((-0.1 + 1 / (OMEGA * BLOCK_C)) / OMEGA)
+    assert inductive.block_c == BLOCK_C
+    capacitive = load_network(20 - 10j, F0, TRAP_C, BLOCK_C)
+    assert capacitive.series_l == 0.0
+    assert capacitive.block_c == pytest.approx(1 / (OMEGA * 10))
+
+
+def test_load_network_choke_resonates_the_traps_at_f0():
+    network = load_network(35 + 0j, F0, TRAP_C, BLOCK_C)
+    traps = sum(1 / (1j * OMEGA * inductance + 1 / (1j * OMEGA * TRAP_C))
+                for inductance in (network.trap2_l, network.trap3_l))
+    assert abs(1 / (1j * OMEGA * network.choke) + traps) <= 1e-12
+    assert network.trap2_l == pytest.approx(1 / ((2 * OMEGA) ** 2 * TRAP_C))
+    assert network.trap3_l == pytest.approx(1 / ((3 * OMEGA) ** 2 * TRAP_C))
+
+
+@pytest.mark.parametrize("load", [0 + 10j, -5 + 0j, complex(math.nan, 0)])
+def test_load_without_a_positive_real_part_fails(load):
+    with pytest.raises(BenchError, match="no positive real part"):
+        load_network(load, F0, TRAP_C, BLOCK_C)
+
+
+def test_load_network_without_a_trap_or_block_fails():
+    for trap, block in ((0.0, BLOCK_C), (TRAP_C, 0.0)):
+        with pytest.raises(BenchError, match="positive frequency"):
+            load_network(35 + 0j, F0, trap, block)
+
+
+def load_section(network, vdd: float = 1.5) -> str:
+    """The LOAD section of the bench deck, rendered for the AC analysis."""
+    deck = loadpull.DECK.read_text()
+    found = re.search(r"^\* LOAD\n(.*?)^\* SOURCE\n", deck, re.MULTILINE | re.DOTALL)
+    assert found, "the bench deck has no LOAD section before its SOURCE section"
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.from_string(found.group(1)).render(network=network, vdd=vdd, analysis="ac")
+
+
+def test_bench_load_networks_against_ngspice(tmp_path):
+    # The bench deck's own LOAD section runs in a subcircuit per load; one inductive and one capacitive
+    # load cover both series branches, a zero series inductance included.
+    loads = {"inductive": 25 + 15j, "capacitive": 20 - 10j}
+    networks = {name: load_network(load, F0, TRAP_C, BLOCK_C) for name, load in loads.items()}
+    assert networks["capacitive"].series_l == 0.0
+    deck = ["bench load networks against LoadNetwork"]
+    for name, network in networks.items():
+        deck += [f".subckt network_{name} c", load_section(network), f".ends network_{name}",
+                 f"X{name} {name} network_{name}"]
+    frequencies = [0.5 * F0, F0, 1.5 * F0, 2 * F0, 3 * F0]
+    deck += [".control", "set num_threads=1", *ac_lines(frequencies, list(networks)), ".endc", ".end", ""]
+    text = ngspice(tmp_path, "\n".join(deck))
+
+    for name, network in networks.items():
+        assert abs(printed_impedance(text, f"{name}_1") - loads[name]) <= 1e-3 * abs(loads[name])
+        for index, frequency in enumerate(frequencies):
+            expected = network.impedance(frequency)
+            simulated = printed_impedance(text, f"{name}_{index}")
+            if frequency in (2 * F0, 3 * F0):
+                assert abs(simulated) <= 1e-4 and abs(expected) <= 1e-6
+            else:
+                assert abs(simulated - expected) <= 1e-3 * abs(expected), (name, frequency, simulated, expected)
+
+
+# SOURCE NETWORK
+
+SOURCES = {"real": 4 + 0j, "inductive": 3 + 2j, "capacitive": 2.5 - 4j}
+
+
+@pytest.mark.parametrize("source", SOURCES.values())
+def test_source_network_presents_the_source(source):
+    network = source_network(source, F0)
+    assert abs(network.impedance(F0) - source) <= 1e-6
+    assert (network.series_l > 0) != (network.series_c > 0)
+
+
+def test_source_without_a_positive_real_part_fails():
+    for source in (0 + 1j, -2 - 1j):
+        with pytest.raises(BenchError, match="no positive real part"):
+            source_network(source, F0)
+
+
+@pytest.fixture(scope="module")
+def source_run(tmp_path_factory) -> tuple[Path, str]:
+    """One ngspice run: the source networks in AC at f0 and 2f0, then a sine across 1 kohm in a transient
+    written as a binary raw file."""
+    folder = tmp_path_factory.mktemp("source_networks")
+    deck = ["source networks against SourceNetwork"]
+    for name, source in SOURCES.items():
+        network = source_network(source, F0)
+        deck += [f"Vsource_{name} source_{name} 0 dc 0",
+                 f"Rsource_{name} source_{name} drive_{name} {network.resistance:.6f}",
+                 f"Lsource_{name} drive_{name} {name} {network.series_l:.6e}" if network.series_l > 0 else
+                 f"Csource_{name} drive_{name} {name} {network.series_c:.6e}",
+                 f"Iprobe_{name} 0 {name} dc 0 ac 1"]
+    deck += ["Vsine sine 0 dc 0 sin(0 1 28e9)", "Rsine sine 0 1k"]
+    deck += [".control", "set num_threads=1", *ac_lines([F0, 2 * F0], list(SOURCES)), "set filetype=binary",
+             "write ac.raw", f"tran 1p {6 / F0:.9e} 0 1p", "write tran.raw", ".endc", ".end", ""]
+    return folder, ngspice(folder, "\n".join(deck))
+
+
+def test_source_networks_against_ngspice(source_run):
+    _, text = source_run
+    for name, source in SOURCES.items():
+        network = source_network(source, F0)
+        for index, frequency in enumerate((F0, 2 * F0)):
+            expected = network.impedance(frequency)
+            assert abs(printed_impedance(text, f"{name}_{index}") - expected) <= 1e-3 * abs(expected)
+        assert abs(printed_impedance(text, f"{name}_0") - source) <= 1e-3 * abs(source)
+
+
+def test_read_raw_of_an_ngspice_transient(source_run):
+    # ngspice counts a source's current into its positive terminal, so the sine's source delivers
+    # -v / 1 kohm.
+    folder, _ = source_run
+    vectors = read_raw(folder / "tran.raw", ("time", "v(sine)", "i(vsine)"))
+    time = vectors["time"]
+    assert time[-1] == pytest.approx(6 / F0, rel=1e-6)
+    voltage = phasor(time, vectors["v(sine)"], F0, 2 / F0, 6 / F0)
+    current = phasor(time, vectors["i(vsine)"], F0, 2 / F0, 6 / F0)
+    assert abs(voltage) == pytest.approx(1.0, rel=0.01)
+    assert math.degrees(np.angle(voltage)) == pytest.approx(-90.0, abs=1.0)
+    assert abs(current + voltage / 1e3) <= 1e-5
+
+
+def test_read_raw_refuses_an_ngspice_ac_file(source_run):
+    folder, _ = source_run
+    with pytest.raises(MeasureError, match="complex"):
+        read_raw(folder / "ac.raw")
+
+
+# REFLECTION GRID
+
+@pytest.mark.parametrize("load", [35 + 0j, 25 + 15j, 5 - 40j, 100 + 0j])
+def test_gamma_and_impedance_are_inverse(load):
+    assert abs(impedance(gamma(load, 35.0), 35.0) - load) <= 1e-9 * abs(load)
+
+
+def test_gamma_by_hand():
+    assert gamma(35 + 0j, 35.0) == 0
+    assert gamma(0j, 35.0) == -1
+    assert gamma(70 + 0j, 35.0) == pytest.approx(1 / 3)
+    assert gamma(35j, 35.0) == pytest.approx(1j)
+
+
+def test_load_grid_is_centred_and_runs_row_by_row():
+    centre = 0.1 + 0.05j
+    grid = load_grid(centre, 7, 0.12)
+    assert len(grid) == 49
+    assert grid[24] == pytest.approx(centre)
+    assert grid[0] == pytest.approx(centre - 0.36 - 0.36j)
+    assert grid[1] - grid[0] == pytest.approx(0.12)
+    assert grid[7] - grid[0] == pytest.approx(0.12j)
+    assert grid[48] == pytest.approx(centre + 0.36 + 0.36j)
+
+
+@pytest.mark.parametrize("centre, step, inside", [
+    (0j, 0.67, True), (0j, 0.672, False),  # |0.672 (1 + j)| is 0.9504
+    (0.3 + 0j, 0.504, True), (0.3 + 0j, 0.506, False),  # |0.806 + 0.506j| is 0.9517
+])
+def test_load_grid_stops_short_of_095(centre, step, inside):
+    if inside:
+        assert max(abs(point) for point in load_grid(centre, 3, step)) < 0.95
+    else:
+        with pytest.raises(BenchError, match="0.95"):
+            load_grid(centre, 3, step)
+
+
+@pytest.mark.parametrize("size, step", [(4, 0.1), (1, 0.1), (2, 0.1), (3, 0.0)])
+def test_load_grid_without_a_centre_fails(size, step):
+    with pytest.raises(BenchError, match="no centre"):
+        load_grid(0j, size, step)
+
+
+@pytest.mark.parametrize("index, edge", [(3, True), (21, True), (27, True), (45, True), (0, True), (48, True),
+                                         (24, False), (8, False), (12, False), (36, False), (40, False)])
+def test_on_edge_in_both_orders(index, edge):
+    assert on_edge(index, 7) is edge
+
+
+# ARRAY UNITS
+
+def test_array_units_of_a_route_netlist():
+    units = array_units((CASES / "route_units.spice").read_text(), "array_case")
+    assert [(unit.name, unit.collector, unit.base, unit.emitter, unit.emitters) for unit in units] == [
+        ("xq1", "c_1", "b_2", "n5_2", 2), ("xq2", "c_3", "b_4", "n6_2", 2)]
+
+
+def test_array_units_without_the_cell_or_nx_fails():
+    text = (CASES / "route_units.spice").read_text()
+    with pytest.raises(BenchError, match="no subcircuit array_cell"):
+        array_units(text, "array_cell")
+    with pytest.raises(BenchError, match="XQ2 states no Nx"):
+        array_units(text.replace("n6_2 gnd npn13G2 Nx=2", "n6_2 gnd npn13G2"), "array_case")
+    without = re.sub(r"^XQ.*\n", "", text.split(".ends array_case_wide\n")[1], flags=re.MULTILINE)
+    with pytest.raises(BenchError, match="holds no npn13G2"):
+        array_units(without, "array_case")
+
+
+def test_array_units_take_a_lower_case_model_name():
+    text = (CASES / "route_units.spice").read_text().replace("n6_2 gnd npn13G2", "n6_2 gnd npn13g2")
+    assert len(array_units(text, "array_case")) == 2
+
+
+# CONFIGURATION
+
+def test_read_config_of_the_bench():
+    config = read_config()
+    assert set(loadpull.STAGES) <= set(config["stage"])
+    assert config["frequency_hz"] == F0
+    assert config["trap_pf"] * 1e-12 == TRAP_C and config["block_pf"] * 1e-12 == BLOCK_C
+
+
+def changed_copy(tmp_path: Path, source: Path, pattern: str, replacement: str) -> Path:
+    text = source.read_text()
+    changed = re.sub(pattern, replacement, text, flags=re.MULTILINE | re.DOTALL)
+    assert changed != text, f"{pattern!r} is not in {source.name}"
+    path = tmp_path / source.name
+    path.write_text(changed)
+    return path
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^grid_size = ", "grid_size = = ", "cannot be read"),
+    (r"^grid_step = .*?\n", "", "grid_step"),
+    (r"^\[stage\.aux\]\n.*?\n\n", "", "no stage aux"),
+])
+def test_read_config_of_a_broken_copy_fails(tmp_path, pattern, replacement, message):
+    with pytest.raises(BenchError, match=message):
+        read_config(changed_copy(tmp_path, loadpull.CONFIG, pattern, replacement))
+
+
+def test_read_config_without_a_network_key_fails(tmp_path):
+    with pytest.raises(BenchError, match="trap_pf"):
+        read_config(changed_copy(tmp_path, loadpull.CONFIG, r"^trap_pf = .*?\n", ""))
+
+
+def test_read_config_of_no_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no bench configuration"):
+        read_config(tmp_path / "loadpull.toml")
+
+
+def test_read_corners_of_the_limits():
+    corners = read_corners()
+    assert set(loadpull.CORNERS) <= set(corners)
+    assert (corners["typical"].hbt, corners["slow_hot"].hbt, corners["fast_cold"].res) == (
+        "hbt_typ", "hbt_wcs", "res_bcs")
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'^name = "fast_cold"', 'name = "fast"', "no corner fast_cold"),
+    (r'^(name = "typical"\n.*?)^vdd = 1\.5\n', r"\1", "vdd"),
+    (r"^\[\[corner\]\]", "[[corner]", "cannot be read"),
+])
+def test_read_corners_of_a_broken_copy_fails(tmp_path, pattern, replacement, message):
+    with pytest.raises(BenchError, match=message):
+        read_corners(changed_copy(tmp_path, loadpull.LIMITS, pattern, replacement))
+
+
+# CHOSEN POINT
+
+TYPICAL = Corner("typical", "hbt_typ", "res_typ", "cap_typ", 27.0, 1.5)
+
+
+def point(pae: float, load: complex = 35 + 0j, knee: float = 0.4, pout: float = 12.0) -> dict:
+    return {"pae_pct": pae, "load_ohm": [load.real, load.imag], "knee_v": knee, "pout_dbm": pout,
+            "peak_collector_ma": 2.0, "vcb_max": 3.0, "vce_max": 3.0, "veb_reverse_max": 0.5}
+
+
+def grid_of(size: int, **highest: float) -> list[dict]:
+    points = [point(10.0) for _ in range(size * size)]
+    for name, pae in highest.items():
+        points[int(name.removeprefix("at_"))] = point(pae)
+    return points
+
+
+def test_chosen_point_is_the_highest_pae_in_both_orders():
+    config = read_config()
+    assert chosen_figures(config, TYPICAL, grid_of(5, at_6=40.0, at_18=39.0), 5, False)["index"] == 6
+    assert chosen_figures(config, TYPICAL, grid_of(5, at_6=39.0, at_18=40.0), 5, False)["index"] == 18
+
+
+@pytest.mark.parametrize("index", [0, 9, 20, 24])
+def test_chosen_point_on_the_edge_fails_unless_short(index):
+    config = read_config()
+    points = grid_of(5, **{f"at_{index}": 40.0, "at_12": 39.0})
+    with pytest.raises(BenchError, match="edge"):
+        chosen_figures(config, TYPICAL, points, 5, False)
+    assert chosen_figures(config, TYPICAL, points, 5, True)["index"] == index
+
+
+def test_chosen_ropt_cdev_and_load_line_by_hand():
+    # Y = 1 / (25 + 15j) = (25 - 15j) / 850, so Ropt = 850 / 25 = 34.0 ohm and
+    # Cdev = (15 / 850) / (2 pi 28 GHz) = 100.31 fF. The load line is 1.1^2 / 68 = 17.79 mW, 12.50 dBm.
+    points = grid_of(3)
+    points[4] = point(40.0, load=25 + 15j, knee=0.4, pout=13.0)
+    chosen = chosen_figures(read_config(), TYPICAL, points, 3, False)
+    assert chosen["ropt_ohm"] == pytest.approx(34.0)
+    assert chosen["cdev_ff"] == pytest.approx(100.31, abs=0.01)
+    assert chosen["hand_dbm"] == pytest.approx(12.502, abs=0.001)
+    assert chosen["hand_error_db"] == pytest.approx(13.0 - 12.502, abs=0.001)
+    assert chosen["hand_dbm"] == pytest.approx(dbm(load_line_w(1.5, 0.4, 34.0)))
+
+
+def test_chosen_point_of_nan_pae_fails():
+    with pytest.raises(MeasureError):
+        chosen_figures(read_config(), TYPICAL, grid_of(3, at_4=math.nan), 3, False)
+
+
+# VERDICTS
+
+def rated(config: dict) -> dict:
+    return {"peak_collector_ma": config["peak_emitter_ma"], "vcb_max": config["rating"]["collector_base_v"],
+            "vce_max": config["rating"]["collector_emitter_v"],
+            "veb_reverse_max": config["rating"]["emitter_base_reverse_v"]}
+
+
+def chosen_at(values: dict, hand_error: float = 0.0) -> dict:
+    return {**values, "pout_dbm": 12.0 + hand_error, "hand_dbm": 12.0, "hand_error_db": hand_error}
+
+
+def test_verdicts_at_every_rating_pass():
+    config = read_config()
+    assert verdicts(config, chosen_at(rated(config))) == []
+
+
+@pytest.mark.parametrize("key, what", [("peak_collector_ma", "peak collector current per emitter"),
+                                       ("vcb_max", "collector-base voltage"),
+                                       ("vce_max", "collector-emitter voltage"),
+                                       ("veb_reverse_max", "reverse emitter-base voltage")])
+def test_verdict_just_past_and_just_under_each_rating(key, what):
+    config = read_config()
+    limits = rated(config)
+    over = verdicts(config, chosen_at({**limits, key: limits[key] + 0.001}))
+    assert len(over) == 1 and over[0].startswith(what)
+    assert verdicts(config, chosen_at({**limits, key: limits[key] - 0.001})) == []
+    assert len(verdicts(config, chosen_at({**limits, key: math.nan}))) == 1
+
+
+@pytest.mark.parametrize("error, failing", [(1.51, True), (-1.51, True), (1.49, False), (-1.49, False),
+                                            (math.nan, True)])
+def test_verdict_of_the_load_line_agreement(error, failing):
+    config = read_config()
+    found = verdicts(config, chosen_at(rated(config), error))
+    assert found == ([f"Pout {12.0 + error:.2f} dBm against the load line's 12.00 dBm"] if failing else [])
+
+
+def test_grid_around_nan_fails():
+    with pytest.raises(BenchError, match="gamma"):
+        load_grid(complex(math.nan, 0), 3, 0.1)
+
+
+@pytest.mark.parametrize("index", [-1, 25])
+def test_edge_of_a_point_outside_the_grid_fails(index):
+    with pytest.raises(BenchError, match="grid"):
+        on_edge(index, 5)
+
+
+def test_chosen_point_of_a_short_grid_fails():
+    with pytest.raises(BenchError, match="8 points"):
+        chosen_figures(read_config(), TYPICAL, grid_of(3)[:8], 3, True)
