@@ -10,7 +10,8 @@ loadpull {{ stage }} stage {{ cell }}, {{ corner }}, load {{ "%.3f%+.3fj"|format
 .include inductor2.spice
 .temp {{ temp }}
 .options tnom=27
-
+{% if klu %}.options klu
+{% endif %}
 * ARRAY
 X1 c b erf edc 0 {{ cell }}
 .global sub!
@@ -75,6 +76,7 @@ save {{ saved|join(" ") }}
 tran {{ step }} {{ "%.6e"|format(stop) }} 0 {{ step }}
 set filetype=binary
 write loadpull.raw
+rusage all
 {% endif %}
 .endc
 

@@ -260,8 +260,9 @@ class Case:
 
 
 class Bench:
-    def __init__(self, config: dict, netlists: Path, support: tuple[Path, ...]):
+    def __init__(self, config: dict, netlists: Path, support: tuple[Path, ...], klu: bool = False):
         self.config = config
+        self.klu = klu
         self.netlists = netlists
         self.support = support
         self.frequency = float(config["frequency_hz"])
@@ -312,7 +313,7 @@ class Bench:
             cap=corner.cap, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", vref=case.vref, network=network,
             source=source, amplitude=amplitude, omega=2 * math.pi * self.frequency, analysis=analysis,
             sweep=self.config["bias_sweep"], frequency=f"{self.frequency:g}", saved=saved,
-            step=f"{self.config['time_step_s']:g}", stop=stop)
+            step=f"{self.config['time_step_s']:g}", stop=stop, klu=self.klu)
 
     # BIAS
 
@@ -642,6 +643,57 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
     return 0
 
 
+# REPLAY
+# The chosen point of one result again, on the route netlist with its kept mutual terms under
+# ngspice's default solver and under KLU, beside the run without them.
+
+REPLAYS = (("none", False), ("kept", False), ("kept", True))  # mutual terms, KLU
+
+
+def replay_task(arguments) -> tuple[dict, float]:
+    bench, case = arguments
+    record = bench.sweep(case)
+    text = (case.folder / "loadpull.log").read_text()
+    found = re.findall(r"^Transient analysis time\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{case.folder}: ngspice did not report its transient time")
+    return record, float(found[0])
+
+
+def replay(path: Path, out: Path, jobs: int) -> int:
+    if not path.is_file():
+        raise BenchError(f"no result {path}")
+    try:
+        result = json.loads(path.read_text())
+        stage, corner_name, cell = result["stage"], result["corner"], result["cell"]
+        load, source = complex_of(result["chosen"]["load_ohm"]), complex_of(result["source_ohm"])
+        vref, emitters = float(result["vref_v"]), int(result["emitters"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, IndexError) as error:
+        raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
+    config = read_config()
+    corner = read_corners()[corner_name]
+    support = support_files(config["return_cell"])
+    folders = {mutual: netlists_for(out, mutual) for mutual in dict(REPLAYS)}
+    tasks = []
+    for mutual, klu in REPLAYS:
+        bench = Bench(config, folders[mutual], support, klu)
+        name = f"{mutual}_klu" if klu else mutual
+        tasks.append((bench, Case(stage, cell, corner, emitters, vref, source, load, out / "replay" / name)))
+    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
+        rows = list(pool.map(replay_task, tasks))
+
+    print(f"{stage} {corner_name} at {load.real:.2f}{load.imag:+.2f}j ohm, source {source.real:.2f}"
+          f"{source.imag:+.2f}j ohm, Vref {vref:.4f} V")
+    print(f"{'mutual terms':<14} {'solver':<8} {'Pout dBm':>9} {'PAE %':>6} {'gain dB':>8} {'small dB':>9} "
+          f"{'supply mA':>10} {'at dBm':>7} {'tran s':>8}")
+    for (mutual, klu), (record, seconds) in zip(REPLAYS, rows):
+        level = record["steps"][record["saturation"]]["available_dbm"]
+        print(f"{mutual:<14} {'KLU' if klu else 'default':<8} {record['pout_dbm']:>9.2f} {record['pae_pct']:>6.1f} "
+              f"{record['gain_db']:>8.2f} {record['small_signal_gain_db']:>9.2f} {record['supply_ma']:>10.2f} "
+              f"{level:>7g} {seconds:>8.1f}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m phenix_tiles.loadpull",
                                      description="load-pull of the CB stages on the arrays' route netlists")
@@ -651,10 +703,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     parser.add_argument("--short", action="store_true", help="a 3 by 3 grid, which claims no optimum")
     parser.add_argument("--mutual", choices=("none", "kept"), default="none")
+    parser.add_argument("--replay", type=Path, metavar="RESULT",
+                        help="run the chosen point of a result.json with and without the kept mutual terms")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
     try:
+        if arguments.replay:
+            return replay(arguments.replay, arguments.out, arguments.jobs)
         return run(arguments.stage, arguments.corner, arguments.out, arguments.jobs, arguments.short,
                    arguments.mutual)
     except (BenchError, MeasureError, kit.KitError) as error:
