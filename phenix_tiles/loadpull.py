@@ -32,8 +32,9 @@ EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 
 
 KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "settle_db",
-        "available_dbm", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf", "first_source_ohm",
-        "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "stage", "rating")
+        "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf", "first_source_ohm",
+        "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
+        "thermal_check_cycles", "thermal_settle_k", "stage", "rating")
 
 
 class BenchError(RuntimeError):
@@ -66,6 +67,14 @@ def read_config(path: Path = CONFIG) -> dict:
     missing = [stage for stage in STAGES if stage not in config["stage"]]
     if missing:
         raise BenchError(f"{path.name} has no stage {', '.join(missing)}")
+    for stage in STAGES:
+        settings = config["stage"][stage]
+        lacking = [key for key in ("cell", "compression_db", "available_dbm") if key not in settings]
+        if lacking:
+            raise BenchError(f"{path.name}: stage {stage} has no {', '.join(lacking)}")
+        if not 0 < settings["compression_db"] <= config["sweep_compression_db"]:
+            raise BenchError(f"{path.name}: stage {stage} saturates at {settings['compression_db']} dB of "
+                             f"compression, beyond the sweep's {config['sweep_compression_db']} dB")
     return config
 
 
@@ -287,22 +296,26 @@ class Bench:
             shutil.copy(path, case.folder / path.name)
         return array_units(text, case.cell)
 
-    def amplitude(self, source: SourceNetwork) -> tuple[str, float]:
+    def amplitude(self, source: SourceNetwork, levels: list[float], cycles: int) -> tuple[str, float]:
         period = 1 / self.frequency
-        step = self.config["cycles_per_step"] * period
+        step = cycles * period
         ramp = self.config["ramp_cycles"] * period
         points = []
-        for index, level in enumerate(self.config["available_dbm"]):
+        for index, level in enumerate(levels):
             volts = math.sqrt(8 * source.resistance * 1e-3 * 10 ** (level / 10))
             begin = index * step + (ramp if index else 0)
             points += [f"{begin:.6e} {volts:.6e}", f"{(index + 1) * step:.6e} {volts:.6e}"]
-        return " ".join(points), len(self.config["available_dbm"]) * step
+        return " ".join(points), len(levels) * step
 
-    def render(self, case: Case, analysis: str, units: list[Unit] = ()) -> str:
+    def render(self, case: Case, analysis: str, units: list[Unit] = (), held: float | None = None) -> str:
         network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
                                self.config["block_pf"] * 1e-12)
         source = source_network(case.source, self.frequency)
-        amplitude, stop = self.amplitude(source)
+        if held is None:
+            amplitude, stop = self.amplitude(source, self.config["stage"][case.stage]["available_dbm"],
+                                             self.config["cycles_per_step"])
+        else:
+            amplitude, stop = self.amplitude(source, [held], self.config["hold_cycles"])
         saved = [*PORT_VECTORS.values()]
         for unit in units:
             saved += unit_vectors(unit).values()
@@ -350,15 +363,16 @@ class Bench:
 
     # ONE SWEEP
 
-    def sweep(self, case: Case) -> dict:
+    def sweep(self, case: Case, held: float | None = None) -> dict:
+        """The stepped drive, or one level held until the units' temperatures settle."""
         label = f"{case.stage} {case.corner.name} at {case.load:.2f} ohm"
         units = self.prepare(case)
-        (case.folder / "loadpull.sp").write_text(self.render(case, "tran", units))
+        (case.folder / "loadpull.sp").write_text(self.render(case, "tran", units, held))
         text = ngspice(case.folder, "loadpull.sp", label)
         quiescent = printed(text, "quiescent_ma", label)
         raw = case.folder / "loadpull.raw"
         try:
-            record = self.measure(case, units, raw)
+            record = self.measure(case, units, raw, held)
         except MeasureError as error:
             raise BenchError(f"{label}: {error}") from None
         finally:
@@ -366,7 +380,7 @@ class Bench:
         record["quiescent_ma"] = quiescent
         return record
 
-    def measure(self, case: Case, units: list[Unit], raw: Path) -> dict:
+    def measure(self, case: Case, units: list[Unit], raw: Path, held: float | None = None) -> dict:
         names = [raw_name(vector) for vector in PORT_VECTORS.values()]
         for unit in units:
             names += [raw_name(vector) for vector in unit_vectors(unit).values()]
@@ -379,14 +393,19 @@ class Bench:
         supplies = {"supply": case.corner.vdd, "reference": case.vref}
         period = 1 / self.frequency
         window = self.config["window_cycles"] * period
-        length = self.config["cycles_per_step"] * period
+        settings = self.config["stage"][case.stage]
+        levels = settings["available_dbm"] if held is None else [held]
+        length = (self.config["cycles_per_step"] if held is None else self.config["hold_cycles"]) * period
 
         steps = []
-        for index, level in enumerate(self.config["available_dbm"]):
+        for index, level in enumerate(levels):
             stop = (index + 1) * length
             steps.append(measure_step(wave, level, self.frequency, stop - window, stop, stop - 2 * window,
                                       network.resistance, supplies))
-        top = saturation(steps)
+        top = 0
+        if held is None:
+            saturation(steps, self.config["sweep_compression_db"])
+            top = saturation(steps, settings["compression_db"])
         unsettled = [step for step in steps[:top + 1] if step.settle_db > self.config["settle_db"]]
         if unsettled:
             raise MeasureError(f"Pout moves {unsettled[0].settle_db:.3f} dB between the last two windows "
@@ -405,9 +424,16 @@ class Bench:
             vce = max(vce, float(np.max((named["c"] - named["e"])[up_to])))
             veb = max(veb, float(np.max((named["e"] - named["b"])[up_to])))
             power = named["ic"] * (named["c"] - named["e"]) + base_current * (named["b"] - named["e"])
+            rise = average(time, named["t"], self.frequency, start, stop)
+            if held is not None:
+                earlier = average(time, named["t"], self.frequency, start - self.config["thermal_check_cycles"] * period,
+                                  stop - self.config["thermal_check_cycles"] * period)
+                if abs(rise - earlier) > self.config["thermal_settle_k"]:
+                    raise MeasureError(f"{unit.name.upper()} still warms by {rise - earlier:.3f} K over the last "
+                                       f"{self.config['thermal_check_cycles']} cycles of the hold")
             records.append({
                 "name": unit.name.upper(),
-                "rise_k": average(time, named["t"], self.frequency, start, stop),
+                "rise_k": rise,
                 "ic_dc_ma": 1e3 * average(time, named["ic"], self.frequency, start, stop),
                 "vce_dc_v": average(time, named["c"] - named["e"], self.frequency, start, stop),
                 "power_mw": 1e3 * average(time, power, self.frequency, start, stop),
@@ -516,6 +542,47 @@ def point_task(arguments) -> dict:
     return bench.sweep(case)
 
 
+def read_result(path: Path) -> dict:
+    if not path.is_file():
+        raise BenchError(f"no result {path}")
+    try:
+        result = json.loads(path.read_text())
+        for key in ("stage", "cell", "corner", "emitters", "vref_v", "source_ohm", "chosen"):
+            result[key]
+        for key in ("steps", "saturation", "load_ohm"):
+            result["chosen"][key]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"{path} cannot be read ({type(error).__name__}: {error})") from None
+    return result
+
+
+def hold_task(arguments) -> dict:
+    bench, case, level = arguments
+    return bench.sweep(case, held=level)
+
+
+HELD = ("pout_dbm", "pae_pct", "gain_db", "supply_ma", "quiescent_ma", "units")
+
+
+def hold_chosen(bench: Bench, results: list[Path], jobs: int) -> None:
+    """Hold each result's saturation drive at its chosen load until the units settle, into result.json."""
+    corners = read_corners()
+    tasks = []
+    for path in results:
+        result = read_result(path)
+        chosen = result["chosen"]
+        level = chosen["steps"][chosen["saturation"]]["available_dbm"]
+        tasks.append((bench, Case(result["stage"], result["cell"], corners[result["corner"]], result["emitters"],
+                                  result["vref_v"], complex_of(result["source_ohm"]), complex_of(chosen["load_ohm"]),
+                                  path.parent / "held"), level))
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        records = list(pool.map(hold_task, tasks))
+    for path, (_, _, level), record in zip(results, tasks, records):
+        result = json.loads(path.read_text())
+        result["chosen"]["held"] = {"available_dbm": level, **{key: record[key] for key in HELD}}
+        path.write_text(json.dumps(result, indent=1))
+
+
 def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, short: bool) -> dict:
     if len(points) != size * size:
         raise BenchError(f"{len(points)} points for a grid of {size} by {size}")
@@ -570,23 +637,47 @@ def support_files(return_cell: str) -> tuple[Path, ...]:
     return files
 
 
-def summary(stage: str, corner: Corner, setting: dict, chosen: dict, emitters: int) -> list[str]:
-    load, source = complex_of(chosen["load_ohm"]), setting["source"]
-    hottest = max(chosen["units"], key=lambda unit: unit["rise_k"])
-    return [
-        f"{stage} {corner.name}: Vref {setting['vref']:.4f} V, quiescent {setting['quiescent_ma']:.2f} mA, "
-        f"source {source.real:.2f}{source.imag:+.2f}j ohm after {setting['rounds']} rounds",
+def summary(result: dict) -> list[str]:
+    chosen = result["chosen"]
+    load, source = complex_of(chosen["load_ohm"]), complex_of(result["source_ohm"])
+    label = f"{result['stage']} {result['corner']}"
+    lines = [
+        f"{label}: {result['cell']}, Vref {result['vref_v']:.4f} V, quiescent {result['quiescent_ma']:.2f} mA, "
+        f"source {source.real:.2f}{source.imag:+.2f}j ohm",
         f"  load {load.real:.2f}{load.imag:+.2f}j ohm (Ropt {chosen['ropt_ohm']:.2f} ohm, Cdev {chosen['cdev_ff']:.1f} fF), "
         f"Pout {chosen['pout_dbm']:.2f} dBm, PAE {chosen['pae_pct']:.1f} %, gain {chosen['gain_db']:.2f} dB "
         f"(small signal {chosen['small_signal_gain_db']:.2f} dB), AM-PM {chosen['ampm_deg']:.1f} deg",
         f"  supply {chosen['supply_ma']:.2f} mA, conduction {chosen['conduction_deg']:.0f} deg, peak collector "
         f"{chosen['peak_collector_ma']:.2f} mA and emitter {chosen['peak_emitter_ma']:.2f} mA an emitter "
-        f"({emitters} emitters), Vcb {chosen['vcb_max']:.3f} V, "
-        f"Vce {chosen['vce_max']:.3f} V, reverse Veb {chosen['veb_reverse_max']:.3f} V",
-        f"  hottest unit {hottest['name']} {hottest['rise_k']:.2f} K over ambient at {hottest['power_mw']:.2f} mW, "
-        f"knee {chosen['knee_v']:.3f} V, load line {chosen['hand_dbm']:.2f} dBm "
-        f"({chosen['hand_error_db']:+.2f} dB)",
+        f"({result['emitters']} emitters), Vcb {chosen['vcb_max']:.3f} V, Vce {chosen['vce_max']:.3f} V, "
+        f"reverse Veb {chosen['veb_reverse_max']:.3f} V",
+        f"  knee {chosen['knee_v']:.3f} V, load line {chosen['hand_dbm']:.2f} dBm ({chosen['hand_error_db']:+.2f} dB)",
     ]
+    held = chosen.get("held")
+    if held:
+        hottest = max(held["units"], key=lambda unit: unit["rise_k"])
+        lines.append(f"  held at {held['available_dbm']:g} dBm: Pout {held['pout_dbm']:.2f} dBm, PAE {held['pae_pct']:.1f} %, "
+                     f"supply {held['supply_ma']:.2f} mA, hottest unit {hottest['name']} {hottest['rise_k']:.2f} K "
+                     f"over ambient at {hottest['power_mw']:.2f} mW")
+    return lines
+
+
+def report(paths: list[Path], out: Path, short: bool) -> int:
+    config = read_config()
+    failures, lines = [], []
+    for path in paths:
+        result = read_result(path)
+        lines += summary(result)
+        failures += [f"{result['stage']} {result['corner']}: {failure}" for failure in verdicts(config, result["chosen"])]
+        if "held" not in result["chosen"]:
+            failures.append(f"{result['stage']} {result['corner']}: no held run at the chosen point")
+    print()
+    print("\n".join(lines))
+    (out / ("short.txt" if short else "loadpull.txt")).write_text("\n".join(lines) + "\n")
+    if failures:
+        print("\n".join(f"loadpull: {failure}" for failure in failures), file=sys.stderr)
+        return 1
+    return 0
 
 
 def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool, mutual: str) -> int:
@@ -617,30 +708,21 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
     with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
         points = list(pool.map(point_task, tasks))
 
-    failures, lines = [], []
-    per_pair = size * size
+    per_pair, paths = size * size, []
     for number, ((stage, corner), setting) in enumerate(zip(pairs, settings)):
         group = points[number * per_pair:(number + 1) * per_pair]
         cell = config["stage"][stage]["cell"]
-        chosen = chosen_figures(config, corner, group, size, short)
-        emitters = design_emitters(cell)
-        lines += summary(stage, corner, setting, chosen, emitters)
-        failures += [f"{stage} {corner.name}: {failure}" for failure in verdicts(config, chosen)]
         result = {"stage": stage, "cell": cell, "corner": corner.name, "temp_c": corner.temp, "supply_v": corner.vdd,
-                  "emitters": emitters, "vref_v": setting["vref"], "quiescent_ma": setting["quiescent_ma"],
+                  "emitters": design_emitters(cell), "vref_v": setting["vref"], "quiescent_ma": setting["quiescent_ma"],
                   "source_ohm": [setting["source"].real, setting["source"].imag],
                   "off_input_ohm": setting["off_input_ohm"], "search": setting["log"],
                   "cdev_small_ff": setting["cdev_small_f"] * 1e15, "grid_size": size, "mutual": mutual,
-                  "chosen": chosen, "points": group}
-        (out / stage / corner.name / "result.json").write_text(json.dumps(result, indent=1))
+                  "chosen": chosen_figures(config, corner, group, size, short), "points": group}
+        paths.append(out / stage / corner.name / "result.json")
+        paths[-1].write_text(json.dumps(result, indent=1))
 
-    print()
-    print("\n".join(lines))
-    (out / ("short.txt" if short else "loadpull.txt")).write_text("\n".join(lines) + "\n")
-    if failures:
-        print("\n".join(f"loadpull: {failure}" for failure in failures), file=sys.stderr)
-        return 1
-    return 0
+    hold_chosen(bench, paths, jobs)
+    return report(paths, out, short)
 
 
 # REPLAY
@@ -661,14 +743,12 @@ def replay_task(arguments) -> tuple[dict, float]:
 
 
 def replay(path: Path, out: Path, jobs: int) -> int:
-    if not path.is_file():
-        raise BenchError(f"no result {path}")
+    result = read_result(path)
     try:
-        result = json.loads(path.read_text())
         stage, corner_name, cell = result["stage"], result["corner"], result["cell"]
         load, source = complex_of(result["chosen"]["load_ohm"]), complex_of(result["source_ohm"])
         vref, emitters = float(result["vref_v"]), int(result["emitters"])
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError, IndexError) as error:
+    except (KeyError, TypeError, ValueError, IndexError) as error:
         raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
     config = read_config()
     corner = read_corners()[corner_name]
@@ -705,12 +785,21 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--mutual", choices=("none", "kept"), default="none")
     parser.add_argument("--replay", type=Path, metavar="RESULT",
                         help="run the chosen point of a result.json with and without the kept mutual terms")
+    parser.add_argument("--hold", action="store_true",
+                        help="add the held run at the chosen point to the results already in --out, and report")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
     try:
         if arguments.replay:
             return replay(arguments.replay, arguments.out, arguments.jobs)
+        if arguments.hold:
+            paths = [arguments.out / stage / corner / "result.json" for stage in arguments.stage
+                     for corner in arguments.corner]
+            config = read_config()
+            bench = Bench(config, netlists_for(arguments.out, "none"), support_files(config["return_cell"]))
+            hold_chosen(bench, paths, arguments.jobs)
+            return report(paths, arguments.out, arguments.short)
         return run(arguments.stage, arguments.corner, arguments.out, arguments.jobs, arguments.short,
                    arguments.mutual)
     except (BenchError, MeasureError, kit.KitError) as error:
