@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "loadpull.toml"
 DECK = ROOT / "benches" / "loadpull.sp"
 LIMITS = ROOT / "signoff" / "output_stage.limits.toml"
+PA_LIMITS = ROOT / "signoff" / "cbdpa.limits.toml"
 INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
 CORNERS = ("typical", "slow_hot", "fast_cold")
 STAGES = ("main", "aux")
@@ -34,7 +35,7 @@ EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "settle_db",
         "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf", "first_source_ohm",
         "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
-        "thermal_check_cycles", "thermal_settle_k", "stage", "rating")
+        "thermal_check_cycles", "thermal_settle_k", "stage", "rating", "gain_chain")
 
 
 class BenchError(RuntimeError):
@@ -183,6 +184,37 @@ def on_edge(index: int, size: int) -> bool:
         raise BenchError(f"point {index} of a grid of {size} by {size}")
     row, column = divmod(index, size)
     return row in (0, size - 1) or column in (0, size - 1)
+
+
+# GAIN CHAIN
+
+def gain_limit(path: Path = PA_LIMITS) -> float:
+    """The PA's least small-signal gain in the specification."""
+    if not path.is_file():
+        raise BenchError(f"no limits file {path.name}")
+    try:
+        rows = [row for row in tomllib.loads(path.read_text())["spec"] if row.get("figure") == "sparam.gain_db"
+                and not row.get("stretch") and "min" in row]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
+    if len(rows) != 1:
+        raise BenchError(f"{path.name} holds {len(rows)} binding rows of sparam.gain_db with a minimum")
+    return float(rows[0]["min"])
+
+
+def gain_chain(chain: dict, cb_gain_db: float, limit_db: float) -> dict:
+    """The PA's small-signal gain from the budget's blocks and a measured CB gain, and its margin."""
+    try:
+        fixed = sum(float(chain[key]) for key in ("driver_db", "input_balun_db", "interstage_db", "combiner_db"))
+        low, high = sorted(float(value) for value in chain["detuning_db"])
+        threshold = float(chain["pre_driver_below_db"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the gain chain cannot be read ({type(error).__name__}: {error})") from None
+    if not math.isfinite(cb_gain_db):
+        raise BenchError(f"CB gain {cb_gain_db}")
+    total = (fixed + cb_gain_db + low, fixed + cb_gain_db + high)
+    margin = (total[0] - limit_db, total[1] - limit_db)
+    return {"total_db": total, "margin_db": margin, "pre_driver": margin[0] < threshold}
 
 
 # ARRAY UNITS
@@ -564,22 +596,43 @@ def hold_task(arguments) -> dict:
 HELD = ("pout_dbm", "pae_pct", "gain_db", "supply_ma", "quiescent_ma", "units")
 
 
+def backoff_load(load: complex, frequency: float) -> complex:
+    """The main stage's load at back-off: half the conductance of the chosen load, the same susceptance."""
+    if not load.real > 0:
+        raise BenchError(f"load {load:.3f} ohm has no positive real part")
+    admittance = 1 / load
+    return 1 / complex(admittance.real / 2, admittance.imag)
+
+
+BACKOFF = ("load_ohm", "small_signal_gain_db", "pout_dbm", "pae_pct", "gain_db", "saturation")
+
+
 def hold_chosen(bench: Bench, results: list[Path], jobs: int) -> None:
-    """Hold each result's saturation drive at its chosen load until the units settle, into result.json."""
+    """Hold each result's saturation drive at its chosen load until the units settle, and sweep the
+    main stage at its back-off load, into each result.json."""
     corners = read_corners()
-    tasks = []
+    tasks, kinds = [], []
     for path in results:
         result = read_result(path)
         chosen = result["chosen"]
         level = chosen["steps"][chosen["saturation"]]["available_dbm"]
-        tasks.append((bench, Case(result["stage"], result["cell"], corners[result["corner"]], result["emitters"],
-                                  result["vref_v"], complex_of(result["source_ohm"]), complex_of(chosen["load_ohm"]),
-                                  path.parent / "held"), level))
+        case = Case(result["stage"], result["cell"], corners[result["corner"]], result["emitters"],
+                    result["vref_v"], complex_of(result["source_ohm"]), complex_of(chosen["load_ohm"]),
+                    path.parent / "held")
+        tasks.append((bench, case, level))
+        kinds.append((path, "held"))
+        if result["stage"] == "main":
+            load = backoff_load(case.load, bench.frequency)
+            tasks.append((bench, replace(case, load=load, folder=path.parent / "backoff"), None))
+            kinds.append((path, "backoff"))
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
         records = list(pool.map(hold_task, tasks))
-    for path, (_, _, level), record in zip(results, tasks, records):
+    for (path, kind), (_, _, level), record in zip(kinds, tasks, records):
         result = json.loads(path.read_text())
-        result["chosen"]["held"] = {"available_dbm": level, **{key: record[key] for key in HELD}}
+        if kind == "held":
+            result["chosen"]["held"] = {"available_dbm": level, **{key: record[key] for key in HELD}}
+        else:
+            result["chosen"]["backoff"] = {key: record[key] for key in BACKOFF}
         path.write_text(json.dumps(result, indent=1))
 
 
@@ -653,12 +706,34 @@ def summary(result: dict) -> list[str]:
         f"reverse Veb {chosen['veb_reverse_max']:.3f} V",
         f"  knee {chosen['knee_v']:.3f} V, load line {chosen['hand_dbm']:.2f} dBm ({chosen['hand_error_db']:+.2f} dB)",
     ]
+    backoff = chosen.get("backoff")
+    if backoff:
+        load = complex_of(backoff["load_ohm"])
+        lines.append(f"  back-off load {load.real:.2f}{load.imag:+.2f}j ohm: small signal {backoff['small_signal_gain_db']:.2f} dB, "
+                     f"Pout {backoff['pout_dbm']:.2f} dBm, PAE {backoff['pae_pct']:.1f} % at saturation")
     held = chosen.get("held")
     if held:
         hottest = max(held["units"], key=lambda unit: unit["rise_k"])
         lines.append(f"  held at {held['available_dbm']:g} dBm: Pout {held['pout_dbm']:.2f} dBm, PAE {held['pae_pct']:.1f} %, "
                      f"supply {held['supply_ma']:.2f} mA, hottest unit {hottest['name']} {hottest['rise_k']:.2f} K "
                      f"over ambient at {hottest['power_mw']:.2f} mW")
+    return lines
+
+
+def chain_summary(config: dict, result: dict) -> list[str]:
+    limit = gain_limit()
+    chain = config["gain_chain"]
+    lines = [f"gain chain at slow_hot: driver {chain['driver_db']:+.1f}, input balun {chain['input_balun_db']:+.1f}, "
+             f"interstage {chain['interstage_db']:+.1f}, combiner {chain['combiner_db']:+.1f}, detuning "
+             f"{min(chain['detuning_db']):+.1f} to {max(chain['detuning_db']):+.1f} dB, limit {limit:g} dB"]
+    cases = [("chosen load", result["chosen"]["small_signal_gain_db"])]
+    if "backoff" in result["chosen"]:
+        cases.append(("back-off load", result["chosen"]["backoff"]["small_signal_gain_db"]))
+    for name, gain in cases:
+        found = gain_chain(chain, gain, limit)
+        verdict = "a pre-driver is needed" if found["pre_driver"] else "no pre-driver is needed"
+        lines.append(f"  main CB {gain:.2f} dB at its {name}: PA {found['total_db'][0]:.2f} to {found['total_db'][1]:.2f} dB, "
+                     f"margin {found['margin_db'][0]:+.2f} to {found['margin_db'][1]:+.2f} dB, {verdict}")
     return lines
 
 
@@ -671,6 +746,10 @@ def report(paths: list[Path], out: Path, short: bool) -> int:
         failures += [f"{result['stage']} {result['corner']}: {failure}" for failure in verdicts(config, result["chosen"])]
         if "held" not in result["chosen"]:
             failures.append(f"{result['stage']} {result['corner']}: no held run at the chosen point")
+    chains = [read_result(path) for path in paths]
+    chains = [result for result in chains if result["stage"] == "main" and result["corner"] == "slow_hot"]
+    if chains:
+        lines += chain_summary(config, chains[0])
     print()
     print("\n".join(lines))
     (out / ("short.txt" if short else "loadpull.txt")).write_text("\n".join(lines) + "\n")

@@ -427,3 +427,44 @@ def test_edge_of_a_point_outside_the_grid_fails(index):
 def test_chosen_point_of_a_short_grid_fails():
     with pytest.raises(BenchError, match="8 points"):
         chosen_figures(read_config(), TYPICAL, grid_of(3)[:8], 3, True)
+
+
+# GAIN CHAIN
+
+def test_gain_chain_by_hand():
+    # 7.9 - 1.5 - 2.5 - 1.2 = 2.7 dB of fixed blocks, plus 9 dB of CB gain and -1.0 to -0.5 dB of detuning.
+    found = loadpull.gain_chain(read_config()["gain_chain"], 9.0, 12.0)
+    assert found["total_db"] == pytest.approx((10.7, 11.2))
+    assert found["margin_db"] == pytest.approx((-1.3, -0.8))
+    assert found["pre_driver"]
+
+
+@pytest.mark.parametrize("cb_gain, needed", [(11.29, True), (11.31, False)])
+def test_pre_driver_just_either_side_of_its_margin(cb_gain, needed):
+    # The least total is 2.7 - 1.0 + cb_gain, and a margin of 1 dB over 12 dB needs 13 dB of it.
+    assert loadpull.gain_chain(read_config()["gain_chain"], cb_gain, 12.0)["pre_driver"] is needed
+
+
+def test_gain_chain_without_a_block_fails():
+    chain = {key: value for key, value in read_config()["gain_chain"].items() if key != "combiner_db"}
+    with pytest.raises(BenchError, match="combiner_db"):
+        loadpull.gain_chain(chain, 9.0, 12.0)
+
+
+def test_gain_limit_of_the_specification():
+    assert loadpull.gain_limit() == 12.0
+
+
+def test_gain_limit_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "cbdpa.limits.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(BenchError, match="cannot be read"):
+        loadpull.gain_limit(path)
+
+
+def test_backoff_load_by_hand():
+    # Y = 1 / (30 + 20j) = 0.023077 - 0.015385j; half its conductance gives 31.2 + 41.6j ohm.
+    load = loadpull.backoff_load(30 + 20j, 28e9)
+    assert load.real == pytest.approx(31.2) and load.imag == pytest.approx(41.6)
+    with pytest.raises(BenchError):
+        loadpull.backoff_load(-5 + 1j, 28e9)
