@@ -9,7 +9,9 @@ loadpull {{ stage }} stage {{ cell }}, {{ corner }}, load {{ "%.3f%+.3fj"|format
 .include spiral_600p.spice
 .include inductor2.spice
 .temp {{ temp }}
-.options tnom=27
+* Gear integration, since the trapezoidal rule stops on a too small time step where an overdriven
+* unit's collector-base junction conducts.
+.options tnom=27 method={{ method }}
 {% if klu %}.options klu
 {% endif %}
 * ARRAY

@@ -63,17 +63,22 @@ def read_config(path: Path = CONFIG) -> dict:
             config[key]
         if not isinstance(config["stage"], dict):
             raise TypeError("stage is not a table")
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
     missing = [stage for stage in STAGES if stage not in config["stage"]]
     if missing:
         raise BenchError(f"{path.name} has no stage {', '.join(missing)}")
     for stage in STAGES:
         settings = config["stage"][stage]
+        if not isinstance(settings, dict):
+            raise BenchError(f"{path.name}: stage {stage} is not a table")
         lacking = [key for key in ("cell", "compression_db", "available_dbm") if key not in settings]
         if lacking:
             raise BenchError(f"{path.name}: stage {stage} has no {', '.join(lacking)}")
-        if not 0 < settings["compression_db"] <= config["sweep_compression_db"]:
+        compression = settings["compression_db"]
+        if isinstance(compression, bool) or not isinstance(compression, (int, float)):
+            raise BenchError(f"{path.name}: stage {stage} states compression_db {compression!r}, no number")
+        if not 0 < compression <= config["sweep_compression_db"]:
             raise BenchError(f"{path.name}: stage {stage} saturates at {settings['compression_db']} dB of "
                              f"compression, beyond the sweep's {config['sweep_compression_db']} dB")
     return config
@@ -301,9 +306,11 @@ class Case:
 
 
 class Bench:
-    def __init__(self, config: dict, netlists: Path, support: tuple[Path, ...], klu: bool = False):
+    def __init__(self, config: dict, netlists: Path, support: tuple[Path, ...], klu: bool = False,
+                 method: str = "gear"):
         self.config = config
         self.klu = klu
+        self.method = method
         self.netlists = netlists
         self.support = support
         self.frequency = float(config["frequency_hz"])
@@ -358,7 +365,7 @@ class Bench:
             cap=corner.cap, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", vref=case.vref, network=network,
             source=source, amplitude=amplitude, omega=2 * math.pi * self.frequency, analysis=analysis,
             sweep=self.config["bias_sweep"], frequency=f"{self.frequency:g}", saved=saved,
-            step=f"{self.config['time_step_s']:g}", stop=stop, klu=self.klu)
+            step=f"{self.config['time_step_s']:g}", stop=stop, klu=self.klu, method=self.method)
 
     # BIAS
 
@@ -461,7 +468,7 @@ class Bench:
                 earlier = average(time, named["t"], self.frequency, start - self.config["thermal_check_cycles"] * period,
                                   stop - self.config["thermal_check_cycles"] * period)
                 if abs(rise - earlier) > self.config["thermal_settle_k"]:
-                    raise MeasureError(f"{unit.name.upper()} still warms by {rise - earlier:.3f} K over the last "
+                    raise MeasureError(f"{unit.name.upper()} still moves by {rise - earlier:+.3f} K over the last "
                                        f"{self.config['thermal_check_cycles']} cycles of the hold")
             records.append({
                 "name": unit.name.upper(),
@@ -581,10 +588,18 @@ def read_result(path: Path) -> dict:
         result = json.loads(path.read_text())
         for key in ("stage", "cell", "corner", "emitters", "vref_v", "source_ohm", "chosen"):
             result[key]
-        for key in ("steps", "saturation", "load_ohm"):
-            result["chosen"][key]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        chosen = result["chosen"]
+        for key in ("steps", "saturation", "load_ohm", "pout_dbm", "hand_dbm", "hand_error_db", *RATED):
+            chosen[key]
+        if "held" in chosen:
+            for key in ("available_dbm", *HELD):
+                chosen["held"][key]
+            for unit in chosen["held"]["units"]:
+                unit["name"], unit["rise_k"], unit["power_mw"]
+    except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path} cannot be read ({type(error).__name__}: {error})") from None
+    if "held" in chosen and not chosen["held"]["units"]:
+        raise BenchError(f"{path}: the held run has no units")
     return result
 
 
@@ -594,6 +609,7 @@ def hold_task(arguments) -> dict:
 
 
 HELD = ("pout_dbm", "pae_pct", "gain_db", "supply_ma", "quiescent_ma", "units")
+RATED = ("peak_collector_ma", "vcb_max", "vce_max", "veb_reverse_max")
 
 
 def backoff_load(load: complex, frequency: float) -> complex:
@@ -738,6 +754,8 @@ def chain_summary(config: dict, result: dict) -> list[str]:
 
 
 def report(paths: list[Path], out: Path, short: bool) -> int:
+    if not paths:
+        raise BenchError("no results to report")
     config = read_config()
     failures, lines = [], []
     for path in paths:
@@ -808,7 +826,8 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
 # The chosen point of one result again, on the route netlist with its kept mutual terms under
 # ngspice's default solver and under KLU, beside the run without them.
 
-REPLAYS = (("none", False), ("kept", False), ("kept", True))  # mutual terms, KLU
+REPLAYS = (("none", False, "gear"), ("none", False, "trap"), ("kept", False, "gear"),
+           ("kept", True, "gear"))  # mutual terms, KLU, integration
 
 
 def replay_task(arguments) -> tuple[dict, float]:
@@ -832,22 +851,22 @@ def replay(path: Path, out: Path, jobs: int) -> int:
     config = read_config()
     corner = read_corners()[corner_name]
     support = support_files(config["return_cell"])
-    folders = {mutual: netlists_for(out, mutual) for mutual in dict(REPLAYS)}
+    folders = {mutual: netlists_for(out, mutual) for mutual, _, _ in REPLAYS}
     tasks = []
-    for mutual, klu in REPLAYS:
-        bench = Bench(config, folders[mutual], support, klu)
-        name = f"{mutual}_klu" if klu else mutual
+    for mutual, klu, method in REPLAYS:
+        bench = Bench(config, folders[mutual], support, klu, method)
+        name = f"{mutual}_{method}" + ("_klu" if klu else "")
         tasks.append((bench, Case(stage, cell, corner, emitters, vref, source, load, out / "replay" / name)))
     with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
         rows = list(pool.map(replay_task, tasks))
 
     print(f"{stage} {corner_name} at {load.real:.2f}{load.imag:+.2f}j ohm, source {source.real:.2f}"
           f"{source.imag:+.2f}j ohm, Vref {vref:.4f} V")
-    print(f"{'mutual terms':<14} {'solver':<8} {'Pout dBm':>9} {'PAE %':>6} {'gain dB':>8} {'small dB':>9} "
+    print(f"{'mutual terms':<14} {'solver':<8} {'method':<7} {'Pout dBm':>9} {'PAE %':>6} {'gain dB':>8} {'small dB':>9} "
           f"{'supply mA':>10} {'at dBm':>7} {'tran s':>8}")
-    for (mutual, klu), (record, seconds) in zip(REPLAYS, rows):
+    for (mutual, klu, method), (record, seconds) in zip(REPLAYS, rows):
         level = record["steps"][record["saturation"]]["available_dbm"]
-        print(f"{mutual:<14} {'KLU' if klu else 'default':<8} {record['pout_dbm']:>9.2f} {record['pae_pct']:>6.1f} "
+        print(f"{mutual:<14} {'KLU' if klu else 'default':<8} {method:<7} {record['pout_dbm']:>9.2f} {record['pae_pct']:>6.1f} "
               f"{record['gain_db']:>8.2f} {record['small_signal_gain_db']:>9.2f} {record['supply_ma']:>10.2f} "
               f"{level:>7g} {seconds:>8.1f}")
     return 0

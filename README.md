@@ -28,14 +28,16 @@ The route extractor reads a built cell's GDS and schematic and writes a netlist 
 | lumped quarter-wave values of the CB Doherty paper (Sections II and IV-B) | tests/test_paper_values.py | phenix_tiles/doherty.py |
 | base inductance of a common-base array, before and after the distributed bypass | doc/studies/base_inductance.rst | studies/base_inductance |
 | cost of the route netlist in a power transient | doc/studies/route_cost.rst | studies/route_cost |
+| load-pull and sizing of the main and auxiliary CB stages | doc/studies/loadpull.rst | phenix_tiles/loadpull.py, benches/loadpull.sp |
+| self-heating of the ballasted power arrays | doc/studies/self_heating.rst | studies/self_heating |
 
-The studies run in the project's Python environment, so their commands, such as `python3 studies/base_inductance/run.py route`, are given with `.venv/bin/activate` sourced after `make setup`. The plot of the bandwidth study needs matplotlib, which `pip install ".[plot]"` adds. Nothing else uses it.
+The studies run in the project's Python environment, so their commands, such as `python3 studies/base_inductance/run.py route`, are given with `.venv/bin/activate` sourced after `make setup`. The plots of the bandwidth study and of the load-pull contours need matplotlib, which `make setup` installs with the project's `plot` extra.
 
 ## Tools
 
 The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The Python packages are klayout, numpy, scipy, scikit-rf, jinja2 and pytest, all from PyPI. gdstk is not used yet. The kit's PCell library imports KLayout's application module pya and logs through pya.Logger when psutil is absent. The device loader therefore gives it a stand-in pya built from klayout.db and klayout.tl.
+The Python packages are klayout, numpy, scipy, scikit-rf, jinja2, pytest and matplotlib, all from PyPI. gdstk is not used yet. The kit's PCell library imports KLayout's application module pya and logs through pya.Logger when psutil is absent. The device loader therefore gives it a stand-in pya built from klayout.db and klayout.tl.
 
 ## Use
 
@@ -46,9 +48,9 @@ make        # Python environment, every layout and netlist from source, own chec
 make test   # the tests
 ```
 
-`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the route netlist of every array, into build/route), `make bypass` (the base bypass check of every array), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the route netlist of every array, into build/route), `make bypass` (the base bypass check of every array), `make loadpull` (the load-pull of both CB stages at three corners, into build/loadpull, with the contour plot doc/studies/loadpull_contours.png), `make loadpull-short` (a 3 by 3 load grid of the main stage at the typical corner), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
 
-CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs our own checks and the route extractor, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
+CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs our own checks and the route extractor, runs the short load-pull, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
 
 ## Sign-off
 
