@@ -453,12 +453,12 @@ class Bench:
         up_to = time <= stop
         inside = (time >= start) & up_to
 
-        records, emitter_total = [], np.zeros_like(time)
+        records, collector_total = [], np.zeros_like(time)
         vcb = vce = veb = -math.inf
         for unit in units:
             named = {key: vectors[raw_name(vector)] for key, vector in unit_vectors(unit).items()}
             base_current = -(named["ic"] + named["ie"])
-            emitter_total -= named["ie"]
+            collector_total += named["ic"]
             vcb = max(vcb, float(np.max((named["c"] - named["b"])[up_to])))
             vce = max(vce, float(np.max((named["c"] - named["e"])[up_to])))
             veb = max(veb, float(np.max((named["e"] - named["b"])[up_to])))
@@ -492,7 +492,7 @@ class Bench:
             "ampm_deg": am_pm_deg(steps, top),
             "input_ohm": [saturated.input_ohm.real, saturated.input_ohm.imag],
             "supply_ma": -1e3 * average(time, wave["supply"], self.frequency, start, stop),
-            "conduction_deg": conduction_deg(time, emitter_total, self.frequency, start, stop),
+            "conduction_deg": conduction_deg(time, collector_total, self.frequency, start, stop),
             "knee_v": float(np.min(wave["output_v"][inside])),
             "peak_collector_ma": max(record["peak_collector_ma"] for record in records),
             "peak_emitter_ma": max(record["peak_emitter_ma"] for record in records),
@@ -533,7 +533,7 @@ def settle_stage(bench: Bench, stage: str, corner: Corner, folder: Path) -> dict
                f"grid centre {centre.real:.2f}{centre.imag:+.2f}j ohm")
 
     target = settings.get("conduction_deg")
-    bracket = [None, None]
+    history = []
     rounds = int(settings.get("conduction_rounds", config["source_rounds"]))
     for number in range(rounds):
         record = bench.sweep(replace(case, folder=folder / f"search_{number}"))
@@ -550,15 +550,36 @@ def settle_stage(bench: Bench, stage: str, corner: Corner, folder: Path) -> dict
                     "off_input_ohm": record["steps"][0]["input_ohm"]}
         vref = case.vref
         if not conducting:
-            side = 0 if record["conduction_deg"] < target else 1
-            bracket[side] = vref
-            if None in bracket:
-                vref += 0.03 if side == 0 else -0.03
-            else:
-                vref = sum(bracket) / 2
+            history.append((case.vref, record["conduction_deg"]))
+            vref = next_vref(history, target, float(settings["vref_step"]))
         case = replace(case, source=wanted, vref=vref)
     raise BenchError(f"{stage} {corner.name}: source and bias not settled after {rounds} rounds:\n  "
                      + "\n  ".join(log))
+
+
+def next_vref(history: list[tuple[float, float]], target: float, step: float) -> float:
+    """Next base reference of the conduction search, from (Vref, conduction) pairs whose conduction rises with Vref.
+
+    Between a pair that brackets the target it interpolates; otherwise it extrapolates along the last
+    two pairs, by no more than step, or steps by step from a single pair."""
+    if not history or not step > 0:
+        raise BenchError("the conduction search has no round to go on")
+    below = [pair for pair in history if pair[1] < target]
+    above = [pair for pair in history if pair[1] >= target]
+    if below and above:
+        low, high = max(below), min(above)
+        if not low[0] < high[0]:
+            raise BenchError(f"conduction does not rise with Vref: {low[1]:.1f} deg at {low[0]:.4f} V, "
+                             f"{high[1]:.1f} deg at {high[0]:.4f} V")
+        return low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
+    last = history[-1]
+    if len(history) >= 2 and history[-2][1] != last[1]:
+        earlier = history[-2]
+        slope = (last[1] - earlier[1]) / (last[0] - earlier[0])
+        if slope > 0:
+            move = (target - last[1]) / slope
+            return last[0] + max(-step, min(step, move))
+    return last[0] + (step if last[1] < target else -step)
 
 
 def design_emitters(cell: str) -> int:
