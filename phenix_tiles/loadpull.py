@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -807,28 +807,31 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
     size = 3 if short else int(config["grid_size"])
     pairs = [(stage, all_corners[name]) for stage in stages for name in corners]
 
-    with ProcessPoolExecutor(max_workers=min(jobs, len(pairs))) as pool:
-        settings = list(pool.map(settle_task, [(bench, stage, corner, out / stage / corner.name)
-                                               for stage, corner in pairs]))
-    for (stage, corner), setting in zip(pairs, settings):
-        print(f"{stage} {corner.name}:")
-        for line in setting["log"]:
-            print(f"  {line}")
+    # Each stage's grid starts as soon as its own search ends, in the same pool.
+    settings, grids = {}, {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        searches = {pool.submit(settle_task, (bench, stage, corner, out / stage / corner.name)): (stage, corner)
+                    for stage, corner in pairs}
+        for future in as_completed(searches):
+            stage, corner = searches[future]
+            try:
+                setting = settings[stage, corner.name] = future.result()
+            except BaseException:
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
+            print(f"{stage} {corner.name}:", *(f"  {line}" for line in setting["log"]), sep="\n", flush=True)
+            cell = config["stage"][stage]["cell"]
+            grid = load_grid(gamma(setting["centre"], config["reference_ohm"]), size, config["grid_step"])
+            grids[stage, corner.name] = [
+                pool.submit(point_task, (bench, Case(stage, cell, corner, design_emitters(cell), setting["vref"],
+                                                     setting["source"], impedance(reflection, config["reference_ohm"]),
+                                                     out / stage / corner.name / "points" / f"{index:02d}")))
+                for index, reflection in enumerate(grid)]
+        points = {key: [future.result() for future in futures] for key, futures in grids.items()}
 
-    tasks = []
-    for (stage, corner), setting in zip(pairs, settings):
-        cell = config["stage"][stage]["cell"]
-        grid = load_grid(gamma(setting["centre"], config["reference_ohm"]), size, config["grid_step"])
-        for index, reflection in enumerate(grid):
-            tasks.append((bench, Case(stage, cell, corner, design_emitters(cell), setting["vref"], setting["source"],
-                                      impedance(reflection, config["reference_ohm"]),
-                                      out / stage / corner.name / "points" / f"{index:02d}")))
-    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
-        points = list(pool.map(point_task, tasks))
-
-    per_pair, paths = size * size, []
-    for number, ((stage, corner), setting) in enumerate(zip(pairs, settings)):
-        group = points[number * per_pair:(number + 1) * per_pair]
+    paths = []
+    for stage, corner in pairs:
+        setting, group = settings[stage, corner.name], points[stage, corner.name]
         cell = config["stage"][stage]["cell"]
         result = {"stage": stage, "cell": cell, "corner": corner.name, "temp_c": corner.temp, "supply_v": corner.vdd,
                   "emitters": design_emitters(cell), "vref_v": setting["vref"], "quiescent_ma": setting["quiescent_ma"],
