@@ -33,7 +33,7 @@ EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 
 
 KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "settle_db",
-        "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf", "first_source_ohm",
+        "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf",
         "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
         "thermal_check_cycles", "thermal_settle_k", "stage", "rating", "gain_chain")
 
@@ -72,7 +72,8 @@ def read_config(path: Path = CONFIG) -> dict:
         settings = config["stage"][stage]
         if not isinstance(settings, dict):
             raise BenchError(f"{path.name}: stage {stage} is not a table")
-        lacking = [key for key in ("cell", "compression_db", "available_dbm") if key not in settings]
+        lacking = [key for key in ("cell", "quiescent_ma", "first_source_ohm", "compression_db", "available_dbm")
+                   if key not in settings]
         if lacking:
             raise BenchError(f"{path.name}: stage {stage} has no {', '.join(lacking)}")
         compression = settings["compression_db"]
@@ -452,13 +453,15 @@ class Bench:
         start, stop = (top + 1) * length - window, (top + 1) * length
         up_to = time <= stop
         inside = (time >= start) & up_to
+        collector_total = sum(vectors[raw_name(unit_vectors(unit)["ic"])] for unit in units)
+        conduction = [conduction_deg(time, collector_total, self.frequency, (index + 1) * length - window,
+                                     (index + 1) * length) for index in range(len(steps))]
 
-        records, collector_total = [], np.zeros_like(time)
+        records = []
         vcb = vce = veb = -math.inf
         for unit in units:
             named = {key: vectors[raw_name(vector)] for key, vector in unit_vectors(unit).items()}
             base_current = -(named["ic"] + named["ie"])
-            collector_total += named["ic"]
             vcb = max(vcb, float(np.max((named["c"] - named["b"])[up_to])))
             vce = max(vce, float(np.max((named["c"] - named["e"])[up_to])))
             veb = max(veb, float(np.max((named["e"] - named["b"])[up_to])))
@@ -483,7 +486,8 @@ class Bench:
         return {
             "load_ohm": [case.load.real, case.load.imag],
             "steps": [{**asdict(step), "input_ohm": [step.input_ohm.real, step.input_ohm.imag],
-                       "gain_db": step.gain_db, "pae": step.pae} for step in steps],
+                       "gain_db": step.gain_db, "pae": step.pae, "conduction_deg": angle}
+                      for step, angle in zip(steps, conduction)],
             "saturation": top,
             "pout_dbm": dbm(saturated.pout_w),
             "pae_pct": 100 * saturated.pae,
@@ -492,7 +496,7 @@ class Bench:
             "ampm_deg": am_pm_deg(steps, top),
             "input_ohm": [saturated.input_ohm.real, saturated.input_ohm.imag],
             "supply_ma": -1e3 * average(time, wave["supply"], self.frequency, start, stop),
-            "conduction_deg": conduction_deg(time, collector_total, self.frequency, start, stop),
+            "conduction_deg": conduction[top],
             "knee_v": float(np.min(wave["output_v"][inside])),
             "peak_collector_ma": max(record["peak_collector_ma"] for record in records),
             "peak_emitter_ma": max(record["peak_emitter_ma"] for record in records),
@@ -516,14 +520,11 @@ def settle_stage(bench: Bench, stage: str, corner: Corner, folder: Path) -> dict
     cell = settings["cell"]
     emitters = design_emitters(cell)
     reference = float(config["reference_ohm"])
-    case = Case(stage, cell, corner, emitters, 0.0, complex(config["first_source_ohm"], 0), complex(reference, 0),
+    case = Case(stage, cell, corner, emitters, 0.0, complex(settings["first_source_ohm"], 0), complex(reference, 0),
                 folder / "bias")
     log = []
 
-    if "quiescent_ma" in settings:
-        vref = bench.quiescent_vref(case, float(settings["quiescent_ma"]))
-    else:
-        vref = bench.quiescent_vref(case, 0.01 * emitters)  # 10 uA an emitter, the start of the search
+    vref = bench.quiescent_vref(case, float(settings["quiescent_ma"]))
     case = replace(case, vref=vref, folder=folder / "ac")
     cdev, quiescent = bench.output_capacitance(case)
     omega = 2 * math.pi * bench.frequency
@@ -532,54 +533,21 @@ def settle_stage(bench: Bench, stage: str, corner: Corner, folder: Path) -> dict
     log.append(f"Vref {vref:.4f} V, {quiescent:.3f} mA quiescent, small-signal Cdev {cdev * 1e15:.1f} fF, "
                f"grid centre {centre.real:.2f}{centre.imag:+.2f}j ohm")
 
-    target = settings.get("conduction_deg")
-    history = []
-    rounds = int(settings.get("conduction_rounds", config["source_rounds"]))
+    rounds = int(config["source_rounds"])
     for number in range(rounds):
         record = bench.sweep(replace(case, folder=folder / f"search_{number}"))
         wanted = complex_of(record["input_ohm"]).conjugate()
         moved = abs(wanted - case.source) / abs(case.source)
-        log.append(f"round {number}: Vref {case.vref:.4f} V, source {case.source.real:.3f}{case.source.imag:+.3f}j "
-                   f"ohm, Zin at saturation {wanted.real:.3f}{-wanted.imag:+.3f}j ohm, "
-                   f"conduction {record['conduction_deg']:.1f} deg, Pout {record['pout_dbm']:.2f} dBm, "
-                   f"PAE {record['pae_pct']:.1f} %")
-        conducting = target is None or abs(record["conduction_deg"] - target) <= settings["conduction_tolerance_deg"]
-        if moved <= config["source_tolerance"] and conducting:
+        log.append(f"round {number}: source {case.source.real:.3f}{case.source.imag:+.3f}j ohm, Zin at saturation "
+                   f"{wanted.real:.3f}{-wanted.imag:+.3f}j ohm, conduction {record['conduction_deg']:.1f} deg, "
+                   f"Pout {record['pout_dbm']:.2f} dBm, PAE {record['pae_pct']:.1f} %")
+        if moved <= config["source_tolerance"]:
             return {"vref": case.vref, "source": case.source, "centre": centre, "cdev_small_f": cdev,
                     "quiescent_ma": record["quiescent_ma"], "log": log, "rounds": number + 1,
                     "off_input_ohm": record["steps"][0]["input_ohm"]}
-        vref = case.vref
-        if not conducting:
-            history.append((case.vref, record["conduction_deg"]))
-            vref = next_vref(history, target, float(settings["vref_step"]))
-        case = replace(case, source=wanted, vref=vref)
-    raise BenchError(f"{stage} {corner.name}: source and bias not settled after {rounds} rounds:\n  "
+        case = replace(case, source=wanted)
+    raise BenchError(f"{stage} {corner.name}: source not settled after {rounds} rounds:\n  "
                      + "\n  ".join(log))
-
-
-def next_vref(history: list[tuple[float, float]], target: float, step: float) -> float:
-    """Next base reference of the conduction search, from (Vref, conduction) pairs whose conduction rises with Vref.
-
-    Between a pair that brackets the target it interpolates; otherwise it extrapolates along the last
-    two pairs, by no more than step, or steps by step from a single pair."""
-    if not history or not step > 0:
-        raise BenchError("the conduction search has no round to go on")
-    below = [pair for pair in history if pair[1] < target]
-    above = [pair for pair in history if pair[1] >= target]
-    if below and above:
-        low, high = max(below), min(above)
-        if not low[0] < high[0]:
-            raise BenchError(f"conduction does not rise with Vref: {low[1]:.1f} deg at {low[0]:.4f} V, "
-                             f"{high[1]:.1f} deg at {high[0]:.4f} V")
-        return low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
-    last = history[-1]
-    if len(history) >= 2 and history[-2][1] != last[1]:
-        earlier = history[-2]
-        slope = (last[1] - earlier[1]) / (last[0] - earlier[0])
-        if slope > 0:
-            move = (target - last[1]) / slope
-            return last[0] + max(-step, min(step, move))
-    return last[0] + (step if last[1] < target else -step)
 
 
 def design_emitters(cell: str) -> int:
@@ -896,6 +864,49 @@ def replay(path: Path, out: Path, jobs: int) -> int:
     return 0
 
 
+# CONDUCTION STUDY
+# The chosen point of the auxiliary stage again with its base reference lowered step by step, to
+# show what a narrower conduction angle at saturation costs.
+
+def conduction_task(arguments) -> dict | str:
+    bench, case = arguments
+    try:
+        return bench.sweep(case)
+    except BenchError as error:
+        return str(error)
+
+
+def conduction_study(path: Path, out: Path, jobs: int) -> int:
+    result = read_result(path)
+    config = read_config()
+    if result["stage"] != "aux":
+        raise BenchError(f"{path} is no result of the auxiliary stage")
+    corner = read_corners()[result["corner"]]
+    bench = Bench(config, netlists_for(out, "none"), support_files(config["return_cell"]))
+    load, source = complex_of(result["chosen"]["load_ohm"]), complex_of(result["source_ohm"])
+    offsets = [float(offset) for offset in config["stage"]["aux"]["conduction_offsets_v"]]
+    tasks = [(bench, Case("aux", result["cell"], corner, result["emitters"], result["vref_v"] + offset, source, load,
+                          out / "conduction" / f"offset_{index}")) for index, offset in enumerate(offsets)]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        records = list(pool.map(conduction_task, tasks))
+
+    print(f"aux {corner.name} at {load.real:.2f}{load.imag:+.2f}j ohm, source {source.real:.2f}{source.imag:+.2f}j ohm")
+    print(f"{'Vref V':>7} {'Iq mA':>7} {'peak gain':>9} {'at dBm':>6} {'deg there':>9} {'sat dBm':>7} {'deg sat':>7} "
+          f"{'Pout dBm':>8} {'PAE %':>6} {'gain dB':>7} {'Veb rev V':>9}")
+    for (_, case), record in zip(tasks, records):
+        if isinstance(record, str):
+            print(f"{case.vref:>7.4f} no figure: {record}")
+            continue
+        steps = record["steps"]
+        peak = best([step["gain_db"] for step in steps])
+        top = record["saturation"]
+        print(f"{case.vref:>7.4f} {record['quiescent_ma']:>7.3f} {steps[peak]['gain_db']:>9.2f} "
+              f"{steps[peak]['available_dbm']:>6g} {steps[peak]['conduction_deg']:>9.1f} {steps[top]['available_dbm']:>7g} "
+              f"{record['conduction_deg']:>7.1f} {record['pout_dbm']:>8.2f} {record['pae_pct']:>6.1f} "
+              f"{record['gain_db']:>7.2f} {record['veb_reverse_max']:>9.3f}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m phenix_tiles.loadpull",
                                      description="load-pull of the CB stages on the arrays' route netlists")
@@ -907,6 +918,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--mutual", choices=("none", "kept"), default="none")
     parser.add_argument("--replay", type=Path, metavar="RESULT",
                         help="run the chosen point of a result.json with and without the kept mutual terms")
+    parser.add_argument("--conduction", type=Path, metavar="RESULT",
+                        help="run the chosen point of the auxiliary stage's result.json at lower base references")
     parser.add_argument("--hold", action="store_true",
                         help="add the held run at the chosen point to the results already in --out, and report")
     arguments = parser.parse_args(argv)
@@ -915,6 +928,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if arguments.replay:
             return replay(arguments.replay, arguments.out, arguments.jobs)
+        if arguments.conduction:
+            return conduction_study(arguments.conduction, arguments.out, arguments.jobs)
         if arguments.hold:
             paths = [arguments.out / stage / corner / "result.json" for stage in arguments.stage
                      for corner in arguments.corner]

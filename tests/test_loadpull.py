@@ -469,37 +469,3 @@ def test_backoff_load_by_hand():
     with pytest.raises(BenchError):
         loadpull.backoff_load(-5 + 1j, 28e9)
 
-
-# CONDUCTION SEARCH
-
-def test_next_vref_interpolates_between_a_bracketing_pair_in_either_order():
-    # 150 deg lies a quarter of the way from 140 deg at 0.50 V to 180 deg at 0.70 V.
-    assert loadpull.next_vref([(0.50, 140.0), (0.70, 180.0)], 150.0, 0.1) == pytest.approx(0.55)
-    assert loadpull.next_vref([(0.70, 180.0), (0.50, 140.0)], 150.0, 0.1) == pytest.approx(0.55)
-
-
-def test_next_vref_takes_the_nearest_bracket():
-    history = [(0.30, 120.0), (0.70, 180.0), (0.50, 140.0), (0.60, 170.0)]
-    # Between 140 deg at 0.50 V and 170 deg at 0.60 V, a third of the way.
-    assert loadpull.next_vref(history, 150.0, 0.1) == pytest.approx(0.5 + 0.1 / 3)
-
-
-def test_next_vref_extrapolates_by_no_more_than_its_step():
-    # 10 deg per 0.1 V and 30 deg to go asks for 0.3 V, held to 0.1 V.
-    assert loadpull.next_vref([(0.80, 190.0), (0.70, 180.0)], 150.0, 0.1) == pytest.approx(0.60)
-    assert loadpull.next_vref([(0.80, 190.0), (0.70, 180.0)], 150.0, 0.5) == pytest.approx(0.40)
-
-
-@pytest.mark.parametrize("conduction, expected", [(200.0, 0.6), (100.0, 0.8)])
-def test_next_vref_from_one_round_steps_toward_the_target(conduction, expected):
-    assert loadpull.next_vref([(0.7, conduction)], 150.0, 0.1) == pytest.approx(expected)
-
-
-def test_next_vref_of_a_falling_conduction_fails():
-    with pytest.raises(BenchError, match="does not rise"):
-        loadpull.next_vref([(0.70, 140.0), (0.50, 180.0)], 150.0, 0.1)
-
-
-def test_next_vref_without_history_fails():
-    with pytest.raises(BenchError):
-        loadpull.next_vref([], 150.0, 0.1)
