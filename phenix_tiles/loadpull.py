@@ -269,17 +269,25 @@ PORT_VECTORS = {"source": "v(source)", "input_v": "v(erf)", "input_i": "i(vin)",
 
 # NGSPICE
 
-def ngspice(folder: Path, deck: str, label: str) -> str:
+STOPPED = ("Timestep too small", "tran simulation(s) aborted")  # both in the log of a stopped transient
+
+
+def ngspice(folder: Path, deck: str, label: str, may_stop: bool = False) -> tuple[str, bool]:
+    """ngspice's output, and whether a transient stopped on a too small time step, which only a
+    caller that may_stop accepts."""
     log = folder / f"{Path(deck).stem}.log"
     try:
         result = subprocess.run([*NGSPICE, deck], cwd=folder, capture_output=True, text=True,
                                 env={**os.environ, "PDK": kit.KIT})
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{label}: ngspice exited {result.returncode}, see {log}")
-    return result.stdout
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode == 0:
+        return result.stdout, False
+    if may_stop and all(message in output for message in STOPPED):
+        return result.stdout, True
+    raise BenchError(f"{label}: ngspice exited {result.returncode}, see {log}")
 
 
 def printed(text: str, name: str, label: str) -> float:
@@ -393,7 +401,7 @@ class Bench:
         """Small-signal capacitance at the collector at the bias point, and the quiescent current."""
         self.prepare(case)
         (case.folder / "ac.sp").write_text(self.render(case, "ac"))
-        text = ngspice(case.folder, "ac.sp", f"{case.stage} {case.corner.name} output admittance")
+        text, _ = ngspice(case.folder, "ac.sp", f"{case.stage} {case.corner.name} output admittance")
         label = f"{case.stage} {case.corner.name}"
         total = complex(printed(text, "z_real", label), printed(text, "z_imag", label))
         network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
@@ -408,11 +416,11 @@ class Bench:
         label = f"{case.stage} {case.corner.name} at {case.load:.2f} ohm"
         units = self.prepare(case)
         (case.folder / "loadpull.sp").write_text(self.render(case, "tran", units, held))
-        text = ngspice(case.folder, "loadpull.sp", label)
+        text, stopped = ngspice(case.folder, "loadpull.sp", label, may_stop=held is None)
         quiescent = printed(text, "quiescent_ma", label)
         raw = case.folder / "loadpull.raw"
         try:
-            record = self.measure(case, units, raw, held)
+            record = self.measure(case, units, raw, held, stopped)
         except MeasureError as error:
             raise BenchError(f"{label}: {error}") from None
         finally:
@@ -420,7 +428,10 @@ class Bench:
         record["quiescent_ma"] = quiescent
         return record
 
-    def measure(self, case: Case, units: list[Unit], raw: Path, held: float | None = None) -> dict:
+    def measure(self, case: Case, units: list[Unit], raw: Path, held: float | None = None,
+                stopped: bool = False) -> dict:
+        """Figures of one run. A stepped run that stopped early is measured on its whole steps, which
+        must reach the sweep's compression."""
         names = [raw_name(vector) for vector in PORT_VECTORS.values()]
         for unit in units:
             names += [raw_name(vector) for vector in unit_vectors(unit).values()]
@@ -437,6 +448,12 @@ class Bench:
         levels = settings["available_dbm"] if held is None else [held]
         length = (self.config["cycles_per_step"] if held is None else self.config["hold_cycles"]) * period
 
+        if stopped:
+            whole = [level for index, level in enumerate(levels) if (index + 1) * length <= time[-1] + 1e-3 * period]
+            if len(whole) == len(levels):
+                raise MeasureError("ngspice reports a stopped transient whose record holds every step")
+            stopped_dbm = levels[len(whole)]
+            levels = whole
         steps = []
         for index, level in enumerate(levels):
             stop = (index + 1) * length
@@ -444,7 +461,12 @@ class Bench:
                                       network.resistance, supplies))
         top = 0
         if held is None:
-            saturation(steps, self.config["sweep_compression_db"])
+            try:
+                saturation(steps, self.config["sweep_compression_db"])
+            except MeasureError as error:
+                if stopped:
+                    raise MeasureError(f"the transient stopped in the step of {stopped_dbm:g} dBm, and {error}") from None
+                raise
             top = saturation(steps, settings["compression_db"])
         unsettled = [step for step in steps[:top + 1] if step.settle_db > self.config["settle_db"]]
         if unsettled:
@@ -485,6 +507,7 @@ class Bench:
         saturated = steps[top]
         return {
             "load_ohm": [case.load.real, case.load.imag],
+            "stopped_dbm": stopped_dbm if stopped else None,
             "steps": [{**asdict(step), "input_ohm": [step.input_ohm.real, step.input_ohm.imag],
                        "gain_db": step.gain_db, "pae": step.pae, "conduction_deg": angle}
                       for step, angle in zip(steps, conduction)],

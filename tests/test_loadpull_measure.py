@@ -373,6 +373,63 @@ def test_record_that_ends_inside_the_saturation_step_fails(bench, tmp_path):
         measure(bench, tmp_path, vectors)
 
 
+# STOPPED TRANSIENT
+# ngspice may stop a sweep on a too small time step once a unit is overdriven. The run stands on
+# its whole steps only if they reach the sweep's 3 dB of compression.
+
+def stopped_at(step: int) -> dict[str, np.ndarray]:
+    stop = step * STEP_SAMPLES + SAMPLES
+    return {name: values[:stop + 1] for name, values in sweep_record().items()}
+
+
+def measure_stopped(bench: Bench, tmp_path: Path, vectors: dict) -> dict:
+    case = Case("main", bench.config["stage"]["main"]["cell"], TYPICAL, 24, VREF, 4 + 0j, LOAD, tmp_path / "case")
+    return bench.measure(case, units_of((HIGH_VCB, HIGH_VCE)), write_raw(tmp_path / "loadpull.raw", vectors),
+                         stopped=True)
+
+
+def test_stopped_run_past_3_db_stands_on_its_whole_steps(bench, tmp_path):
+    record = measure_stopped(bench, tmp_path, stopped_at(SATURATION["main"] + 1))
+    assert record["saturation"] == SATURATION["main"]
+    assert len(record["steps"]) == SATURATION["main"] + 1
+    assert record["stopped_dbm"] == LEVELS[SATURATION["main"] + 1]
+    assert measure(bench, tmp_path, sweep_record())["stopped_dbm"] is None
+
+
+def test_stopped_run_short_of_3_db_fails(bench, tmp_path):
+    with pytest.raises(MeasureError, match=f"stopped in the step of {LEVELS[SATURATION['main']]:g} dBm"):
+        measure_stopped(bench, tmp_path, stopped_at(SATURATION["main"]))
+
+
+def test_stopped_run_whose_record_holds_every_step_fails(bench, tmp_path):
+    with pytest.raises(MeasureError, match="holds every step"):
+        measure_stopped(bench, tmp_path, sweep_record())
+
+
+def fake_ngspice(tmp_path: Path, output: str, code: int) -> tuple[str, ...]:
+    script = tmp_path / "fake_ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    return (str(script),)
+
+
+@pytest.mark.parametrize("output, code, may_stop, stops", [
+    ("Timestep too small; time = 1e-8\ntran simulation(s) aborted", 1, True, True),
+    ("Timestep too small; time = 1e-8\ntran simulation(s) aborted", 1, False, None),
+    ("tran simulation(s) aborted", 1, True, None),
+    ("Timestep too small; time = 1e-8", 1, True, None),
+    ("Error: no such vector", 1, True, None),
+    ("all good", 0, True, False),
+])
+def test_ngspice_accepts_only_a_stopped_transient_where_asked(tmp_path, monkeypatch, output, code, may_stop, stops):
+    monkeypatch.setattr(loadpull, "NGSPICE", fake_ngspice(tmp_path, output, code))
+    if stops is None:
+        with pytest.raises(BenchError, match="exited 1"):
+            loadpull.ngspice(tmp_path, "deck.sp", "case", may_stop)
+    else:
+        assert loadpull.ngspice(tmp_path, "deck.sp", "case", may_stop)[1] is stops
+
+
 # RESULTS
 
 def result_file(folder: Path, stage: str = "main", drop: tuple[str, ...] = (), **chosen) -> Path:
