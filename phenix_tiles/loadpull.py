@@ -1,5 +1,4 @@
 import argparse
-import cmath
 import json
 import math
 import os
@@ -16,7 +15,8 @@ import jinja2
 import numpy as np
 
 from . import kit
-from .large_signal import (MeasureError, Step, am_pm_deg, average, best, conduction_deg, dbm, load_line_w,
+from .corners import Corner, CornerError, read_corners as corners_of
+from .large_signal import (MeasureError, am_pm_deg, average, best, conduction_deg, dbm, load_line_w,
                            measure_step, read_raw, saturation)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,16 +43,6 @@ class BenchError(RuntimeError):
 
 
 # CONFIGURATION
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    hbt: str
-    res: str
-    cap: str
-    temp: float
-    vdd: float
-
 
 def read_config(path: Path = CONFIG) -> dict:
     if not path.is_file():
@@ -86,20 +76,10 @@ def read_config(path: Path = CONFIG) -> dict:
 
 
 def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
-    """The specification's corners, as the sections of the kit's corner libraries they name."""
-    if not path.is_file():
-        raise BenchError(f"no limits file {path.name}")
     try:
-        corners = {entry["name"]: Corner(entry["name"], f"hbt_{entry.get('hbt', 'typ')}",
-                                         f"res_{entry.get('res', 'typ')}", f"cap_{entry.get('cap', 'typ')}",
-                                         float(entry["temp"]), float(entry["vdd"]))
-                   for entry in tomllib.loads(path.read_text())["corner"]}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"{path.name}: corners cannot be read ({type(error).__name__}: {error})") from None
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise BenchError(f"{path.name} has no corner {', '.join(missing)}")
-    return corners
+        return corners_of(path, CORNERS)
+    except CornerError as error:
+        raise BenchError(str(error)) from None
 
 
 # IDEAL NETWORKS

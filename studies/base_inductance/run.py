@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from itertools import repeat
@@ -16,6 +15,7 @@ import numpy as np
 import skrf
 
 from phenix_tiles import kit
+from phenix_tiles.corners import Corner, CornerError, read_corners as corners_of
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = Path(__file__).resolve().parent
@@ -275,32 +275,11 @@ def base_route(gds: Path) -> list[tuple[str, int, float, float]]:
 
 # STAGE CORNERS
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    hbt: str
-    res: str
-    cap: str
-    temp: float
-    vdd: float
-
-
 def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
-    """The specification's corners, as the sections of the kit's corner libraries they name."""
-    if not path.is_file():
-        raise StudyError(f"no limits file {path.name}")
     try:
-        entries = tomllib.loads(path.read_text())["corner"]
-        corners = {entry["name"]: Corner(entry["name"], f"hbt_{entry.get('hbt', 'typ')}",
-                                         f"res_{entry.get('res', 'typ')}", f"cap_{entry.get('cap', 'typ')}",
-                                         float(entry["temp"]), float(entry["vdd"]))
-                   for entry in entries}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise StudyError(f"{path.name}: corners cannot be read ({type(error).__name__}: {error})") from None
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise StudyError(f"{path.name} has no corner {', '.join(missing)}")
-    return {name: corners[name] for name in CORNERS}
+        return corners_of(path, CORNERS)
+    except CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 # BIAS SEARCH
