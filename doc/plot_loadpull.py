@@ -23,8 +23,44 @@ def reflection(load, reference):
     return (load - reference) / (load + reference)
 
 
+def table(rows: list[list[str]], header: list[str]) -> str:
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return "\n".join([*lines, rule])
+
+
+def sizing_rows(results: dict) -> list[list[str]]:
+    rows = []
+    for (stage, corner), result in results.items():
+        chosen, held = result["chosen"], result["chosen"]["held"]
+        load = complex(*chosen["load_ohm"])
+        source = complex(*result["source_ohm"])
+        rows.append([stage, corner, f"{result['vref_v']:.4f}", f"{result['quiescent_ma']:.2f}",
+                     f"{source.real:.2f}{source.imag:+.2f}j", f"{load.real:.2f}{load.imag:+.2f}j",
+                     f"{chosen['ropt_ohm']:.1f}", f"{chosen['cdev_ff']:.0f}",
+                     f"{chosen['steps'][chosen['saturation']]['available_dbm']:g}", f"{chosen['pout_dbm']:.2f}",
+                     f"{chosen['pae_pct']:.1f}", f"{chosen['gain_db']:.2f}", f"{chosen['small_signal_gain_db']:.2f}",
+                     f"{chosen['conduction_deg']:.0f}", f"{held['pout_dbm']:.2f}", f"{held['pae_pct']:.1f}"])
+    return rows
+
+
+def rating_rows(results: dict) -> list[list[str]]:
+    rows = []
+    for (stage, corner), result in results.items():
+        chosen, held = result["chosen"], result["chosen"]["held"]
+        hottest = max(held["units"], key=lambda unit: unit["rise_k"])
+        rows.append([stage, corner, f"{chosen['peak_collector_ma']:.2f}", f"{chosen['peak_emitter_ma']:.2f}",
+                     f"{chosen['vcb_max']:.3f}", f"{chosen['vce_max']:.3f}", f"{chosen['veb_reverse_max']:.3f}",
+                     f"{chosen['knee_v']:.3f}", f"{chosen['hand_dbm']:.2f}", f"{chosen['hand_error_db']:+.2f}",
+                     f"{hottest['name']} {hottest['rise_k']:.2f}"])
+    return rows
+
+
 if __name__ == "__main__":
-    # Generates doc/studies/loadpull_contours.png from the results of make loadpull
+    # Generates doc/studies/loadpull_contours.png from the results of make loadpull, and prints the
+    # tables of doc/studies/loadpull.rst
     figure, axes = plt.subplots(len(STAGES), len(CORNERS), figsize=(9, 6), sharex=True, sharey=True)
     for row, stage in enumerate(STAGES):
         for column, corner in enumerate(CORNERS):
@@ -56,6 +92,14 @@ if __name__ == "__main__":
             axis.set_title(f"{stage} ({result['cell']}), {corner}", fontsize=8)
             axis.tick_params(labelsize=6)
 
+    results = {(stage, corner): json.loads((RESULTS / stage / corner / "result.json").read_text())
+               for stage in STAGES for corner in CORNERS}
+    print(table(sizing_rows(results), ["stage", "corner", "Vref V", "Iq mA", "source ohm", "load ohm", "Ropt",
+                                       "Cdev fF", "at dBm", "Pout dBm", "PAE %", "gain dB", "small dB", "deg",
+                                       "held dBm", "held %"]))
+    print()
+    print(table(rating_rows(results), ["stage", "corner", "Ic pk mA", "Ie pk mA", "Vcb V", "Vce V", "Veb rev V",
+                                       "knee V", "hand dBm", "apart dB", "hottest unit K"]))
     figure.suptitle(f"Pout at saturation in dBm (blue) and PAE in % (red, dashed), reflection coefficients "
                     f"on {REFERENCE_OHM:g} ohm, + the chosen load", fontsize=8)
     figure.tight_layout()
