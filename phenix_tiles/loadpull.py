@@ -818,21 +818,26 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
 
 
 # REPLAY
-# The chosen point of one result again, on the route netlist with its kept mutual terms under
-# ngspice's default solver and under KLU, beside the run without them.
+# The chosen point of one result again: under the trapezoidal rule, under KLU, and on the route
+# netlist with its kept mutual terms. The kept terms run under KLU alone, since under the default
+# solver they cost some 0.6 s a time point, and the run without them checks KLU against it.
 
-REPLAYS = (("none", False, "gear"), ("none", False, "trap"), ("kept", False, "gear"),
+REPLAYS = (("none", False, "gear"), ("none", False, "trap"), ("none", True, "gear"),
            ("kept", True, "gear"))  # mutual terms, KLU, integration
 
 
-def replay_task(arguments) -> tuple[dict, float]:
+def replay_task(arguments) -> tuple[dict, float] | str:
     bench, case = arguments
-    record = bench.sweep(case)
+    try:
+        record = bench.sweep(case)
+    except BenchError as error:
+        return str(error)
     text = (case.folder / "loadpull.log").read_text()
     found = re.findall(r"^Transient analysis time\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{case.folder}: ngspice did not report its transient time")
-    return record, float(found[0])
+    points = re.findall(r"^Accepted timepoints\s*=\s*(\d+)", text, re.MULTILINE)
+    if len(found) != 1 or len(points) != 1:
+        return f"{case.folder}: ngspice did not report its transient time and points"
+    return record, float(found[0]), int(points[0])
 
 
 def replay(path: Path, out: Path, jobs: int) -> int:
@@ -858,12 +863,16 @@ def replay(path: Path, out: Path, jobs: int) -> int:
     print(f"{stage} {corner_name} at {load.real:.2f}{load.imag:+.2f}j ohm, source {source.real:.2f}"
           f"{source.imag:+.2f}j ohm, Vref {vref:.4f} V")
     print(f"{'mutual terms':<14} {'solver':<8} {'method':<7} {'Pout dBm':>9} {'PAE %':>6} {'gain dB':>8} {'small dB':>9} "
-          f"{'supply mA':>10} {'at dBm':>7} {'tran s':>8}")
-    for (mutual, klu, method), (record, seconds) in zip(REPLAYS, rows):
+          f"{'supply mA':>10} {'at dBm':>7} {'tran s':>8} {'ms/point':>8}")
+    for (mutual, klu, method), row in zip(REPLAYS, rows):
+        if isinstance(row, str):
+            print(f"{mutual:<14} {'KLU' if klu else 'default':<8} {method:<7} no figure: {row}")
+            continue
+        record, seconds, points = row
         level = record["steps"][record["saturation"]]["available_dbm"]
         print(f"{mutual:<14} {'KLU' if klu else 'default':<8} {method:<7} {record['pout_dbm']:>9.2f} {record['pae_pct']:>6.1f} "
               f"{record['gain_db']:>8.2f} {record['small_signal_gain_db']:>9.2f} {record['supply_ma']:>10.2f} "
-              f"{level:>7g} {seconds:>8.1f}")
+              f"{level:>7g} {seconds:>8.1f} {1e3 * seconds / points:>8.2f}")
     return 0
 
 
