@@ -71,8 +71,9 @@ if __name__ == "__main__":
             size = result["grid_size"]
             reference = REFERENCE_OHM
             points = np.array([reflection(point["load_ohm"], reference) for point in result["points"]])
-            pout = np.array([point["pout_dbm"] for point in result["points"]]).reshape(size, size)
-            pae = np.array([point["pae_pct"] for point in result["points"]]).reshape(size, size)
+            # A grid point that gave no figure is a hole in the contours.
+            pout = np.ma.masked_invalid([point.get("pout_dbm", np.nan) for point in result["points"]]).reshape(size, size)
+            pae = np.ma.masked_invalid([point.get("pae_pct", np.nan) for point in result["points"]]).reshape(size, size)
             x, y = points.real.reshape(size, size), points.imag.reshape(size, size)
 
             axis = axes[row, column]

@@ -569,8 +569,12 @@ def settle_task(arguments) -> dict:
 
 
 def point_task(arguments) -> dict:
+    """One grid point; a point that gives no figure is kept with its reason, so the grid shows the hole."""
     bench, case = arguments
-    return bench.sweep(case)
+    try:
+        return bench.sweep(case)
+    except BenchError as error:
+        return {"load_ohm": [case.load.real, case.load.imag], "failed": str(error)}
 
 
 def read_result(path: Path) -> dict:
@@ -644,13 +648,28 @@ def hold_chosen(bench: Bench, results: list[Path], jobs: int) -> None:
         path.write_text(json.dumps(result, indent=1))
 
 
+def neighbours(index: int, size: int) -> list[int]:
+    row, column = divmod(index, size)
+    return [(row + down) * size + column + across for down in (-1, 0, 1) for across in (-1, 0, 1)
+            if (down or across) and 0 <= row + down < size and 0 <= column + across < size]
+
+
 def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, short: bool) -> dict:
+    """The point of highest PAE at saturation. A full grid must surround it and must have measured
+    its eight neighbours; points elsewhere may have given no figure."""
     if len(points) != size * size:
         raise BenchError(f"{len(points)} points for a grid of {size} by {size}")
-    index = best([point["pae_pct"] for point in points])
+    measured = [index for index, point in enumerate(points) if "failed" not in point]
+    if not measured:
+        raise BenchError("no point of the grid gave a figure")
+    index = measured[best([points[index]["pae_pct"] for index in measured])]
+    load = complex_of(points[index]["load_ohm"])
     if not short and on_edge(index, size):
-        load = complex_of(points[index]["load_ohm"])
         raise BenchError(f"the highest PAE lies on the grid's edge, at {load:.2f} ohm; the grid does not surround it")
+    missing = [other for other in neighbours(index, size) if "failed" in points[other]]
+    if not short and missing:
+        raise BenchError(f"the highest PAE, at {load:.2f} ohm, has {len(missing)} neighbours without a figure: "
+                         + points[missing[0]]["failed"])
     chosen = points[index]
     load = complex_of(chosen["load_ohm"])
     admittance = 1 / load
@@ -714,6 +733,10 @@ def summary(result: dict) -> list[str]:
         f"reverse Veb {chosen['veb_reverse_max']:.3f} V",
         f"  knee {chosen['knee_v']:.3f} V, load line {chosen['hand_dbm']:.2f} dBm ({chosen['hand_error_db']:+.2f} dB)",
     ]
+    holes = [point for point in result.get("points", []) if "failed" in point]
+    for point in holes:
+        load = complex_of(point["load_ohm"])
+        lines.append(f"  no figure at {load.real:.2f}{load.imag:+.2f}j ohm: {point['failed']}")
     backoff = chosen.get("backoff")
     if backoff:
         load = complex_of(backoff["load_ohm"])
