@@ -469,3 +469,41 @@ def test_backoff_load_by_hand():
     with pytest.raises(BenchError):
         loadpull.backoff_load(-5 + 1j, 28e9)
 
+
+
+# GRID HOLES
+
+def hole(load: complex = 14 - 4j) -> dict:
+    return {"load_ohm": [load.real, load.imag], "failed": "the sweep ends short of 3 dB"}
+
+
+def test_neighbours_of_a_corner_and_of_the_middle():
+    assert loadpull.neighbours(0, 3) == [1, 3, 4]
+    assert loadpull.neighbours(4, 3) == [0, 1, 2, 3, 5, 6, 7, 8]
+
+
+def test_chosen_point_passes_over_a_hole_away_from_it():
+    points = grid_of(5, at_12=40.0)
+    points[0] = hole()
+    assert chosen_figures(read_config(), TYPICAL, points, 5, False)["index"] == 12
+
+
+def test_hole_that_would_have_been_best_is_not_chosen():
+    points = grid_of(5, at_12=40.0, at_6=39.0)
+    points[12] = hole()
+    with pytest.raises(BenchError, match="neighbours without a figure"):
+        chosen_figures(read_config(), TYPICAL, points, 5, False)
+
+
+@pytest.mark.parametrize("missing", [6, 8, 16, 18, 7, 11, 13, 17])
+def test_chosen_point_with_a_hole_beside_it_fails(missing):
+    points = grid_of(5, at_12=40.0)
+    points[missing] = hole()
+    with pytest.raises(BenchError, match="1 neighbours without a figure"):
+        chosen_figures(read_config(), TYPICAL, points, 5, False)
+    assert chosen_figures(read_config(), TYPICAL, points, 5, True)["index"] == 12
+
+
+def test_grid_of_holes_only_fails():
+    with pytest.raises(BenchError, match="no point"):
+        chosen_figures(read_config(), TYPICAL, [hole() for _ in range(9)], 3, True)
