@@ -32,7 +32,7 @@ HAND_AGREEMENT_DB = 1.5  # a factor of 2 in power is 3 dB
 EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 
 
-KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "settle_db",
+KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "lead_cycles", "settle_db",
         "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf",
         "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
         "thermal_check_cycles", "thermal_settle_k", "stage", "rating", "gain_chain")
@@ -324,16 +324,17 @@ class Bench:
             shutil.copy(path, case.folder / path.name)
         return array_units(text, case.cell)
 
-    def amplitude(self, source: SourceNetwork, levels: list[float], cycles: int) -> tuple[str, float]:
+    def amplitude(self, source: SourceNetwork, levels: list[float], cycles: int, lead: float = 0.0) -> tuple[str, float]:
+        """PWL amplitude of the drive list, each level for cycles periods after a lead time at the first."""
         period = 1 / self.frequency
         step = cycles * period
         ramp = self.config["ramp_cycles"] * period
         points = []
         for index, level in enumerate(levels):
             volts = math.sqrt(8 * source.resistance * 1e-3 * 10 ** (level / 10))
-            begin = index * step + (ramp if index else 0)
-            points += [f"{begin:.6e} {volts:.6e}", f"{(index + 1) * step:.6e} {volts:.6e}"]
-        return " ".join(points), len(levels) * step
+            begin = lead + index * step + (ramp if index else -lead)
+            points += [f"{begin:.6e} {volts:.6e}", f"{lead + (index + 1) * step:.6e} {volts:.6e}"]
+        return " ".join(points), lead + len(levels) * step
 
     def render(self, case: Case, analysis: str, units: list[Unit] = (), held: float | None = None) -> str:
         network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
@@ -341,7 +342,8 @@ class Bench:
         source = source_network(case.source, self.frequency)
         if held is None:
             amplitude, stop = self.amplitude(source, self.config["stage"][case.stage]["available_dbm"],
-                                             self.config["cycles_per_step"])
+                                             self.config["cycles_per_step"],
+                                             self.config["lead_cycles"] / self.frequency)
         else:
             amplitude, stop = self.amplitude(source, [held], self.config["hold_cycles"])
         saved = [*PORT_VECTORS.values()]
@@ -427,16 +429,17 @@ class Bench:
         settings = self.config["stage"][case.stage]
         levels = settings["available_dbm"] if held is None else [held]
         length = (self.config["cycles_per_step"] if held is None else self.config["hold_cycles"]) * period
+        lead = self.config["lead_cycles"] * period if held is None else 0.0
 
         if stopped:
-            whole = [level for index, level in enumerate(levels) if (index + 1) * length <= time[-1] + 1e-3 * period]
+            whole = [level for index, level in enumerate(levels) if lead + (index + 1) * length <= time[-1] + 1e-3 * period]
             if len(whole) == len(levels):
                 raise MeasureError("ngspice reports a stopped transient whose record holds every step")
             stopped_dbm = levels[len(whole)]
             levels = whole
         steps = []
         for index, level in enumerate(levels):
-            stop = (index + 1) * length
+            stop = lead + (index + 1) * length
             steps.append(measure_step(wave, level, self.frequency, stop - window, stop, stop - 2 * window,
                                       network.resistance, supplies))
         top = 0
@@ -452,12 +455,12 @@ class Bench:
         if unsettled:
             raise MeasureError(f"Pout moves {unsettled[0].settle_db:.3f} dB between the last two windows "
                                f"at {unsettled[0].available_dbm:g} dBm available")
-        start, stop = (top + 1) * length - window, (top + 1) * length
+        start, stop = lead + (top + 1) * length - window, lead + (top + 1) * length
         up_to = time <= stop
         inside = (time >= start) & up_to
         collector_total = sum(vectors[raw_name(unit_vectors(unit)["ic"])] for unit in units)
-        conduction = [conduction_deg(time, collector_total, self.frequency, (index + 1) * length - window,
-                                     (index + 1) * length) for index in range(len(steps))]
+        conduction = [conduction_deg(time, collector_total, self.frequency, lead + (index + 1) * length - window,
+                                     lead + (index + 1) * length) for index in range(len(steps))]
 
         records = []
         vcb = vce = veb = -math.inf

@@ -507,3 +507,14 @@ def test_chosen_point_with_a_hole_beside_it_fails(missing):
 def test_grid_of_holes_only_fails():
     with pytest.raises(BenchError, match="no point"):
         chosen_figures(read_config(), TYPICAL, [hole() for _ in range(9)], 3, True)
+
+
+def test_drive_holds_its_first_level_through_the_lead():
+    bench = loadpull.Bench(read_config(), Path("."), ())
+    period = 1 / bench.frequency
+    text, stop = bench.amplitude(loadpull.SourceNetwork(10.0, 0.0, 1e-12), [-10.0, 0.0], 20, 40 * period)
+    times = [float(word) for word in text.split()[0::2]]
+    assert times[0] == 0.0
+    assert times[1] == pytest.approx(60 * period)
+    assert times[2] == pytest.approx(61 * period)  # one cycle of ramp
+    assert stop == pytest.approx(80 * period)

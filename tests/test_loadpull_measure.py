@@ -120,7 +120,8 @@ def write_raw(path: Path, vectors: dict[str, np.ndarray]) -> Path:
 
 def bench_config() -> dict:
     config = copy.deepcopy(read_config())
-    config.update(cycles_per_step=CYCLES, window_cycles=WINDOW, hold_cycles=HOLD, thermal_check_cycles=CHECK)
+    config.update(cycles_per_step=CYCLES, window_cycles=WINDOW, hold_cycles=HOLD, thermal_check_cycles=CHECK,
+                  lead_cycles=0)
     for stage, compression in (("main", 3.0), ("aux", 1.0)):
         config["stage"][stage].update(available_dbm=LEVELS, compression_db=compression)
     return config
