@@ -846,7 +846,7 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
 # REPLAY
 # The chosen point of one result again: under the trapezoidal rule, under KLU, and on the route
 # netlist with its kept mutual terms. The kept terms run under KLU alone, since under the default
-# solver they cost some 0.6 s a time point, and the run without them checks KLU against it.
+# solver they cost hundreds of ms a time point, and the run without them checks KLU against it.
 
 REPLAYS = (("none", False, "gear"), ("none", False, "trap"), ("none", True, "gear"),
            ("kept", True, "gear"))  # mutual terms, KLU, integration
