@@ -324,7 +324,7 @@ def unsettled(step: int, moved: float) -> dict[str, np.ndarray]:
 def test_step_that_has_not_settled_by_saturation_fails(bench, tmp_path, stage, before):
     step = 3 if before else SATURATION[stage]
     moved = bench.config["settle_db"] + 0.02
-    with pytest.raises(MeasureError, match=rf"Pout moves 0\.1\d\d dB between the last two windows "
+    with pytest.raises(MeasureError, match=rf"Pout moves {bench.config['settle_db']:.1f}\d\d dB between the last two windows "
                                            rf"at {LEVELS[step]:g} dBm available"):
         measure(bench, tmp_path, unsettled(step, moved), stage)
 
