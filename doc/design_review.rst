@@ -51,14 +51,22 @@ First review
      - hbt_array_24 has 24 emitters. The generator refuses a current table whose collector peak
        exceeds 2.8 mA an emitter.
      - ``test_emitter_peak_held_to_the_knee`` (5.6 mA for two emitters passes, 5.62 mA fails).
-       The load-pull sizing record and the power bench's peak emitter current wait for Release 2.
+       The load-pull bench holds the peak collector current of every unit at saturation to 2.8 mA
+       an emitter at each stage's chosen load (``test_verdict_just_past_and_just_under_each_rating``),
+       but no whole run of it has finished (plan:loadpull, doc/studies/loadpull.rst). The power
+       bench's figure waits for the output stage.
    * - R5
      - The gain chain falls to 11.7 dB at slow_hot, since the CB input resistance is 9.6 ohm at
        5 mA there.
      - high
      - Main quiescent current of 9 to 10 mA, a schematic gain-chain run at slow_hot first, and a
        pre-driver if the margin is under 1 dB.
-     - Waits for the output stage and driver (cbdpa:spec:gain).
+     - The load-pull bench is to measure the main stage's small-signal gain on the route netlist
+       at its chosen load and at its back-off load at every corner, and recomputes the gain chain
+       at slow_hot against the specification's 12 dB (``gain_chain``, tested by hand in
+       tests/test_loadpull.py). No whole run has finished, so the pre-driver decision is still
+       open (plan:loadpull). The PA's own gain waits for the output stage and driver
+       (cbdpa:spec:gain).
    * - R6
      - An rppd emitter ballast in the RF path adds 6.25 ohm to a 2 to 4 ohm CB input and the gain
        drops to 6.8 dB. A base ballast is divided by beta.
@@ -67,7 +75,11 @@ First review
        its DC current over 1.2 mA/um, and a per-unit MIM carries the RF.
      - ``test_ballast_width_from_resistance``, ``test_ballast_width_never_under_the_rppd_limit``
        and the schematic test above. The EM check holds each ballast to 1.2 mA/um of its width
-       (``test_rppd_held_to_its_body_width``). The self-heating bench waits for the power bench.
+       (``test_rppd_held_to_its_body_width``). ``python3 studies/self_heating/run.py`` gives every
+       unit's thermal loop gain with its neighbours, against a closed-loop run of the model, so far
+       on a made-up case of the load-pull results, where every gain lies under 0.11
+       (doc/studies/self_heating.rst). The load-pull bench's held run that gives it each unit's
+       current and rise at saturation has not finished (plan:self_heating).
    * - R7
      - Power transients of the extracted block cost 1 to 12 ms a time point, so the nine output
        stage runs and three PA runs take 12 to 90 minutes.
@@ -101,7 +113,9 @@ First review
      - medium
      - The fault is to be simulated at schematic level at every corner once the load-pull bench
        exists, and listed as a miss where the drop is under the margin.
-     - Waits for the load-pull bench (plan:loadpull, plan:fault_aux_emitters).
+     - The load-pull bench exists, but the Release 2 review (R14) moved the fault's drop to the
+       output stage's power bench, since in the stage the auxiliary current also sets the main
+       stage's load. It waits there (plan:fault_aux_emitters).
    * - R11
      - A guard ring check that reads its requirement from the design file passes when the fault
        flips the ring flag, because LVS treats ptap1 as a wire.
@@ -196,8 +210,12 @@ Release 2 review
      - The main stage is to be driven from its large-signal conjugate and the auxiliary stage
        from the source its branch presents, with the reverse emitter-base voltage printed and held
        to the kit's rating.
-     - Waits for the load-pull bench (plan:loadpull) and the safe operating area check
-       (plan:soa).
+     - The load-pull bench drives both stages from the conjugate of their own large-signal input
+       at saturation, found by iteration, and holds the largest reverse emitter-base voltage up to
+       saturation to BVEBO (1.0 V, SG13G2 Process Specification, Section 3.1) with the
+       collector-base and collector-emitter voltages. Its searches settle the auxiliary stage's
+       source at 14 to 17 ohm at every corner (doc/studies/loadpull.rst). No whole run has
+       finished (plan:loadpull), and the output stage's power bench waits (plan:soa).
    * - R15
      - With Magic keeping to capacitance in a cell with no MOS, routes have no resistance. A 100 um
        emitter feed at its EM width is about 0.36 ohm in series with a 3 to 4 ohm input, 0.4 dB of
@@ -208,8 +226,9 @@ Release 2 review
        least width of 10 um of TopMetal1.
      - The straight-bar test of ``tests/test_route.py`` against the bar formula and its DC
        resistance by hand. ``make route`` gives the emitter feed of hbt_array_24 0.143 ohm at
-       28 GHz, 3.6 to 4.8 % of the input (doc/hbt_array.rst). The gain budget with the measured CB
-       gain at slow_hot waits for the load-pull bench.
+       28 GHz, 3.6 to 4.8 % of the input (doc/hbt_array.rst). The load-pull bench runs on the route
+       netlist, so its CB gain at slow_hot will carry the route resistance into the gain chain, once a
+       whole run has finished (plan:loadpull).
    * - R16
      - At a 150 degree conduction angle a 32 mA fundamental needs 70.4 mA peak, 2.93 mA on each
        of 24 emitters, over the 2.8 mA knee limit. The halved copy runs past the model card's range.
@@ -217,9 +236,11 @@ Release 2 review
      - The auxiliary array hbt_array_28 has 28 emitters, with a class C current table at 2.51 mA
        an emitter.
      - The generator's knee check, which ``test_emitter_peak_held_to_the_knee`` holds at 2.8 mA,
-       passes hbt_array_28 in ``make build``. Each stage's own Cdev in the combiner and the model's
-       range in the fault record wait for the output stage (output_stage rows,
-       plan:fault_aux_emitters).
+       passes hbt_array_28 in ``make build``. The load-pull bench is to give each stage its own Ropt
+       and Cdev at its chosen load and holds the auxiliary stage's peak collector current to 2.8 mA
+       an emitter at saturation, but no whole run has finished (plan:loadpull). Each Cdev in the
+       combiner and the model's range in the fault record wait for the output stage (output_stage
+       rows, plan:fault_aux_emitters).
 
 Findings from the work
 ----------------------
@@ -257,3 +278,10 @@ Findings from the work
   the schematic and gives 2.1 dB less output in the power transient of the route cost study. The
   resistance of the DC return routes adds to the ballast, so the stage's bias has to be set on the
   route netlist, as the base inductance study's bias search already does.
+- The load-pull searches put the CB stages' large-signal input at 10 to 17 ohm on the route
+  netlist with the planned return spiral, against the 2 to 4 ohm of the plan's budget, and the
+  auxiliary stage, biased off at rest, conducts over 199 to 204 degrees at saturation rather than
+  about 150 (doc/studies/loadpull.rst). A search of its reference for 150 degrees did not settle,
+  since its drive at saturation is large against any bias offset. Driven to 3 dB of compression,
+  the auxiliary stage also stops ngspice on a too small time step unless the integration is Gear
+  with a larger junction gmin.

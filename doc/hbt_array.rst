@@ -152,9 +152,12 @@ passes drc, lvs and pex on all three cells.
 Limits of the present cell
 --------------------------
 
-- No thermal bench has run on the array yet. The self-heating check stands in signoff/pending.
-- The auxiliary table is a budget of the plan until the load-pull bench gives the stage's own
-  currents.
+- The thermal coupling between units is a hand estimate. The self-heating study
+  (doc/studies/self_heating.rst) adds it to the model's own rise of each unit, which the load-pull
+  bench reads at saturation.
+- The auxiliary table is still the plan's budget. The load-pull bench gives the stage's own
+  currents at saturation (doc/studies/loadpull.rst), and the table takes them once the output
+  stage's power bench confirms them in the stage.
 - The stage's ground plane is not drawn yet, so how well the input and output returns reach the
   mesh is still open.
 - The DC return routes add to the ballast. At the same base voltage the route netlist of

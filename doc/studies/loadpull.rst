@@ -2,11 +2,12 @@ Load-pull and sizing of the CB stages
 =====================================
 
 The output stage has two common-base stages, the main stage on hbt_array_24 in class AB and the
-auxiliary stage on hbt_array_28 in class C. This note sizes both from a load-pull bench on the
-arrays' route netlists. It gives each stage's optimum load at saturation with its Ropt and Cdev,
-which the combiner and interstage synthesis start from, and checks the peak current per emitter,
-the junction voltages against the kit's ratings, the gain chain of the whole PA and the units'
-temperatures.
+auxiliary stage on hbt_array_28 in class C. This note describes the load-pull bench on the
+arrays' route netlists that sizes both. For each stage and corner it is to give the optimum load
+at saturation with its Ropt and Cdev, which the combiner and interstage synthesis start from, and
+to check the peak current per emitter, the junction voltages against the kit's ratings, the gain
+chain of the whole PA and the units' temperatures. The status section says how far the runs have
+come.
 
 Bench
 -----
@@ -33,15 +34,19 @@ settles within a few cycles where a large choke would take hundreds. The fundame
 block, a series L and the load resistor, and Pout is the power in that resistor. A test compares
 the network with an ngspice AC run of the same elements.
 
-Each run is one transient. The drive steps through a fixed list of available powers, 24 cycles
-each with a one-cycle ramp, at a 1 ps maximum step and under Gear integration, with one thread. The
+Each run is one transient. The drive steps through a fixed list of available powers, 20 cycles
+each with a one-cycle ramp after a lead of 40 cycles at the first level, at a 1 ps maximum step,
+under Gear integration with a junction gmin of 1e-10 S, and with one thread. The trapezoidal rule
+and the default gmin both stopped overdriven runs of the auxiliary stage on a too small time step. The
 runner measures each step from one FFT over its last four whole periods
 (``phenix_tiles/large_signal.py``). It gives Pout at f0 into the load, the power delivered into erf
 at f0, the DC power of the supply and the reference, PAE, gain (Pout over the delivered power), the
 input impedance and the phase of the collector against the source. A step whose Pout moves by more
 than 0.1 dB between its last two windows fails the run.
 
-- Every sweep must reach 3 dB of compression under its highest gain, or the run fails.
+- Every sweep must reach 3 dB of compression under its highest gain, or the run fails. ngspice
+  may still stop an overdriven run on a too small time step, and the bench then measures the
+  whole steps before the stop, which must reach the 3 dB.
 - Saturation is 3 dB of compression for the class AB main stage. For the class C auxiliary stage
   it is 1 dB, because its gain peaks only where the collector already reaches the knee, and at
   3 dB its gain is near 0 dB and its PAE gone.
@@ -55,13 +60,14 @@ Bias and source
 ---------------
 
 The main stage's reference is set by a DC sweep on the route netlist to 9.6 mA of quiescent
-collector current. The auxiliary stage starts from a reference of 10 uA an emitter and is then
-moved until its conduction angle at saturation is 150 degrees within 7.5 degrees.
+collector current, class AB. The auxiliary stage's reference is set the same way to 10 uA an
+emitter, 0.28 mA for the stage, so that it is off at rest and turns on with the drive. Its
+conduction angle at saturation is measured, not searched for, as the results explain.
 
 Both stages are driven from the conjugate of their own large-signal input impedance at saturation,
 found by iteration at the grid's centre. Each round runs a whole sweep, takes the input impedance
-at the saturation step, and sets the source to its conjugate, until the source moves by under 5 %
-(and, for the auxiliary stage, the conduction angle is within its tolerance). The auxiliary
+at the saturation step, and sets the source to its conjugate, until the source moves by under 5 %.
+The main stage starts from 4 ohm and the auxiliary stage from 15 ohm. The auxiliary
 branch of the interstage is to present this same source, so the auxiliary stage is never driven
 from a match to its off state, which would leave it about 6 minus j95 ohm at small signal.
 
@@ -72,8 +78,9 @@ The loads form a square grid of 7 by 7 reflection coefficients on 35 ohm, 0.12 a
 centre that an AC run at the bias point gives. The centre is 35 ohm in parallel with the inductance
 that resonates the small-signal collector capacitance. Each load point runs in its own folder under
 ``build/loadpull/STAGE/CORNER/points`` with one thread, and the points are spread over the cores by
-count. The chosen load is the one of highest PAE at saturation, and it must not lie on the grid's
-edge. From its admittance Y we take Ropt = 1 / Re(Y) and Cdev = -Im(Y) / (2 pi f0).
+count. The chosen load is the one of highest PAE at saturation. It must not lie on the grid's edge,
+and its eight neighbours must all have given a figure. A point elsewhere that gives none, because
+its sweep stops short of 3 dB or does not settle, stays in the grid as a hole and is listed. From its admittance Y we take Ropt = 1 / Re(Y) and Cdev = -Im(Y) / (2 pi f0).
 
 At the chosen load the runner makes two more runs.
 
@@ -92,3 +99,75 @@ This runs both stages at the three corners of the specification, writes
 ``build/loadpull/STAGE/CORNER/result.json`` and ``build/loadpull/loadpull.txt``, and draws
 ``doc/studies/loadpull_contours.png`` with ``doc/plot_loadpull.py``. ``make loadpull-short`` runs
 a 3 by 3 grid of the main stage at the typical corner, which claims no optimum. CI runs it.
+
+Status
+------
+
+The bench, its measurement and their tests are in place, and CI runs the short form. No whole run
+of both stages at three corners has finished yet, so this note has no sizing table and no
+contour plot, and the chosen loads, Ropt, Cdev, the held temperatures and the gain chain are still
+open. The runs so far stopped for these reasons, each of which changed the bench.
+
+- A sweep at a grid load of low resistance ended short of 3 dB of compression at the end of its
+  drive list. The lists now reach 18 dBm for the main stage and 25 dBm for the auxiliary stage.
+- ngspice stopped overdriven runs of the auxiliary stage on a too small time step. Gear
+  integration and a junction gmin of 1e-10 S carried most of them, and a run that stops after its
+  3 dB point is now measured on its whole steps.
+- Two neighbours of the main stage's best load at the typical corner moved by 0.145 dB between the
+  last two windows of their first step, from the operating point, so the choice failed. The first
+  level now has a lead of 40 cycles, and the limit is 0.2 dB, which the high-Q back-off load needs.
+- The latest run, at the commit of the lead (222bb7d), ended in the auxiliary stage's search at the
+  typical centre load, where ngspice stopped at 18 dBm after 2.91 dB of compression. That case is
+  open.
+
+Search at the grid centre
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The searches of one whole run, ``make loadpull`` at commit 759ff16, settled at every corner, and
+their last round gives each stage at its grid centre with its own conjugate source. The grid
+choice of that run then failed as described above. The centre is 35 ohm in parallel with the
+inductance that resonates the small-signal Cdev, not the chosen load.
+
+=====  =========  ======  =======  =======  =============  =============  =========  ========  =====
+stage  corner     Vref V  Iq mA    Cdev fF  centre ohm     source ohm     conduction Pout dBm  PAE %
+=====  =========  ======  =======  =======  =============  =============  =========  ========  =====
+main   typical    0.8918  9.60     71.2     29.36+12.87j   11.77-1.92j    210        14.29     38.3
+main   slow_hot   0.8596  9.60     79.8     28.20+13.85j   13.26-1.56j    207        14.47     34.2
+main   fast_cold  0.9328  9.60     62.9     30.44+11.78j   10.42-2.70j    215        14.23     43.0
+aux    typical    0.7281  0.28     76.9     28.59+13.54j   15.64-0.40j    200        16.27     30.3
+aux    slow_hot   0.6669  0.28     85.0     27.48+14.38j   17.35+0.43j    199        16.49     22.4
+aux    fast_cold  0.8006  0.28     68.9     29.66+12.59j   13.90-1.10j    204        15.87     33.2
+=====  =========  ======  =======  =======  =============  =============  =========  ========  =====
+
+The conduction angle is in degrees at saturation, from the units' summed collector current.
+
+- Both stages settle their source in two or three rounds. The main stage's large-signal input is
+  10 to 13 ohm, the auxiliary stage's 14 to 17 ohm, well above the 2 to 4 ohm of the plan's
+  budget, since the route resistance and the return spiral add to the emitters.
+- At the centre the main stage gives 14.2 to 14.5 dBm at 34 to 43 % PAE, above the plan's 12.4 dBm
+  for each stage.
+- The auxiliary stage conducts over 199 to 204 degrees at saturation, not about 150. Its drive
+  at saturation is large against any bias offset, and the summed collector current broadens once
+  the collector reaches the knee. A probe outside the repository, one sweep at the typical centre
+  with 17 ohm of source, read 187 degrees at the step of highest gain with the reference at
+  0.728 V and 176 degrees at 0.578 V, while that gain fell from 3.4 to 2.2 dB. The bench therefore
+  biases the auxiliary stage off at rest and measures its angle, where an earlier version searched
+  the reference for 150 degrees and did not settle in ten rounds. The conduction study
+  (``python3 -m phenix_tiles.loadpull --conduction build/loadpull/aux/typical/result.json``)
+  is to record that cost once a whole run exists.
+
+What was simulated and what was not
+-----------------------------------
+
+We simulated both stages on their route netlists without K lines, at the three corners, in the
+searches above and in the grid runs that preceded each stop. We did not yet simulate the
+following.
+
+- A whole grid of either stage with a choice, the held runs, the back-off sweeps, the gain chain
+  and the contour plot.
+- The route netlist with its kept mutual terms. The replay (``--replay``) compares them at one
+  point under KLU, and checks KLU and the trapezoidal rule on the netlist without them. Its
+  first attempt, under the default solver, stopped on a too small time step after 2.6 hours, and
+  its second was stopped to free the cores.
+- The harmonics above 3f0, which the ideal network leaves to its elements, and the input
+  harmonics, which see the source's R and series element.

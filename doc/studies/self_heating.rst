@@ -92,10 +92,10 @@ across the ballast as Ic rises, which takes about 8 % off the real loop. The clo
 takes the secant over its rise of some 25 K where the formula takes the slope at the corner.
 
 The runner also holds each unit's rise in the load-pull result to within a factor of 2 of R_self
-times its power, which catches a power or a rise in the wrong unit. It prints the range of their
-ratio. The model's thermal time constant, rth times cth, is 5.0 ns or 141 cycles at 28 GHz, so a
-load-pull run of a few nanoseconds at saturation leaves the model's rise short of R_self times
-the power, and the ratio shows by how much.
+times its power, which catches a power or a rise in the wrong unit, and prints the range of their
+ratio. The units come from the load-pull bench's held run at the chosen load, which keeps the
+saturation drive for five of the model's thermal time constants (rth times cth, 5.0 ns or 141
+cycles at 28 GHz), so the model's rise there has settled.
 
 Every run uses the kit's corner sections (``hbt_typ``, ``hbt_wcs`` or ``hbt_bcs`` with the
 matching ``res_`` section), the corner temperature, the kit's .spiceinit copied beside the deck,
@@ -105,11 +105,10 @@ over the machine's cores. The runner fails when a file, a corner, a unit or a pr
 missing or garbled, when ngspice fails, when a bias search misses, or when a check above fails. It
 exits non-zero when any G reaches 1.
 
-The load-pull bench will write its results to ``build/loadpull/<stage>/<corner>/result.json``,
-which the runner reads by default. Until it does, ``--results`` points the runner at the case
+The load-pull bench writes its results to ``build/loadpull/<stage>/<corner>/result.json``, which
+the runner reads by default. ``--results`` points it elsewhere. The tests use the case
 ``tests/cases/self_heating_loadpull``, which holds made-up units at about 2.9 mA and 1.45 V in the
-main array and 2.5 mA and 1.46 V in the auxiliary array, with a spread of about 2 % between units.
-Its rises are R_self times the power.
+main array and 2.5 mA and 1.46 V in the auxiliary array.
 
 .. code-block:: console
 

@@ -45,8 +45,8 @@ RTH_TOLERANCE = 0.01  # closed-loop rise over power against the card, relative
 # secant over a rise of some 25 K where the formula takes the slope at the corner.
 AGREEMENT = 0.25
 # The model's rise in result.json may lie a factor of 2 either way of Rth x power, which catches
-# a power or a rise in the wrong unit. A load-pull run shorter than a few of the model's thermal
-# time constants, rth x cth = 5.0 ns or 141 cycles at 28 GHz, leaves its rise below Rth x power.
+# a power or a rise in the wrong unit. The load-pull bench's held run lasts five of the model's
+# thermal time constants, so the two should agree far closer, and the study prints their ratio.
 RISE_FACTOR = 2.0
 
 
