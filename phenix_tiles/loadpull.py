@@ -779,7 +779,13 @@ def report(paths: list[Path], out: Path, short: bool) -> int:
     for path in paths:
         result = read_result(path)
         lines += summary(result)
-        failures += [f"{result['stage']} {result['corner']}: {failure}" for failure in verdicts(config, result["chosen"])]
+        found = verdicts(config, result["chosen"])
+        if short:
+            # The short grid claims no optimum, so its best point answers to the load line alone.
+            lines += [f"  short form, not held to its rating: {failure}" for failure in found
+                      if not failure.startswith("Pout")]
+            found = [failure for failure in found if failure.startswith("Pout")]
+        failures += [f"{result['stage']} {result['corner']}: {failure}" for failure in found]
         if "held" not in result["chosen"]:
             failures.append(f"{result['stage']} {result['corner']}: no held run at the chosen point")
     chains = [read_result(path) for path in paths]

@@ -606,3 +606,14 @@ def test_read_config_of_bytes_that_are_not_text_fails(tmp_path):
 def test_stage_compression_that_is_no_number_fails(tmp_path):
     with pytest.raises(BenchError, match="stage aux"):
         read_config(changed_copy(tmp_path, compression_line("aux"), r'\1compression_db = "1 dB"\n'))
+
+
+def test_short_report_holds_its_best_point_to_the_load_line_alone(tmp_path, capsys):
+    config = read_config()
+    over = rating(config, "vcb_max") + 0.001
+    paths = [result_file(tmp_path, "main", vcb_max=over)]
+    assert report(paths, tmp_path, True) == 0
+    assert "short form, not held to its rating: collector-base voltage" in (tmp_path / "short.txt").read_text()
+    assert report(paths, tmp_path, False) == 1
+    apart = [result_file(tmp_path, "main", pout_dbm=12.0 + 1.51, hand_dbm=12.0, hand_error_db=1.51)]
+    assert report(apart, tmp_path, True) == 1

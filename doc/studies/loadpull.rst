@@ -35,7 +35,7 @@ block, a series L and the load resistor, and Pout is the power in that resistor.
 the network with an ngspice AC run of the same elements.
 
 Each run is one transient. The drive steps through a fixed list of available powers, 20 cycles
-each with a one-cycle ramp after a lead of 40 cycles at the first level, at a 1 ps maximum step,
+each with a one-cycle ramp, and the first level 40 cycles longer, at a 1 ps maximum step,
 under Gear integration with a junction gmin of 1e-10 S, and with one thread. The trapezoidal rule
 and the default gmin both stopped overdriven runs of the auxiliary stage on a too small time step. The
 runner measures each step from one FFT over its last four whole periods
@@ -115,10 +115,10 @@ open. The runs so far stopped for these reasons, each of which changed the bench
   3 dB point is now measured on its whole steps.
 - Two neighbours of the main stage's best load at the typical corner moved by 0.145 dB between the
   last two windows of their first step, from the operating point, so the choice failed. The first
-  level now has a lead of 40 cycles, and the limit is 0.2 dB, which the high-Q back-off load needs.
-- The latest run, at the commit of the lead (222bb7d), ended in the auxiliary stage's search at the
-  typical centre load, where ngspice stopped at 18 dBm after 2.91 dB of compression. That case is
-  open.
+  level is now held 40 cycles longer, and the limit is 0.2 dB, which the high-Q back-off load needs.
+- The latest run, at commit 222bb7d with its 40 more cycles at the first level, ended in the
+  auxiliary stage's search at the typical centre load, where ngspice stopped at 18 dBm after
+  2.91 dB of compression. That case is open.
 
 Search at the grid centre
 ~~~~~~~~~~~~~~~~~~~~~~~~~
