@@ -156,6 +156,40 @@ The conduction angle is in degrees at saturation, from the units' summed collect
   (``python3 -m phenix_tiles.loadpull --conduction build/loadpull/aux/typical/result.json``)
   is to record that cost once a whole run exists.
 
+Short form at the typical corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI's ``make loadpull-short`` runs a 3 by 3 grid of the main stage around the same centre. At commit
+cff3cf0 its best load gave the figures below, with the held run and the back-off sweep. The short
+grid does not surround its best point, which lies on its edge, so this is not the optimum.
+
+==========================================  ===================
+quantity                                    main, typical
+==========================================  ===================
+load (Ropt, Cdev)                           32.13+23.86j ohm (49.9 ohm, 84.7 fF)
+Pout, PAE and gain at saturation            12.89 dBm, 44.9 %, 5.91 dB
+small-signal gain, AM-PM                    8.93 dB, 3.0 deg
+supply at saturation, conduction            21.43 mA, 213 deg
+peak collector and emitter current          3.30 and 3.01 mA an emitter
+largest Vcb, Vce and reverse Veb            2.929 V, 3.324 V, -0.327 V
+knee, load line                             0.125 V, 12.78 dBm (+0.11 dB)
+back-off load, small-signal gain there      31.10+46.19j ohm, 11.19 dB
+held at 7 dBm                               12.89 dBm, 44.9 %, hottest unit XQ1 7.57 K at 1.21 mW
+==========================================  ===================
+
+- The load-line estimate with the collector's least voltage as the knee agrees with the FFT within
+  0.11 dB.
+- The held run's hottest unit rises 7.57 K at 1.21 mW, where the card's 6083 K/W gives 7.36 K by
+  hand.
+- The peak collector current of the busiest unit is 3.30 mA an emitter, over the 2.8 mA of the
+  design rule. This is the device's terminal current, which carries the collector-base junction's
+  charging current as the collector swings, so it overstates the transport current, but the bench
+  does not yet separate the two. Whether the chosen load of a whole grid meets the rule is open,
+  and the short form prints the figure without holding it.
+- The junction voltages stay within BVCBO, 3.8 V, and the emitter never rises above the base.
+  The collector-emitter voltage exceeds BVCEO (1.4 V) as planned, since every base sits on its own
+  bypass.
+
 What was simulated and what was not
 -----------------------------------
 
