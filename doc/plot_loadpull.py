@@ -65,8 +65,12 @@ if __name__ == "__main__":
     for row, stage in enumerate(STAGES):
         for column, corner in enumerate(CORNERS):
             path = RESULTS / stage / corner / "result.json"
+            axis = axes[row, column]
             if not path.is_file():
-                sys.exit(f"plot_loadpull: no {path.relative_to(ROOT)}; run make loadpull first")
+                print(f"plot_loadpull: no {path.relative_to(ROOT)}, its panel stays empty", file=sys.stderr)
+                axis.set_title(f"{stage}, {corner}: no result", fontsize=8)
+                axis.set_axis_off()
+                continue
             result = json.loads(path.read_text())
             size = result["grid_size"]
             reference = REFERENCE_OHM
@@ -76,7 +80,6 @@ if __name__ == "__main__":
             pae = np.ma.masked_invalid([point.get("pae_pct", np.nan) for point in result["points"]]).reshape(size, size)
             x, y = points.real.reshape(size, size), points.imag.reshape(size, size)
 
-            axis = axes[row, column]
             circle = np.exp(1j * np.linspace(0, 2 * np.pi, 200))
             axis.plot(circle.real, circle.imag, color="0.6", linewidth=0.8)
             axis.plot([-1, 1], [0, 0], color="0.8", linewidth=0.6)
@@ -94,7 +97,9 @@ if __name__ == "__main__":
             axis.tick_params(labelsize=6)
 
     results = {(stage, corner): json.loads((RESULTS / stage / corner / "result.json").read_text())
-               for stage in STAGES for corner in CORNERS}
+               for stage in STAGES for corner in CORNERS if (RESULTS / stage / corner / "result.json").is_file()}
+    if not results:
+        sys.exit("plot_loadpull: no result of make loadpull")
     print(table(sizing_rows(results), ["stage", "corner", "Vref V", "Iq mA", "source ohm", "load ohm", "Ropt",
                                        "Cdev fF", "at dBm", "Pout dBm", "PAE %", "gain dB", "small dB", "deg",
                                        "held dBm", "held %"]))
