@@ -104,9 +104,9 @@ Status
 ------
 
 The bench, its measurement and their tests are in place, and CI runs the short form. No whole run
-of both stages at three corners has finished yet, so this note has no sizing table and no
-contour plot, and the chosen loads, Ropt, Cdev, the held temperatures and the gain chain are still
-open. The runs so far stopped for these reasons, each of which changed the bench.
+of both stages at three corners has finished yet, so this note has no full sizing table and no
+contour plot. Only the main stage's typical corner has a chosen load, and the held temperatures
+and the gain chain at slow_hot are still open. The runs so far stopped for these reasons, each of which changed the bench.
 
 - A sweep at a grid load of low resistance ended short of 3 dB of compression at the end of its
   drive list. The lists now reach 18 dBm for the main stage and 25 dBm for the auxiliary stage.
@@ -156,6 +156,42 @@ The conduction angle is in degrees at saturation, from the units' summed collect
   (``python3 -m phenix_tiles.loadpull --conduction build/loadpull/aux/typical/result.json``)
   is to record that cost once a whole run exists.
 
+Main stage, whole grids
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m phenix_tiles.loadpull --stage main`` at commit cff3cf0 ran the whole 7 by 7 grid of
+the main stage at all three corners, every point with a figure. It wrote the typical corner's
+result and then stopped at slow_hot, whose highest PAE lies on the grid's edge at
+33.90+46.62j ohm, so that grid does not surround its optimum. The fast_cold result was not
+written, and the held runs and back-off sweeps did not run.
+
+==========================================  ===================
+quantity                                    main, typical
+==========================================  ===================
+chosen load (Ropt, Cdev)                    39.45+30.40j ohm (62.9 ohm, 69.7 fF)
+saturation at                               6 dBm available
+Pout, PAE and gain at saturation            12.34 dBm, 45.9 %, 6.35 dB
+small-signal gain, AM-PM                    9.57 dB, 1.9 deg
+supply at saturation, conduction            19.04 mA, 216 deg
+peak collector and emitter current          3.34 and 2.71 mA an emitter
+largest Vcb, Vce and reverse Veb            2.978 V, 3.458 V, -0.384 V
+knee, load line                             0.049 V, 12.24 dBm (+0.10 dB)
+==========================================  ===================
+
+- The typical optimum sits at a higher resistance and reactance than the small-signal centre
+  (29.36+12.87j ohm), and the slow_hot optimum lies beyond the grid. The grid's centre has to
+  come from the large-signal point, for instance the first round's best, before the grid can
+  surround every corner.
+- PAE over the grid runs from 1.5 to 45.9 %, and Pout from 10.2 to 16.1 dBm, the highest at
+  14.23-5.29j ohm, where PAE is 1.5 %.
+- No point of the grid keeps the peak collector terminal current at or under 2.8 mA an emitter,
+  not even the ones of least output. The terminal current carries the collector-base junction's
+  charging current, which a swing of about 3 V at 28 GHz makes a large share of it, so the rule
+  of the plan, which is about the transport current at the knee, cannot be read from it. The
+  bench has to read the transport current, or subtract the charging current, before the rule
+  can be judged.
+- The main stage's Pout at its best PAE, 12.34 dBm, sits at the plan's 12.4 dBm for each stage.
+
 Short form at the typical corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -197,8 +233,9 @@ We simulated both stages on their route netlists without K lines, at the three c
 searches above and in the grid runs that preceded each stop. We did not yet simulate the
 following.
 
-- A whole grid of either stage with a choice, the held runs, the back-off sweeps, the gain chain
-  and the contour plot.
+- A whole grid of the auxiliary stage, and a choice of the main stage at slow_hot and fast_cold,
+  the held runs of whole grids, the back-off sweeps at slow_hot, the gain chain and the contour
+  plot.
 - The route netlist with its kept mutual terms. The replay (``--replay``) compares them at one
   point under KLU, and checks KLU and the trapezoidal rule on the netlist without them. Its
   first attempt, under the default solver, stopped on a too small time step after 2.6 hours, and
