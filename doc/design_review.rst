@@ -285,3 +285,8 @@ Findings from the work
   since its drive at saturation is large against any bias offset. Driven to 3 dB of compression,
   the auxiliary stage also stops ngspice on a too small time step unless the integration is Gear
   with a larger junction gmin.
+- On the main stage's whole grid at the typical corner every load reads more than 2.8 mA of peak
+  collector terminal current an emitter, 3.34 mA at the best PAE, because the terminal current
+  carries the collector-base junction's charging current. R4's rule is about the transport
+  current, so the load-pull bench has to separate the two before it can hold the rule
+  (plan:loadpull).
