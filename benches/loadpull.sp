@@ -9,9 +9,9 @@ loadpull {{ stage }} stage {{ cell }}, {{ corner }}, load {{ "%.3f%+.3fj"|format
 .include spiral_600p.spice
 .include inductor2.spice
 .temp {{ temp }}
-* Gear integration and a junction gmin of 1e-10 S, 100 times the default, since an overdriven unit
+* Gear integration and a junction gmin of 1e-9 S, 1000 times the default, since an overdriven unit
 * whose collector-base junction conducts otherwise stops the run on a too small time step.
-.options tnom=27 method={{ method }} gmin=1e-10
+.options tnom=27 method={{ method }} gmin=1e-9
 {% if klu %}.options klu
 {% endif %}
 * ARRAY

@@ -18,8 +18,10 @@ CORNERS = ("typical", "slow_hot", "fast_cold")
 REFERENCE_OHM = tomllib.loads((ROOT / "benches" / "loadpull.toml").read_text())["reference_ohm"]
 
 
-def reflection(load, reference):
-    load = complex(*load)
+def reflection(point, reference):
+    if "reflection" in point:
+        return complex(*point["reflection"])
+    load = complex(*point["load_ohm"])
     return (load - reference) / (load + reference)
 
 
@@ -51,7 +53,7 @@ def rating_rows(results: dict) -> list[list[str]]:
     for (stage, corner), result in results.items():
         chosen, held = result["chosen"], result["chosen"]["held"]
         hottest = max(held["units"], key=lambda unit: unit["rise_k"])
-        rows.append([stage, corner, f"{chosen['peak_collector_ma']:.2f}", f"{chosen['peak_emitter_ma']:.2f}",
+        rows.append([stage, corner, f"{chosen['peak_transport_ma']:.2f}", f"{chosen['peak_collector_ma']:.2f}",
                      f"{chosen['vcb_max']:.3f}", f"{chosen['vce_max']:.3f}", f"{chosen['veb_reverse_max']:.3f}",
                      f"{chosen['knee_v']:.3f}", f"{chosen['hand_dbm']:.2f}", f"{chosen['hand_error_db']:+.2f}",
                      f"{hottest['name']} {hottest['rise_k']:.2f}"])
@@ -72,9 +74,14 @@ if __name__ == "__main__":
                 axis.set_axis_off()
                 continue
             result = json.loads(path.read_text())
+            if "points" not in result:
+                print(f"plot_loadpull: {stage} {corner} has no grid: {result['failed']}", file=sys.stderr)
+                axis.set_title(f"{stage}, {corner}: no grid", fontsize=8)
+                axis.set_axis_off()
+                continue
             size = result["grid_size"]
             reference = REFERENCE_OHM
-            points = np.array([reflection(point["load_ohm"], reference) for point in result["points"]])
+            points = np.array([reflection(point, reference) for point in result["points"]])
             # A grid point that gave no figure is a hole in the contours.
             pout = np.ma.masked_invalid([point.get("pout_dbm", np.nan) for point in result["points"]]).reshape(size, size)
             pae = np.ma.masked_invalid([point.get("pae_pct", np.nan) for point in result["points"]]).reshape(size, size)
@@ -87,24 +94,27 @@ if __name__ == "__main__":
             axis.clabel(lines, fmt="%.1f", fontsize=6)
             lines = axis.contour(x, y, pae, levels=6, colors="tab:red", linewidths=0.9, linestyles="dashed")
             axis.clabel(lines, fmt="%.0f", fontsize=6)
-            chosen = reflection(result["chosen"]["load_ohm"], reference)
-            axis.plot(chosen.real, chosen.imag, "k+", markersize=8)
+            if "chosen" in result:
+                chosen = reflection(result["chosen"], reference)
+                axis.plot(chosen.real, chosen.imag, "k+", markersize=8)
             axis.plot(x, y, ".", color="0.7", markersize=2)
             axis.set_aspect("equal")
             axis.set_xlim(-1.05, 1.05)
             axis.set_ylim(-1.05, 1.05)
-            axis.set_title(f"{stage} ({result['cell']}), {corner}", fontsize=8)
+            verdict = "" if "chosen" in result else ", no chosen point"
+            axis.set_title(f"{stage} ({result['cell']}), {corner}{verdict}", fontsize=8)
             axis.tick_params(labelsize=6)
 
     results = {(stage, corner): json.loads((RESULTS / stage / corner / "result.json").read_text())
                for stage in STAGES for corner in CORNERS if (RESULTS / stage / corner / "result.json").is_file()}
+    results = {key: result for key, result in results.items() if "chosen" in result and "held" in result["chosen"]}
     if not results:
         sys.exit("plot_loadpull: no result of make loadpull")
     print(table(sizing_rows(results), ["stage", "corner", "Vref V", "Iq mA", "source ohm", "load ohm", "Ropt",
                                        "Cdev fF", "at dBm", "Pout dBm", "PAE %", "gain dB", "small dB", "deg",
                                        "held dBm", "held %"]))
     print()
-    print(table(rating_rows(results), ["stage", "corner", "Ic pk mA", "Ie pk mA", "Vcb V", "Vce V", "Veb rev V",
+    print(table(rating_rows(results), ["stage", "corner", "It pk mA", "Ic pk mA", "Vcb V", "Vce V", "Veb rev V",
                                        "knee V", "hand dBm", "apart dB", "hottest unit K"]))
     figure.suptitle(f"Pout at saturation in dBm (blue) and PAE in % (red, dashed), reflection coefficients "
                     f"on {REFERENCE_OHM:g} ohm, + the chosen load", fontsize=8)

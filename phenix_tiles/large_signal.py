@@ -121,6 +121,20 @@ def conduction_deg(time, current, frequency: float, start: float, stop: float) -
     return float(360 * np.mean(samples > CONDUCTION_THRESHOLD * peak))
 
 
+def transport_current(time, emitter_current, base_emitter_charge) -> np.ndarray:
+    """Current carried across the base from emitter to collector: the emitter terminal's current less
+    the current that charges the base-emitter junction and its stored charge."""
+    time = np.asarray(time, dtype=float)
+    emitter_current = np.asarray(emitter_current, dtype=float)
+    base_emitter_charge = np.asarray(base_emitter_charge, dtype=float)
+    if not time.shape == emitter_current.shape == base_emitter_charge.shape or time.ndim != 1 or time.size < 3:
+        raise MeasureError(f"{emitter_current.size} currents and {base_emitter_charge.size} charges against "
+                           f"{time.size} time points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the record's time does not rise")
+    return -emitter_current - np.gradient(base_emitter_charge, time)
+
+
 def dbm(watts: float) -> float:
     if not watts > 0:
         raise MeasureError(f"{watts:g} W has no level in dBm")

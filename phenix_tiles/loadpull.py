@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -17,7 +17,7 @@ import numpy as np
 from . import kit
 from .corners import Corner, CornerError, read_corners as corners_of
 from .large_signal import (MeasureError, am_pm_deg, average, best, conduction_deg, dbm, load_line_w,
-                           measure_step, read_raw, saturation)
+                           measure_step, read_raw, saturation, transport_current)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "loadpull.toml"
@@ -35,7 +35,7 @@ EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "lead_cycles", "settle_db",
         "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf",
         "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
-        "thermal_check_cycles", "thermal_settle_k", "stage", "rating", "gain_chain")
+        "thermal_check_cycles", "thermal_settle_k", "grid_moves", "stage", "rating", "gain_chain")
 
 
 class BenchError(RuntimeError):
@@ -165,6 +165,25 @@ def load_grid(centre: complex, size: int, step: float) -> list[complex]:
     return points
 
 
+def lattice(origin: complex, step: float, centre: tuple[int, int], size: int) -> list[tuple[tuple[int, int], complex]]:
+    """Positions (row, column) and reflection coefficients of a grid centred on a point of the first
+    grid's lattice, row by row from the lowest imaginary part, so that a moved grid shares the points
+    it overlaps."""
+    if size < 3 or size % 2 == 0 or not step > 0:
+        raise BenchError(f"a grid of {size} by {size} points {step:g} apart has no centre")
+    half = size // 2
+    return [((row, column), origin + step * complex(column, row))
+            for row in range(centre[0] - half, centre[0] + half + 1)
+            for column in range(centre[1] - half, centre[1] + half + 1)]
+
+
+def outside_point(reflection: complex, reference: float) -> dict:
+    """A moved grid's point at the edge of the chart, kept as a hole."""
+    load = impedance(reflection, reference) if abs(1 - reflection) > 1e-9 else complex(math.inf, 0)
+    return {"load_ohm": [load.real, load.imag], "reflection": [reflection.real, reflection.imag],
+            "failed": f"|gamma| {abs(reflection):.3f} lies at or past {EDGE_MARGIN}"}
+
+
 def on_edge(index: int, size: int) -> bool:
     if not 0 <= index < size * size:
         raise BenchError(f"point {index} of a grid of {size} by {size}")
@@ -236,11 +255,12 @@ def array_units(netlist: str, cell: str) -> list[Unit]:
 def unit_vectors(unit: Unit) -> dict[str, str]:
     device = f"@q.x1.{unit.name}.qnpn13g2"
     return {"c": f"v(x1.{unit.collector})", "b": f"v(x1.{unit.base})", "e": f"v(x1.{unit.emitter})",
-            "t": f"v(x1.{unit.name}.t)", "ic": f"{device}[ic]", "ie": f"{device}[ie]"}
+            "t": f"v(x1.{unit.name}.t)", "ic": f"{device}[ic]", "ie": f"{device}[ie]", "qbe": f"{device}[qbe]"}
 
 
 def raw_name(vector: str) -> str:
-    return f"i({vector})" if vector.startswith("@") else vector
+    """ngspice writes a device's terminal current as i(@...) and its charge under the bare name."""
+    return f"i({vector})" if re.fullmatch(r"@.*\[i[bce]\]", vector) else vector
 
 
 PORT_VECTORS = {"source": "v(source)", "input_v": "v(erf)", "input_i": "i(vin)", "output_v": "v(c)",
@@ -461,16 +481,20 @@ class Bench:
         collector_total = sum(vectors[raw_name(unit_vectors(unit)["ic"])] for unit in units)
         conduction = [conduction_deg(time, collector_total, self.frequency, lead + (index + 1) * length - window,
                                      lead + (index + 1) * length) for index in range(len(steps))]
+        transports = [transport_current(time, vectors[raw_name(unit_vectors(unit)["ie"])],
+                                        vectors[raw_name(unit_vectors(unit)["qbe"])]) / unit.emitters for unit in units]
+        step_transport = []
+        for index in range(len(steps)):
+            end = lead + (index + 1) * length
+            window_mask = (time >= end - window) & (time <= end)
+            step_transport.append(1e3 * max(float(np.max(current[window_mask])) for current in transports))
 
         records = []
-        vcb = vce = veb = -math.inf
         for unit in units:
             named = {key: vectors[raw_name(vector)] for key, vector in unit_vectors(unit).items()}
             base_current = -(named["ic"] + named["ie"])
-            vcb = max(vcb, float(np.max((named["c"] - named["b"])[up_to])))
-            vce = max(vce, float(np.max((named["c"] - named["e"])[up_to])))
-            veb = max(veb, float(np.max((named["e"] - named["b"])[up_to])))
             power = named["ic"] * (named["c"] - named["e"]) + base_current * (named["b"] - named["e"])
+            transport = transport_current(time, named["ie"], named["qbe"])
             rise = average(time, named["t"], self.frequency, start, stop)
             if held is not None:
                 earlier = average(time, named["t"], self.frequency, start - self.config["thermal_check_cycles"] * period,
@@ -486,14 +510,18 @@ class Bench:
                 "power_mw": 1e3 * average(time, power, self.frequency, start, stop),
                 "peak_collector_ma": 1e3 * float(np.max(named["ic"][inside])) / unit.emitters,
                 "peak_emitter_ma": 1e3 * float(np.max(-named["ie"][inside])) / unit.emitters,
+                "peak_transport_ma": 1e3 * float(np.max(transport[inside])) / unit.emitters,
+                "vcb_max": float(np.max((named["c"] - named["b"])[up_to])),
+                "vce_max": float(np.max((named["c"] - named["e"])[up_to])),
+                "veb_reverse_max": float(np.max((named["e"] - named["b"])[up_to])),
             })
         saturated = steps[top]
         return {
             "load_ohm": [case.load.real, case.load.imag],
             "stopped_dbm": stopped_dbm if stopped else None,
             "steps": [{**asdict(step), "input_ohm": [step.input_ohm.real, step.input_ohm.imag],
-                       "gain_db": step.gain_db, "pae": step.pae, "conduction_deg": angle}
-                      for step, angle in zip(steps, conduction)],
+                       "gain_db": step.gain_db, "pae": step.pae, "conduction_deg": angle, "peak_transport_ma": peak}
+                      for step, angle, peak in zip(steps, conduction, step_transport)],
             "saturation": top,
             "pout_dbm": dbm(saturated.pout_w),
             "pae_pct": 100 * saturated.pae,
@@ -506,9 +534,10 @@ class Bench:
             "knee_v": float(np.min(wave["output_v"][inside])),
             "peak_collector_ma": max(record["peak_collector_ma"] for record in records),
             "peak_emitter_ma": max(record["peak_emitter_ma"] for record in records),
-            "vcb_max": vcb,
-            "vce_max": vce,
-            "veb_reverse_max": veb,
+            "peak_transport_ma": max(record["peak_transport_ma"] for record in records),
+            "vcb_max": max(record["vcb_max"] for record in records),
+            "vce_max": max(record["vce_max"] for record in records),
+            "veb_reverse_max": max(record["veb_reverse_max"] for record in records),
             "units": records,
         }
 
@@ -585,6 +614,8 @@ def read_result(path: Path) -> dict:
         raise BenchError(f"no result {path}")
     try:
         result = json.loads(path.read_text())
+        if "failed" in result:
+            raise BenchError(f"{path}: {result['stage']} {result['corner']} has no chosen point: {result['failed']}")
         for key in ("stage", "cell", "corner", "emitters", "vref_v", "source_ohm", "chosen"):
             result[key]
         chosen = result["chosen"]
@@ -608,7 +639,7 @@ def hold_task(arguments) -> dict:
 
 
 HELD = ("pout_dbm", "pae_pct", "gain_db", "supply_ma", "quiescent_ma", "units")
-RATED = ("peak_collector_ma", "vcb_max", "vce_max", "veb_reverse_max")
+RATED = ("peak_transport_ma", "peak_collector_ma", "vcb_max", "vce_max", "veb_reverse_max")
 
 
 def backoff_load(load: complex, frequency: float) -> complex:
@@ -657,16 +688,39 @@ def neighbours(index: int, size: int) -> list[int]:
             if (down or across) and 0 <= row + down < size and 0 <= column + across < size]
 
 
-def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, short: bool) -> dict:
-    """The point of highest PAE at saturation. A full grid must surround it and must have measured
-    its eight neighbours; points elsewhere may have given no figure."""
-    if len(points) != size * size:
-        raise BenchError(f"{len(points)} points for a grid of {size} by {size}")
+def rating_failures(config: dict, point: dict) -> list[str]:
+    rating = config["rating"]
+    failures = []
+    for key, limit, what in (("peak_transport_ma", config["peak_emitter_ma"], "peak transport current per emitter"),
+                             ("vcb_max", rating["collector_base_v"], "collector-base voltage"),
+                             ("vce_max", rating["collector_emitter_v"], "collector-emitter voltage"),
+                             ("veb_reverse_max", rating["emitter_base_reverse_v"], "reverse emitter-base voltage")):
+        if not point[key] <= limit:
+            failures.append(f"{what} {point[key]:.3f} over {limit:g}")
+    return failures
+
+
+def candidate(config: dict, points: list[dict], short: bool) -> tuple[int, bool]:
+    """Index of the highest PAE among the points within every rating, and True; where no point holds
+    them, the highest PAE of all, and False. The short grid takes the highest PAE of all."""
     measured = [index for index, point in enumerate(points) if "failed" not in point]
     if not measured:
         raise BenchError("no point of the grid gave a figure")
-    index = measured[best([points[index]["pae_pct"] for index in measured])]
+    rated = [index for index in measured if not rating_failures(config, points[index])]
+    pool = measured if short or not rated else rated
+    return pool[best([points[index]["pae_pct"] for index in pool])], bool(rated) or short
+
+
+def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, short: bool) -> dict:
+    """The point of highest PAE at saturation among those within every rating. A full grid must surround
+    it and must have measured its eight neighbours; points elsewhere may have given no figure."""
+    if len(points) != size * size:
+        raise BenchError(f"{len(points)} points for a grid of {size} by {size}")
+    index, rated = candidate(config, points, short)
     load = complex_of(points[index]["load_ohm"])
+    if not rated:
+        raise BenchError(f"no point of the grid holds every rating; the highest PAE, {points[index]['pae_pct']:.1f} % "
+                         f"at {load:.2f} ohm, has " + ", ".join(rating_failures(config, points[index])))
     if not short and on_edge(index, size):
         raise BenchError(f"the highest PAE lies on the grid's edge, at {load:.2f} ohm; the grid does not surround it")
     missing = [other for other in neighbours(index, size) if "failed" in points[other]]
@@ -683,14 +737,7 @@ def chosen_figures(config: dict, corner: Corner, points: list[dict], size: int, 
 
 
 def verdicts(config: dict, chosen: dict) -> list[str]:
-    rating = config["rating"]
-    failures = []
-    for key, limit, what in (("peak_collector_ma", config["peak_emitter_ma"], "peak collector current per emitter"),
-                             ("vcb_max", rating["collector_base_v"], "collector-base voltage"),
-                             ("vce_max", rating["collector_emitter_v"], "collector-emitter voltage"),
-                             ("veb_reverse_max", rating["emitter_base_reverse_v"], "reverse emitter-base voltage")):
-        if not chosen[key] <= limit:
-            failures.append(f"{what} {chosen[key]:.3f} over {limit:g}")
+    failures = rating_failures(config, chosen)
     if not abs(chosen["hand_error_db"]) <= HAND_AGREEMENT_DB:
         failures.append(f"Pout {chosen['pout_dbm']:.2f} dBm against the load line's {chosen['hand_dbm']:.2f} dBm")
     return failures
@@ -730,8 +777,9 @@ def summary(result: dict) -> list[str]:
         f"  load {load.real:.2f}{load.imag:+.2f}j ohm (Ropt {chosen['ropt_ohm']:.2f} ohm, Cdev {chosen['cdev_ff']:.1f} fF), "
         f"Pout {chosen['pout_dbm']:.2f} dBm, PAE {chosen['pae_pct']:.1f} %, gain {chosen['gain_db']:.2f} dB "
         f"(small signal {chosen['small_signal_gain_db']:.2f} dB), AM-PM {chosen['ampm_deg']:.1f} deg",
-        f"  supply {chosen['supply_ma']:.2f} mA, conduction {chosen['conduction_deg']:.0f} deg, peak collector "
-        f"{chosen['peak_collector_ma']:.2f} mA and emitter {chosen['peak_emitter_ma']:.2f} mA an emitter "
+        f"  supply {chosen['supply_ma']:.2f} mA, conduction {chosen['conduction_deg']:.0f} deg, peak transport "
+        f"{chosen['peak_transport_ma']:.2f} mA, collector {chosen['peak_collector_ma']:.2f} mA and emitter "
+        f"{chosen['peak_emitter_ma']:.2f} mA an emitter "
         f"({result['emitters']} emitters), Vcb {chosen['vcb_max']:.3f} V, Vce {chosen['vce_max']:.3f} V, "
         f"reverse Veb {chosen['veb_reverse_max']:.3f} V",
         f"  knee {chosen['knee_v']:.3f} V, load line {chosen['hand_dbm']:.2f} dBm ({chosen['hand_error_db']:+.2f} dB)",
@@ -808,45 +856,114 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
     netlists = netlists_for(out, mutual)
     bench = Bench(config, netlists, support)
     size = 3 if short else int(config["grid_size"])
+    step, reference = float(config["grid_step"]), float(config["reference_ohm"])
+    moves = 0 if short else int(config["grid_moves"])
     pairs = [(stage, all_corners[name]) for stage in stages for name in corners]
+    settings, grids, failures = {}, {}, {}
 
-    # Each stage's grid starts as soon as its own search ends, in the same pool.
-    settings, grids = {}, {}
+    # Each stage's grid starts as soon as its own search ends, in the same pool. A grid whose chosen
+    # point falls on its edge moves to centre it, up to grid_moves times, and keeps the points it shares.
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        searches = {pool.submit(settle_task, (bench, stage, corner, out / stage / corner.name)): (stage, corner)
-                    for stage, corner in pairs}
-        for future in as_completed(searches):
-            stage, corner = searches[future]
-            try:
-                setting = settings[stage, corner.name] = future.result()
-            except BaseException:
-                pool.shutdown(wait=False, cancel_futures=True)
-                raise
-            print(f"{stage} {corner.name}:", *(f"  {line}" for line in setting["log"]), sep="\n", flush=True)
+        waiting = {}
+
+        def ask(key) -> int:
+            stage, corner = key
+            grid, setting = grids[key], settings[key]
             cell = config["stage"][stage]["cell"]
-            grid = load_grid(gamma(setting["centre"], config["reference_ohm"]), size, config["grid_step"])
-            grids[stage, corner.name] = [
-                pool.submit(point_task, (bench, Case(stage, cell, corner, design_emitters(cell), setting["vref"],
-                                                     setting["source"], impedance(reflection, config["reference_ohm"]),
-                                                     out / stage / corner.name / "points" / f"{index:02d}")))
-                for index, reflection in enumerate(grid)]
-        points = {key: [future.result() for future in futures] for key, futures in grids.items()}
+            asked = 0
+            for position, reflection in lattice(grid["origin"], step, grid["centre"], size):
+                if position in grid["points"] or position in grid["asked"]:
+                    continue
+                if not abs(reflection) < EDGE_MARGIN:
+                    grid["points"][position] = outside_point(reflection, reference)
+                    continue
+                folder = out / stage / corner.name / "points" / f"r{position[0]:+d}_c{position[1]:+d}"
+                case = Case(stage, cell, corner, design_emitters(cell), setting["vref"], setting["source"],
+                            impedance(reflection, reference), folder)
+                waiting[pool.submit(point_task, (bench, case))] = ("point", key, position)
+                grid["asked"].add(position)
+                asked += 1
+            return asked
+
+        def settle(key) -> None:
+            grid = grids[key]
+            while True:
+                layout = lattice(grid["origin"], step, grid["centre"], size)
+                try:
+                    index, _ = candidate(config, [grid["points"][position] for position, _ in layout], short)
+                except BenchError:
+                    return
+                if not on_edge(index, size) or len(grid["moves"]) >= moves:
+                    return
+                grid["centre"] = layout[index][0]
+                grid["moves"].append(list(grid["centre"]))
+                print(f"{key[0]} {key[1].name}: the grid moves to centre {impedance(layout[index][1], reference):.2f} ohm",
+                      flush=True)
+                if ask(key):
+                    return
+
+        for stage, corner in pairs:
+            waiting[pool.submit(settle_task, (bench, stage, corner, out / stage / corner.name))] = ("search", (stage, corner), None)
+        while waiting:
+            done, _ = wait(waiting, return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, key, position = waiting.pop(future)
+                if kind == "search":
+                    try:
+                        setting = settings[key] = future.result()
+                    except BenchError as error:
+                        failures[key] = str(error)
+                        print(f"{key[0]} {key[1].name}: {error}", flush=True)
+                        continue
+                    except BaseException:
+                        pool.shutdown(wait=False, cancel_futures=True)
+                        raise
+                    print(f"{key[0]} {key[1].name}:", *(f"  {line}" for line in setting["log"]), sep="\n", flush=True)
+                    origin = gamma(setting["centre"], reference)
+                    load_grid(origin, size, step)
+                    grids[key] = {"origin": origin, "centre": (0, 0), "points": {}, "asked": set(), "moves": []}
+                    ask(key)
+                    continue
+                record = future.result()
+                reflection = gamma(complex_of(record["load_ohm"]), reference)
+                grids[key]["points"][position] = {**record, "reflection": [reflection.real, reflection.imag]}
+                if not any(other == key for _, other, _ in waiting.values()):
+                    settle(key)
 
     paths = []
     for stage, corner in pairs:
-        setting, group = settings[stage, corner.name], points[stage, corner.name]
+        key = (stage, corner)
         cell = config["stage"][stage]["cell"]
         result = {"stage": stage, "cell": cell, "corner": corner.name, "temp_c": corner.temp, "supply_v": corner.vdd,
-                  "emitters": design_emitters(cell), "vref_v": setting["vref"], "quiescent_ma": setting["quiescent_ma"],
-                  "source_ohm": [setting["source"].real, setting["source"].imag],
-                  "off_input_ohm": setting["off_input_ohm"], "search": setting["log"],
-                  "cdev_small_ff": setting["cdev_small_f"] * 1e15, "grid_size": size, "mutual": mutual,
-                  "chosen": chosen_figures(config, corner, group, size, short), "points": group}
-        paths.append(out / stage / corner.name / "result.json")
-        paths[-1].write_text(json.dumps(result, indent=1))
+                  "emitters": design_emitters(cell), "grid_size": size, "mutual": mutual}
+        path = out / stage / corner.name / "result.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if key in failures:
+            path.write_text(json.dumps({**result, "failed": failures[key]}, indent=1))
+            continue
+        setting, grid = settings[key], grids[key]
+        points = [grid["points"][position] for position, _ in lattice(grid["origin"], step, grid["centre"], size)]
+        result.update({"vref_v": setting["vref"], "quiescent_ma": setting["quiescent_ma"],
+                       "source_ohm": [setting["source"].real, setting["source"].imag],
+                       "off_input_ohm": setting["off_input_ohm"], "search": setting["log"],
+                       "cdev_small_ff": setting["cdev_small_f"] * 1e15, "grid_moves": grid["moves"],
+                       "points_run": len(grid["asked"]), "points": points})
+        try:
+            result["chosen"] = chosen_figures(config, corner, points, size, short)
+        except BenchError as error:
+            failures[key] = str(error)
+            path.write_text(json.dumps({**result, "failed": failures[key]}, indent=1))
+            continue
+        path.write_text(json.dumps(result, indent=1))
+        paths.append(path)
 
-    hold_chosen(bench, paths, jobs)
-    return report(paths, out, short)
+    code = 0
+    if paths:
+        hold_chosen(bench, paths, jobs)
+        code = report(paths, out, short)
+    for (stage, corner), failure in failures.items():
+        print(f"loadpull: {stage} {corner.name}: {failure}", file=sys.stderr)
+    return 1 if failures else code
 
 
 # REPLAY

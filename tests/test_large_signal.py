@@ -1,10 +1,16 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from phenix_tiles import kit
 from phenix_tiles.large_signal import (MeasureError, Step, am_pm_deg, average, best, conduction_deg, dbm, load_line_w,
-                                       measure_step, phasor, read_raw, saturation)
+                                       measure_step, phasor, read_raw, saturation, transport_current)
+from phenix_tiles.loadpull import ngspice
+
+CASES = Path(__file__).parent / "cases"
 
 F0 = 28e9
 PERIOD = 1 / F0
@@ -388,3 +394,55 @@ def test_read_raw_of_an_ascii_file_or_nan_fails(tmp_path):
         read_raw(path)
     with pytest.raises(MeasureError, match="nan"):
         read_raw(write_raw(tmp_path / "nan.raw", [*ROWS[:2], [2e-12, math.nan, 0.0]]))
+
+
+# TRANSPORT CURRENT
+
+def test_transport_current_removes_the_charging_current():
+    time = np.linspace(0.0, 4 * PERIOD, 4 * 360 + 1)
+    omega = OMEGA
+    transport = 2e-3 * (1 + np.cos(omega * time))
+    charge = 1e-3 / omega * np.sin(omega * time)
+    emitter = -transport - 1e-3 * np.cos(omega * time)
+    found = transport_current(time, emitter, charge)
+    assert np.max(np.abs(found - transport)[1:-1]) < 1e-3 * 4e-3
+    assert np.max(-emitter) == pytest.approx(5e-3, rel=1e-6)
+    assert np.max(found) == pytest.approx(4e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("cut", ["current", "charge"])
+def test_transport_current_of_unequal_lengths_fails(cut):
+    time = np.linspace(0.0, PERIOD, 37)
+    current, charge = np.zeros(37), np.zeros(37)
+    with pytest.raises(MeasureError, match="against 37 time points"):
+        transport_current(time, current[:-1] if cut == "current" else current, charge[:-1] if cut == "charge" else charge)
+
+
+def test_transport_current_of_time_that_does_not_rise_fails():
+    time = np.array([0.0, 1e-12, 1e-12, 2e-12])
+    with pytest.raises(MeasureError, match="does not rise"):
+        transport_current(time, np.zeros(4), np.zeros(4))
+
+
+# Second route: the collector terminal's current plus the current that charges the base-collector
+# junction. The routes share only the transport current. At this drive the emitter's charging current
+# reaches 0.20 mA and the collector's 0.39 mA against a 7.2 mA peak, and the two routes stay within
+# 0.06 mA of each other, the collector's substrate junction making most of that. A charging term of
+# the wrong sign or twice its size moves the first route by 0.2 mA or more.
+
+def test_transport_current_of_one_unit_by_both_terminals(tmp_path):
+    shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
+    shutil.copy(CASES / "transport_unit.sp", tmp_path)
+    ngspice(tmp_path, "transport_unit.sp", "transport unit")
+    device = "@q.x1.qnpn13g2"
+    vectors = read_raw(tmp_path / "transport.raw")
+    time = vectors["time"]
+    inside = time >= 100e-12
+    emitter, collector = vectors[f"i({device}[ie])"][inside], vectors[f"i({device}[ic])"][inside]
+    by_emitter = transport_current(time, vectors[f"i({device}[ie])"], vectors[f"{device}[qbe]"])[inside]
+    by_collector = collector + np.gradient(vectors[f"{device}[qbc]"], time)[inside]
+    peak = np.max(by_emitter)
+    assert peak == pytest.approx(7.2e-3, rel=0.05)
+    assert np.max(np.abs(by_emitter - by_collector)) < 0.015 * peak
+    assert np.max(np.abs(-emitter - by_emitter)) > 0.02 * peak
+    assert np.max(np.abs(-emitter - collector)) > 0.05 * peak

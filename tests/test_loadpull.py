@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -11,8 +12,8 @@ import pytest
 
 from phenix_tiles import kit, loadpull
 from phenix_tiles.large_signal import MeasureError, dbm, load_line_w, phasor, read_raw
-from phenix_tiles.loadpull import (BenchError, Corner, array_units, chosen_figures, gamma, impedance, load_grid,
-                                   load_network, on_edge, read_config, read_corners, source_network, verdicts)
+from phenix_tiles.loadpull import (BenchError, Corner, array_units, candidate, chosen_figures, gamma, impedance,
+                                   lattice, load_grid, load_network, on_edge, outside_point, read_config, read_corners, source_network, verdicts)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -240,6 +241,37 @@ def test_load_grid_without_a_centre_fails(size, step):
         load_grid(0j, size, step)
 
 
+def test_lattice_of_the_first_grid_is_the_load_grid():
+    origin = 0.1 + 0.05j
+    positions, reflections = zip(*lattice(origin, 0.12, (0, 0), 7))
+    assert list(reflections) == pytest.approx(load_grid(origin, 7, 0.12))
+    assert positions[0] == (-3, -3) and positions[1] == (-3, -2) and positions[7] == (-2, -3)
+
+
+def test_moved_grid_shares_the_points_it_overlaps():
+    origin = 0.1 + 0.05j
+    first = dict(lattice(origin, 0.12, (0, 0), 7))
+    moved = dict(lattice(origin, 0.12, (2, -3), 7))
+    shared = set(first) & set(moved)
+    assert len(shared) == 5 * 4
+    assert all(first[position] == moved[position] for position in shared)
+    assert moved[(2, -3)] == pytest.approx(origin + 0.12 * complex(-3, 2))
+
+
+@pytest.mark.parametrize("size, step", [(4, 0.1), (3, 0.0)])
+def test_lattice_without_a_centre_fails(size, step):
+    with pytest.raises(BenchError, match="no centre"):
+        lattice(0j, step, (0, 0), size)
+
+
+@pytest.mark.parametrize("reflection", [0.96 + 0j, 0.6 + 0.8j, 1.0 + 0j, -1.2 + 0.3j])
+def test_point_past_the_chart_edge_is_a_hole(reflection):
+    hole = outside_point(reflection, 35.0)
+    assert "failed" in hole and hole["reflection"] == [reflection.real, reflection.imag]
+    if reflection != 1:
+        assert complex(*hole["load_ohm"]) == pytest.approx(impedance(reflection, 35.0))
+
+
 @pytest.mark.parametrize("index, edge", [(3, True), (21, True), (27, True), (45, True), (0, True), (48, True),
                                          (24, False), (8, False), (12, False), (36, False), (40, False)])
 def test_on_edge_in_both_orders(index, edge):
@@ -332,7 +364,7 @@ TYPICAL = Corner("typical", "hbt_typ", "res_typ", "cap_typ", 27.0, 1.5)
 
 def point(pae: float, load: complex = 35 + 0j, knee: float = 0.4, pout: float = 12.0) -> dict:
     return {"pae_pct": pae, "load_ohm": [load.real, load.imag], "knee_v": knee, "pout_dbm": pout,
-            "peak_collector_ma": 2.0, "vcb_max": 3.0, "vce_max": 3.0, "veb_reverse_max": 0.5}
+            "peak_transport_ma": 2.0, "vcb_max": 3.0, "vce_max": 3.0, "veb_reverse_max": 0.5}
 
 
 def grid_of(size: int, **highest: float) -> list[dict]:
@@ -370,6 +402,32 @@ def test_chosen_ropt_cdev_and_load_line_by_hand():
     assert chosen["hand_dbm"] == pytest.approx(dbm(load_line_w(1.5, 0.4, 34.0)))
 
 
+@pytest.mark.parametrize("key, over", [("peak_transport_ma", 2.801), ("vcb_max", 3.801), ("vce_max", 3.801),
+                                       ("veb_reverse_max", 1.001)])
+@pytest.mark.parametrize("first, second", [(6, 18), (18, 6)], ids=["over_first", "over_second"])
+def test_chosen_point_passes_over_a_higher_pae_past_a_rating(key, over, first, second):
+    points = grid_of(5, **{f"at_{first}": 41.0, f"at_{second}": 40.0})
+    points[first][key] = over
+    assert chosen_figures(read_config(), TYPICAL, points, 5, False)["index"] == second
+    points[first][key] = over - 0.002
+    assert chosen_figures(read_config(), TYPICAL, points, 5, False)["index"] == first
+
+
+def test_grid_where_no_point_holds_the_ratings_fails_and_names_the_best():
+    points = grid_of(3, at_4=40.0)
+    for point_ in points:
+        point_["peak_transport_ma"] = 3.3
+    with pytest.raises(BenchError, match=r"no point of the grid holds every rating; the highest PAE, 40.0 %.*"
+                                         r"peak transport current per emitter 3.300 over 2.8"):
+        chosen_figures(read_config(), TYPICAL, points, 3, False)
+    assert chosen_figures(read_config(), TYPICAL, points, 3, True)["index"] == 4
+
+
+def test_candidate_of_a_grid_without_figures_fails():
+    with pytest.raises(BenchError, match="no point of the grid gave a figure"):
+        candidate(read_config(), [{"load_ohm": [35.0, 0.0], "failed": "stopped"}] * 9, False)
+
+
 def test_chosen_point_of_nan_pae_fails():
     with pytest.raises(MeasureError):
         chosen_figures(read_config(), TYPICAL, grid_of(3, at_4=math.nan), 3, False)
@@ -378,7 +436,7 @@ def test_chosen_point_of_nan_pae_fails():
 # VERDICTS
 
 def rated(config: dict) -> dict:
-    return {"peak_collector_ma": config["peak_emitter_ma"], "vcb_max": config["rating"]["collector_base_v"],
+    return {"peak_transport_ma": config["peak_emitter_ma"], "vcb_max": config["rating"]["collector_base_v"],
             "vce_max": config["rating"]["collector_emitter_v"],
             "veb_reverse_max": config["rating"]["emitter_base_reverse_v"]}
 
@@ -392,7 +450,7 @@ def test_verdicts_at_every_rating_pass():
     assert verdicts(config, chosen_at(rated(config))) == []
 
 
-@pytest.mark.parametrize("key, what", [("peak_collector_ma", "peak collector current per emitter"),
+@pytest.mark.parametrize("key, what", [("peak_transport_ma", "peak transport current per emitter"),
                                        ("vcb_max", "collector-base voltage"),
                                        ("vce_max", "collector-emitter voltage"),
                                        ("veb_reverse_max", "reverse emitter-base voltage")])
@@ -518,3 +576,68 @@ def test_drive_holds_its_first_level_through_the_lead():
     assert times[1] == pytest.approx(60 * period)
     assert times[2] == pytest.approx(61 * period)  # one cycle of ramp
     assert stop == pytest.approx(80 * period)
+
+
+# GRID MOVES
+# The search and the points are stand-ins run in the pool's forked workers: PAE falls off with the
+# distance from a reflection coefficient PEAK, and the first grid is centred on 35 ohm, |gamma| 0.
+
+def stand_in_search(arguments) -> dict:
+    return {"vref": 0.9, "source": 10 + 0j, "centre": 35 + 0j, "cdev_small_f": 70e-15, "quiescent_ma": 9.6,
+            "log": ["stand-in search"], "rounds": 1, "off_input_ohm": [5.0, -90.0]}
+
+
+def stand_in_point(arguments) -> dict:
+    _, case = arguments
+    reflection = gamma(case.load, 35.0)
+    peak = complex(os.environ["LOADPULL_TEST_PEAK"])
+    return point(50.0 - 20.0 * abs(reflection - peak), case.load)
+
+
+def run_stand_in(tmp_path, monkeypatch, peak: complex) -> dict:
+    monkeypatch.setenv("LOADPULL_TEST_PEAK", str(peak))
+    monkeypatch.setattr(loadpull, "settle_task", stand_in_search)
+    monkeypatch.setattr(loadpull, "point_task", stand_in_point)
+    monkeypatch.setattr(loadpull, "support_files", lambda cell: ())
+    monkeypatch.setattr(loadpull, "netlists_for", lambda out, mutual: tmp_path)
+    monkeypatch.setattr(loadpull, "hold_chosen", lambda bench, paths, jobs: None)
+    monkeypatch.setattr(loadpull, "report", lambda paths, out, short: 0)
+    code = loadpull.run(["main"], ["typical"], tmp_path, 2, False, "none")
+    return code, json.loads((tmp_path / "main" / "typical" / "result.json").read_text())
+
+
+def test_grid_around_its_best_point_stays(tmp_path, monkeypatch):
+    code, result = run_stand_in(tmp_path, monkeypatch, 0.12 + 0.24j)
+    assert code == 0 and result["grid_moves"] == [] and result["points_run"] == 49
+    assert gamma(complex(*result["chosen"]["load_ohm"]), 35.0) == pytest.approx(0.12 + 0.24j)
+
+
+def test_grid_moves_to_centre_a_best_point_on_its_edge_and_reuses_what_it_shares(tmp_path, monkeypatch):
+    code, result = run_stand_in(tmp_path, monkeypatch, 0.48 + 0.0j)
+    assert code == 0 and result["grid_moves"] == [[0, 3]]
+    assert result["points_run"] == 49 + 7 * 3
+    assert gamma(complex(*result["chosen"]["load_ohm"]), 35.0) == pytest.approx(0.48)
+    assert result["chosen"]["index"] == 24 + 1
+
+
+def test_grid_that_runs_out_of_moves_fails_and_keeps_its_points(tmp_path, monkeypatch):
+    code, result = run_stand_in(tmp_path, monkeypatch, -0.1 - 0.93j)
+    assert code == 1 and result["grid_moves"] == [[-3, -1], [-6, -1]]
+    assert "neighbours without a figure" in result["failed"] and "chosen" not in result
+    holes = [entry for entry in result["points"] if "failed" in entry]
+    assert holes and all("lies at or past 0.95" in entry["failed"] for entry in holes)
+    with pytest.raises(BenchError, match="has no chosen point"):
+        loadpull.read_result(tmp_path / "main" / "typical" / "result.json")
+
+
+def failing_search(arguments) -> dict:
+    raise BenchError("the transient stopped short of 3 dB")
+
+
+def test_search_that_fails_leaves_a_result_that_says_why(tmp_path, monkeypatch):
+    monkeypatch.setattr(loadpull, "settle_task", failing_search)
+    monkeypatch.setattr(loadpull, "support_files", lambda cell: ())
+    monkeypatch.setattr(loadpull, "netlists_for", lambda out, mutual: tmp_path)
+    assert loadpull.run(["aux"], ["slow_hot"], tmp_path, 1, False, "none") == 1
+    result = json.loads((tmp_path / "aux" / "slow_hot" / "result.json").read_text())
+    assert result["failed"] == "the transient stopped short of 3 dB" and "points" not in result

@@ -49,12 +49,15 @@ class Swing:
     collector_ma: float  # DC and peak AC at a drive of 1
     base_ma: float  # at a drive of 1
     rise_k: float  # at a drive of 1
+    charging_ma: float  # peak current into the base-emitter charge, whatever the drive
 
 
 # The first unit has the larger collector-base voltage and collector current an emitter, the second
-# the larger collector-emitter and reverse emitter-base voltage and the larger current in all.
-HIGH_VCB = Swing(2, 1.0, 0.90, 0.02, 5.0, 0.10, 8.0)
-HIGH_VCE = Swing(6, 0.9, 0.85, 0.20, 7.5, 0.15, 6.0)
+# the larger collector-emitter and reverse emitter-base voltage and the larger current in all. The
+# base-emitter charge swings in quadrature with the collector current, so the emitter's terminal
+# current peaks away from the transport current and above it.
+HIGH_VCB = Swing(2, 1.0, 0.90, 0.02, 5.0, 0.10, 8.0, 8.0)
+HIGH_VCE = Swing(6, 0.9, 0.85, 0.20, 7.5, 0.15, 6.0, 12.0)
 
 
 def units_of(swings) -> list[Unit]:
@@ -88,7 +91,8 @@ def waves(time, level, gain, drive, swings, vdd: float) -> dict[str, np.ndarray]
         vectors[names["e"]] = swing.emitter_v * cosine
         vectors[names["t"]] = swing.rise_k * drive
         vectors[names["ic"]] = collector
-        vectors[names["ie"]] = -(collector + base)
+        vectors[names["qbe"]] = 1e-3 * swing.charging_ma / OMEGA * cosine
+        vectors[names["ie"]] = -(collector + base) + 1e-3 * swing.charging_ma * np.sin(OMEGA * time)
         supply -= 1e-3 * swing.collector_ma * drive
         reference -= base
         returned += collector + base
@@ -109,7 +113,7 @@ def write_raw(path: Path, vectors: dict[str, np.ndarray]) -> Path:
     names = list(vectors)
     header = ["Title: loadpull case", "Date: Thu Jan  1 00:00:01  1970", "Plotname: Transient Analysis",
               "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    kinds = {"t": "time", "v": "voltage", "i": "current"}
+    kinds = {"t": "time", "v": "voltage", "i": "current", "@": "charge"}
     header += [f"\t{index}\t{name}\t{kinds[name[0]]}" for index, name in enumerate(names)]
     table = np.column_stack([vectors[name] for name in names])
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + table.astype("<f8").tobytes())
@@ -186,13 +190,18 @@ def test_sweep_short_of_3_db_fails_at_either_compression(bench, tmp_path, stage)
 # 1.5 V against a 0.90 V base, the second 1.08 V against 0.85 V with 0.2 V on its emitter.
 # Vcb is 1.5 + 1.2 - 0.90 = 1.80 V against 1.73 V, Vce 1.5 + 1.08 + 0.2 = 2.78 V against 2.72 V and
 # reverse Veb 0.2 - 0.85 = -0.65 V against -0.88 V. The first unit's 12 mA peak over 2 emitters is
-# 6.0 mA, the second's 18 mA over 6 emitters 3.0 mA. At the 1 dB stage's drive of 0.8 they are 1.40,
-# 2.42 and -0.65 V and 4.0 mA.
+# 6.0 mA, the second's 18 mA over 6 emitters 3.0 mA. With the base current the transport current is
+# 6.06 mA an emitter in the first. Its emitter terminal adds 8 mA of charging current in quadrature
+# to the 6 mA of the collector's swing, 6 + 0.12 + 10 = 16.12 mA or 8.06 mA an emitter. At the 1 dB
+# stage's drive of 0.8 they are 1.40, 2.42 and -0.65 V, 4.0 and 4.04 mA, and 4 + 0.08 + 8.944 = 13.024
+# mA or 6.512 mA an emitter. A 36th of a period misses the terminal current's peak by under 0.2 %.
+# The second unit's own Vcb is 1.5 + 1.08 - 0.85 = 1.73 V, and 1.37 V at the drive of 0.8.
 
 WORST = {"main": {"vcb_max": 1.80, "vce_max": 2.78, "veb_reverse_max": -0.65, "peak_collector_ma": 6.0,
-                  "peak_emitter_ma": 6.06},
+                  "peak_transport_ma": 6.06},
          "aux": {"vcb_max": 1.40, "vce_max": 2.42, "veb_reverse_max": -0.65, "peak_collector_ma": 4.0,
-                 "peak_emitter_ma": 4.04}}
+                 "peak_transport_ma": 4.04}}
+TERMINAL = {"main": 8.06, "aux": 6.512}
 
 
 @pytest.mark.parametrize("stage", ["main", "aux"])
@@ -201,11 +210,18 @@ def test_worst_unit_figures_in_both_orders(bench, tmp_path, stage, swings):
     record = measure(bench, tmp_path, sweep_record(swings), stage, swings)
     for key, expected in WORST[stage].items():
         assert record[key] == pytest.approx(expected, abs=1e-9), key
+    assert record["peak_emitter_ma"] == pytest.approx(TERMINAL[stage], rel=2e-3)
+    peaks = [step["peak_transport_ma"] for step in record["steps"]]
+    assert peaks[record["saturation"]] == pytest.approx(WORST[stage]["peak_transport_ma"], abs=1e-9)
+    assert peaks[0] == pytest.approx((2 * 5.0 * 0.1 + 0.1 * 0.1) / 2, abs=1e-9)
 
     high_vcb = f"XQ{swings.index(HIGH_VCB) + 1}"
     high_vce = f"XQ{swings.index(HIGH_VCE) + 1}"
     assert unit(record, high_vcb)["peak_collector_ma"] == pytest.approx(WORST[stage]["peak_collector_ma"])
     assert unit(record, high_vce)["peak_collector_ma"] == pytest.approx(WORST[stage]["peak_collector_ma"] / 2)
+    assert unit(record, high_vcb)["vcb_max"] == pytest.approx(WORST[stage]["vcb_max"], abs=1e-9)
+    assert unit(record, high_vce)["vcb_max"] == pytest.approx({"main": 1.73, "aux": 1.37}[stage], abs=1e-9)
+    assert unit(record, high_vce)["vce_max"] == pytest.approx(WORST[stage]["vce_max"], abs=1e-9)
 
 
 def spiked(vectors: dict, key: str, number: int, sample: int, value: float) -> dict:
@@ -252,9 +268,9 @@ def test_peak_current_is_taken_over_the_saturation_window(bench, tmp_path, sampl
 def test_unit_figures_of_the_saturation_window_by_hand(bench, tmp_path):
     record = measure(bench, tmp_path, sweep_record())
     by_hand = {"XQ1": {"rise_k": 9.6, "ic_dc_ma": 6.0, "vce_dc_v": 1.5, "power_mw": 5.448, "peak_collector_ma": 6.0,
-                       "peak_emitter_ma": 6.06},
+                       "peak_transport_ma": 6.06},
                "XQ2": {"rise_k": 7.2, "ic_dc_ma": 9.0, "vce_dc_v": 1.5, "power_mw": 7.893, "peak_collector_ma": 3.0,
-                       "peak_emitter_ma": 3.03}}
+                       "peak_transport_ma": 3.03}}
     assert [entry["name"] for entry in record["units"]] == ["XQ1", "XQ2"]
     for name, figures in by_hand.items():
         for key, expected in figures.items():
@@ -343,7 +359,7 @@ def test_step_after_saturation_need_not_settle(bench, tmp_path):
 
 # BROKEN RECORDS
 
-@pytest.mark.parametrize("key", ["c", "b", "e", "t", "ic", "ie"])
+@pytest.mark.parametrize("key", ["c", "b", "e", "t", "ic", "ie", "qbe"])
 def test_record_without_a_unit_vector_fails(bench, tmp_path, key):
     vectors = sweep_record()
     name = raw_name(unit_vectors(units_of((HIGH_VCB, HIGH_VCE))[1])[key])
@@ -488,12 +504,12 @@ def test_read_result_of_bytes_that_are_not_text_fails(tmp_path):
 
 # REPORT
 
-RATINGS = {"peak_collector_ma": "peak_emitter_ma", "vcb_max": "collector_base_v", "vce_max": "collector_emitter_v",
+RATINGS = {"peak_transport_ma": "peak_emitter_ma", "vcb_max": "collector_base_v", "vce_max": "collector_emitter_v",
            "veb_reverse_max": "emitter_base_reverse_v"}
 
 
 def rating(config: dict, key: str) -> float:
-    return config[RATINGS[key]] if key == "peak_collector_ma" else config["rating"][RATINGS[key]]
+    return config[RATINGS[key]] if key == "peak_transport_ma" else config["rating"][RATINGS[key]]
 
 
 @pytest.mark.parametrize("key", list(RATINGS))

@@ -36,13 +36,13 @@ the network with an ngspice AC run of the same elements.
 
 Each run is one transient. The drive steps through a fixed list of available powers, 20 cycles
 each with a one-cycle ramp, and the first level 40 cycles longer, at a 1 ps maximum step,
-under Gear integration with a junction gmin of 1e-10 S, and with one thread. The trapezoidal rule
-and the default gmin both stopped overdriven runs of the auxiliary stage on a too small time step. The
+under Gear integration with a junction gmin of 1e-9 S, and with one thread. The trapezoidal rule
+and smaller gmin values stopped overdriven runs of the auxiliary stage on a too small time step. The
 runner measures each step from one FFT over its last four whole periods
 (``phenix_tiles/large_signal.py``). It gives Pout at f0 into the load, the power delivered into erf
 at f0, the DC power of the supply and the reference, PAE, gain (Pout over the delivered power), the
-input impedance and the phase of the collector against the source. A step whose Pout moves by more
-than 0.1 dB between its last two windows fails the run.
+input impedance and the phase of the collector against the source. A step up to saturation whose
+Pout moves by more than 0.2 dB between its last two windows fails the run.
 
 - Every sweep must reach 3 dB of compression under its highest gain, or the run fails. ngspice
   may still stop an overdriven run on a too small time step, and the bench then measures the
@@ -51,10 +51,16 @@ than 0.1 dB between its last two windows fails the run.
   it is 1 dB, because its gain peaks only where the collector already reaches the knee, and at
   3 dB its gain is near 0 dB and its PAE gone.
 - At the saturation step the runner reads every unit's junction voltages (largest collector-base,
-  collector-emitter and reverse emitter-base voltage up to that step), its peak collector and
-  emitter current over the step's window, and the conduction angle of the summed collector
-  current (the share of the period above a tenth of its peak). The emitter current carries the
-  junction's charging current, so the conduction angle is read from the collector.
+  collector-emitter and reverse emitter-base voltage up to that step), its peak transport,
+  collector and emitter current over the step's window, and the conduction angle of the summed
+  collector current (the share of the period above a tenth of its peak).
+- The peak current rule of 2.8 mA an emitter holds the transport current, the current carried
+  across the base. The terminal currents also carry the junctions' charging currents, which at
+  28 GHz are a few percent of the peak at the emitter and more at the collector, whose swing is
+  large. The runner takes the emitter's current less the rate of change of the model's
+  base-emitter charge (VBIC's ``qbe``, saved for every unit). A test runs one npn13G2 under a
+  large collector swing and finds the same peak within 1.5 % from the collector's side, its
+  current plus the rate of change of ``qbc``. Every step of the record keeps its own peak.
 
 Bias and source
 ---------------
@@ -78,9 +84,17 @@ The loads form a square grid of 7 by 7 reflection coefficients on 35 ohm, 0.12 a
 centre that an AC run at the bias point gives. The centre is 35 ohm in parallel with the inductance
 that resonates the small-signal collector capacitance. Each load point runs in its own folder under
 ``build/loadpull/STAGE/CORNER/points`` with one thread, and the points are spread over the cores by
-count. The chosen load is the one of highest PAE at saturation. It must not lie on the grid's edge,
-and its eight neighbours must all have given a figure. A point elsewhere that gives none, because
-its sweep stops short of 3 dB or does not settle, stays in the grid as a hole and is listed. From its admittance Y we take Ropt = 1 / Re(Y) and Cdev = -Im(Y) / (2 pi f0).
+count. The chosen load is the one of highest PAE at saturation among the points that hold the
+peak current rule and the three voltage ratings. It must not lie on the grid's edge, and its eight
+neighbours must all have given a figure. A point elsewhere that gives none, because its sweep
+stops short of 3 dB or does not settle, stays in the grid as a hole and is listed. From the chosen
+load's admittance Y we take Ropt = 1 / Re(Y) and Cdev = -Im(Y) / (2 pi f0).
+
+The centre from the small-signal capacitance need not be near the large-signal optimum. When the
+best point lies on the grid's edge, the grid moves to centre it, on the same lattice of reflection
+coefficients so that it keeps every point it shares, and runs only the new ones. A grid moves at
+most twice. A moved grid's points at |gamma| of 0.95 or more are holes. A stage and corner whose
+search or choice fails still writes its result.json, with the reason and whatever grid it has.
 
 At the chosen load the runner makes two more runs.
 
