@@ -65,10 +65,10 @@ bypass: build
 
 # LOAD-PULL
 # Each load point runs in its own folder under build/loadpull, on as many cores as the machine has.
+# The plot and its tables are drawn whatever the bench's verdict, which make then returns.
 loadpull: build extract
 	@echo "make: load-pull of both CB stages at three corners"
-	$(PYTHON) -m phenix_tiles.loadpull
-	$(PYTHON) doc/plot_loadpull.py
+	$(PYTHON) -m phenix_tiles.loadpull; verdict=$$?; $(PYTHON) doc/plot_loadpull.py && exit $$verdict
 
 loadpull-short: build extract
 	@echo "make: short load-pull of the main stage at the typical corner"

@@ -60,6 +60,22 @@ def rating_rows(results: dict) -> list[list[str]]:
     return rows
 
 
+def unchosen_rows(results: dict) -> list[list[str]]:
+    """The highest PAE of each grid that gave no chosen point, with the figures that kept it out."""
+    rows = []
+    for (stage, corner), result in results.items():
+        measured = [point for point in result.get("points", []) if "failed" not in point]
+        if not measured:
+            rows.append([stage, corner, "no figure", "", "", "", "", "", "", result["failed"]])
+            continue
+        top = max(measured, key=lambda point: point["pae_pct"])
+        load = complex(*top["load_ohm"])
+        rows.append([stage, corner, f"{load.real:.2f}{load.imag:+.2f}j", f"{top['pout_dbm']:.2f}",
+                     f"{top['pae_pct']:.1f}", f"{top['peak_transport_ma']:.2f}", f"{top['vcb_max']:.3f}",
+                     f"{top['vce_max']:.3f}", f"{top['veb_reverse_max']:.3f}", result["failed"]])
+    return rows
+
+
 if __name__ == "__main__":
     # Generates doc/studies/loadpull_contours.png from the results of make loadpull, and prints the
     # tables of doc/studies/loadpull.rst
@@ -107,15 +123,21 @@ if __name__ == "__main__":
 
     results = {(stage, corner): json.loads((RESULTS / stage / corner / "result.json").read_text())
                for stage in STAGES for corner in CORNERS if (RESULTS / stage / corner / "result.json").is_file()}
+    unchosen = {key: result for key, result in results.items() if "chosen" not in result}
     results = {key: result for key, result in results.items() if "chosen" in result and "held" in result["chosen"]}
-    if not results:
+    if not results and not unchosen:
         sys.exit("plot_loadpull: no result of make loadpull")
-    print(table(sizing_rows(results), ["stage", "corner", "Vref V", "Iq mA", "source ohm", "load ohm", "Ropt",
-                                       "Cdev fF", "at dBm", "Pout dBm", "PAE %", "gain dB", "small dB", "deg",
-                                       "held dBm", "held %"]))
-    print()
-    print(table(rating_rows(results), ["stage", "corner", "It pk mA", "Ic pk mA", "Vcb V", "Vce V", "Veb rev V",
-                                       "knee V", "hand dBm", "apart dB", "hottest unit K"]))
+    if results:
+        print(table(sizing_rows(results), ["stage", "corner", "Vref V", "Iq mA", "source ohm", "load ohm", "Ropt",
+                                           "Cdev fF", "at dBm", "Pout dBm", "PAE %", "gain dB", "small dB", "deg",
+                                           "held dBm", "held %"]))
+        print()
+        print(table(rating_rows(results), ["stage", "corner", "It pk mA", "Ic pk mA", "Vcb V", "Vce V", "Veb rev V",
+                                           "knee V", "hand dBm", "apart dB", "hottest unit K"]))
+    if unchosen:
+        print()
+        print(table(unchosen_rows(unchosen), ["stage", "corner", "best PAE at ohm", "Pout dBm", "PAE %", "It pk mA",
+                                              "Vcb V", "Vce V", "Veb rev V", "why no chosen point"]))
     figure.suptitle(f"Pout at saturation in dBm (blue) and PAE in % (red, dashed), reflection coefficients "
                     f"on {REFERENCE_OHM:g} ohm, + the chosen load", fontsize=8)
     figure.tight_layout()

@@ -32,7 +32,7 @@ HAND_AGREEMENT_DB = 1.5  # a factor of 2 in power is 3 dB
 EDGE_MARGIN = 0.95  # largest |gamma| of a grid point
 
 
-KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "lead_cycles", "settle_db",
+KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp_cycles", "first_cycles", "settle_db",
         "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf",
         "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
         "thermal_check_cycles", "thermal_settle_k", "grid_moves", "stage", "rating", "gain_chain")
@@ -55,6 +55,10 @@ def read_config(path: Path = CONFIG) -> dict:
             raise TypeError("stage is not a table")
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
+    first = config["first_cycles"]
+    if not isinstance(first, list) or any(isinstance(count, bool) or not isinstance(count, int) or count <= 0
+                                          for count in first):
+        raise BenchError(f"{path.name}: first_cycles {first!r} is no list of whole counts")
     missing = [stage for stage in STAGES if stage not in config["stage"]]
     if missing:
         raise BenchError(f"{path.name} has no stage {', '.join(missing)}")
@@ -344,28 +348,32 @@ class Bench:
             shutil.copy(path, case.folder / path.name)
         return array_units(text, case.cell)
 
-    def amplitude(self, source: SourceNetwork, levels: list[float], cycles: int, lead: float = 0.0) -> tuple[str, float]:
-        """PWL amplitude of the drive list, each level for cycles periods after a lead time at the first."""
-        period = 1 / self.frequency
-        step = cycles * period
-        ramp = self.config["ramp_cycles"] * period
+    def step_ends(self, count: int, held: bool = False) -> list[float]:
+        """End time of each drive step: the first levels for their own counts of cycles, the rest for
+        cycles_per_step, or one held level for hold_cycles."""
+        if held:
+            cycles = [self.config["hold_cycles"]]
+        else:
+            first = list(self.config["first_cycles"])[:count]
+            cycles = first + [self.config["cycles_per_step"]] * (count - len(first))
+        return [float(total) / self.frequency for total in np.cumsum(cycles)]
+
+    def amplitude(self, source: SourceNetwork, levels: list[float], ends: list[float]) -> tuple[str, float]:
+        """PWL amplitude of the drive list, each level up to its step's end after a ramp from the one before."""
+        ramp = self.config["ramp_cycles"] / self.frequency
         points = []
-        for index, level in enumerate(levels):
+        for index, (level, end) in enumerate(zip(levels, ends)):
             volts = math.sqrt(8 * source.resistance * 1e-3 * 10 ** (level / 10))
-            begin = lead + index * step + (ramp if index else -lead)
-            points += [f"{begin:.6e} {volts:.6e}", f"{lead + (index + 1) * step:.6e} {volts:.6e}"]
-        return " ".join(points), lead + len(levels) * step
+            begin = ends[index - 1] + ramp if index else 0.0
+            points += [f"{begin:.6e} {volts:.6e}", f"{end:.6e} {volts:.6e}"]
+        return " ".join(points), ends[-1]
 
     def render(self, case: Case, analysis: str, units: list[Unit] = (), held: float | None = None) -> str:
         network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
                                self.config["block_pf"] * 1e-12)
         source = source_network(case.source, self.frequency)
-        if held is None:
-            amplitude, stop = self.amplitude(source, self.config["stage"][case.stage]["available_dbm"],
-                                             self.config["cycles_per_step"],
-                                             self.config["lead_cycles"] / self.frequency)
-        else:
-            amplitude, stop = self.amplitude(source, [held], self.config["hold_cycles"])
+        levels = self.config["stage"][case.stage]["available_dbm"] if held is None else [held]
+        amplitude, stop = self.amplitude(source, levels, self.step_ends(len(levels), held is not None))
         saved = [*PORT_VECTORS.values()]
         for unit in units:
             saved += unit_vectors(unit).values()
@@ -448,18 +456,16 @@ class Bench:
         window = self.config["window_cycles"] * period
         settings = self.config["stage"][case.stage]
         levels = settings["available_dbm"] if held is None else [held]
-        length = (self.config["cycles_per_step"] if held is None else self.config["hold_cycles"]) * period
-        lead = self.config["lead_cycles"] * period if held is None else 0.0
+        ends = self.step_ends(len(levels), held is not None)
 
         if stopped:
-            whole = [level for index, level in enumerate(levels) if lead + (index + 1) * length <= time[-1] + 1e-3 * period]
+            whole = [level for level, end in zip(levels, ends) if end <= time[-1] + 1e-3 * period]
             if len(whole) == len(levels):
                 raise MeasureError("ngspice reports a stopped transient whose record holds every step")
             stopped_dbm = levels[len(whole)]
             levels = whole
         steps = []
-        for index, level in enumerate(levels):
-            stop = lead + (index + 1) * length
+        for level, stop in zip(levels, ends):
             steps.append(measure_step(wave, level, self.frequency, stop - window, stop, stop - 2 * window,
                                       network.resistance, supplies))
         top = 0
@@ -475,17 +481,16 @@ class Bench:
         if unsettled:
             raise MeasureError(f"Pout moves {unsettled[0].settle_db:.3f} dB between the last two windows "
                                f"at {unsettled[0].available_dbm:g} dBm available")
-        start, stop = lead + (top + 1) * length - window, lead + (top + 1) * length
+        start, stop = ends[top] - window, ends[top]
         up_to = time <= stop
         inside = (time >= start) & up_to
         collector_total = sum(vectors[raw_name(unit_vectors(unit)["ic"])] for unit in units)
-        conduction = [conduction_deg(time, collector_total, self.frequency, lead + (index + 1) * length - window,
-                                     lead + (index + 1) * length) for index in range(len(steps))]
+        conduction = [conduction_deg(time, collector_total, self.frequency, end - window, end)
+                      for end in ends[:len(steps)]]
         transports = [transport_current(time, vectors[raw_name(unit_vectors(unit)["ie"])],
                                         vectors[raw_name(unit_vectors(unit)["qbe"])]) / unit.emitters for unit in units]
         step_transport = []
-        for index in range(len(steps)):
-            end = lead + (index + 1) * length
+        for end in ends[:len(steps)]:
             window_mask = (time >= end - window) & (time <= end)
             step_transport.append(1e3 * max(float(np.max(current[window_mask])) for current in transports))
 
@@ -633,9 +638,13 @@ def read_result(path: Path) -> dict:
     return result
 
 
-def hold_task(arguments) -> dict:
+def hold_task(arguments) -> dict | str:
+    """A held run or a back-off sweep; one that gives no figure returns its reason, so the others stand."""
     bench, case, level = arguments
-    return bench.sweep(case, held=level)
+    try:
+        return bench.sweep(case, held=level)
+    except BenchError as error:
+        return str(error)
 
 
 HELD = ("pout_dbm", "pae_pct", "gain_db", "supply_ma", "quiescent_ma", "units")
@@ -675,10 +684,15 @@ def hold_chosen(bench: Bench, results: list[Path], jobs: int) -> None:
         records = list(pool.map(hold_task, tasks))
     for (path, kind), (_, _, level), record in zip(kinds, tasks, records):
         result = json.loads(path.read_text())
-        if kind == "held":
-            result["chosen"]["held"] = {"available_dbm": level, **{key: record[key] for key in HELD}}
+        chosen = result["chosen"]
+        chosen.pop(kind, None)
+        chosen.pop(f"{kind}_failed", None)
+        if isinstance(record, str):
+            chosen[f"{kind}_failed"] = record
+        elif kind == "held":
+            chosen["held"] = {"available_dbm": level, **{key: record[key] for key in HELD}}
         else:
-            result["chosen"]["backoff"] = {key: record[key] for key in BACKOFF}
+            chosen["backoff"] = {key: record[key] for key in BACKOFF}
         path.write_text(json.dumps(result, indent=1))
 
 
@@ -788,6 +802,9 @@ def summary(result: dict) -> list[str]:
     for point in holes:
         load = complex_of(point["load_ohm"])
         lines.append(f"  no figure at {load.real:.2f}{load.imag:+.2f}j ohm: {point['failed']}")
+    for kind in ("backoff", "held"):
+        if f"{kind}_failed" in chosen:
+            lines.append(f"  no {'back-off sweep' if kind == 'backoff' else 'held run'}: {chosen[kind + '_failed']}")
     backoff = chosen.get("backoff")
     if backoff:
         load = complex_of(backoff["load_ohm"])
@@ -836,6 +853,8 @@ def report(paths: list[Path], out: Path, short: bool) -> int:
         failures += [f"{result['stage']} {result['corner']}: {failure}" for failure in found]
         if "held" not in result["chosen"]:
             failures.append(f"{result['stage']} {result['corner']}: no held run at the chosen point")
+        if result["stage"] == "main" and "backoff" not in result["chosen"]:
+            failures.append(f"{result['stage']} {result['corner']}: no back-off sweep at the chosen point")
     chains = [read_result(path) for path in paths]
     chains = [result for result in chains if result["stage"] == "main" and result["corner"] == "slow_hot"]
     if chains:

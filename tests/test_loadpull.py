@@ -567,15 +567,25 @@ def test_grid_of_holes_only_fails():
         chosen_figures(read_config(), TYPICAL, [hole() for _ in range(9)], 3, True)
 
 
-def test_drive_holds_its_first_level_through_the_lead():
-    bench = loadpull.Bench(read_config(), Path("."), ())
+def test_drive_holds_its_first_levels_for_their_own_cycles():
+    config = read_config()
+    config.update(first_cycles=[60, 40], cycles_per_step=20, ramp_cycles=1)
+    bench = loadpull.Bench(config, Path("."), ())
     period = 1 / bench.frequency
-    text, stop = bench.amplitude(loadpull.SourceNetwork(10.0, 0.0, 1e-12), [-10.0, 0.0], 20, 40 * period)
+    ends = bench.step_ends(4)
+    assert ends == pytest.approx([60 * period, 100 * period, 120 * period, 140 * period])
+    text, stop = bench.amplitude(loadpull.SourceNetwork(10.0, 0.0, 1e-12), [-10.0, 0.0, 3.0, 5.0], ends)
     times = [float(word) for word in text.split()[0::2]]
-    assert times[0] == 0.0
-    assert times[1] == pytest.approx(60 * period)
-    assert times[2] == pytest.approx(61 * period)  # one cycle of ramp
-    assert stop == pytest.approx(80 * period)
+    assert times[:4] == pytest.approx([0.0, 60 * period, 61 * period, 100 * period])  # one cycle of ramp
+    assert stop == pytest.approx(140 * period)
+    assert bench.step_ends(1) == pytest.approx([60 * period])
+    assert bench.step_ends(1, held=True) == pytest.approx([config["hold_cycles"] * period])
+
+
+@pytest.mark.parametrize("first", ["[60, 0]", "[60.0]", '"60"', "[true]"])
+def test_first_cycles_that_are_no_whole_counts_fail(tmp_path, first):
+    with pytest.raises(BenchError, match="first_cycles"):
+        read_config(changed_copy(tmp_path, loadpull.CONFIG, r"^first_cycles = .*?\n", f"first_cycles = {first}\n"))
 
 
 # GRID MOVES

@@ -125,7 +125,7 @@ def write_raw(path: Path, vectors: dict[str, np.ndarray]) -> Path:
 def bench_config() -> dict:
     config = copy.deepcopy(read_config())
     config.update(cycles_per_step=CYCLES, window_cycles=WINDOW, hold_cycles=HOLD, thermal_check_cycles=CHECK,
-                  lead_cycles=0)
+                  first_cycles=[])
     for stage, compression in (("main", 3.0), ("aux", 1.0)):
         config["stage"][stage].update(available_dbm=LEVELS, compression_db=compression)
     return config
@@ -633,3 +633,31 @@ def test_short_report_holds_its_best_point_to_the_load_line_alone(tmp_path, caps
     assert report(paths, tmp_path, False) == 1
     apart = [result_file(tmp_path, "main", pout_dbm=12.0 + 1.51, hand_dbm=12.0, hand_error_db=1.51)]
     assert report(apart, tmp_path, True) == 1
+
+
+def test_report_counts_a_main_result_without_a_back_off_sweep_as_a_failure(tmp_path, capsys):
+    paths = [result_file(tmp_path, "main", drop=("backoff",)), result_file(tmp_path, "aux", drop=("backoff",))]
+    assert report(paths, tmp_path, False) == 1
+    assert capsys.readouterr().err.splitlines() == ["loadpull: main typical: no back-off sweep at the chosen point"]
+
+
+# HELD RUNS OF A RESULT
+# The stand-in runs in the pool's forked workers: the back-off sweep gives no figure, the held run does.
+
+def stand_in_hold(arguments) -> dict | str:
+    _, case, level = arguments
+    if level is None:
+        return "Pout moves 0.228 dB between the last two windows at -5 dBm available"
+    return {"pout_dbm": 13.0, "pae_pct": 40.0, "gain_db": 8.0, "supply_ma": 30.0, "quiescent_ma": 9.6,
+            "units": [{"name": "XQ1", "rise_k": 7.0, "power_mw": 1.1}]}
+
+
+def test_back_off_sweep_without_a_figure_leaves_the_held_run_and_says_why(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(loadpull, "hold_task", stand_in_hold)
+    path = result_file(tmp_path, "main", drop=("backoff", "held"))
+    loadpull.hold_chosen(Bench(bench_config(), tmp_path, ()), [path], 2)
+    chosen = json.loads(path.read_text())["chosen"]
+    assert chosen["held"]["pout_dbm"] == 13.0 and "backoff" not in chosen
+    assert chosen["backoff_failed"].startswith("Pout moves 0.228 dB")
+    assert report([path], tmp_path, False) == 1
+    assert "no back-off sweep: Pout moves" in capsys.readouterr().out

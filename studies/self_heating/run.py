@@ -413,13 +413,14 @@ def print_closed_loop(rows: list[tuple[str, str, float, dict]]) -> None:
           f"and from the unit's own dissipation in the open-loop runs; the first two must agree within {AGREEMENT:.0%}")
 
 
-def study(results: Path, build: Path) -> int:
+def study(results: Path, build: Path, stages: tuple[str, ...] = tuple(STAGES)) -> int:
     try:
         init = spiceinit()
         corners = read_corners()
         template = DECK.read_text()
         arrays, cases, layouts = {}, [], {}
-        for stage, cell in STAGES.items():
+        for stage in stages:
+            cell = STAGES[stage]
             form = read_form(build / "schematic" / f"{cell}.spice")
             units = layouts[cell] = thermal.unit_centres(build / "gds" / f"{cell}.gds")
             rth = thermal.self_resistance(form.nx)
@@ -491,8 +492,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--results", type=Path, default=RESULTS,
                         help="folder of the load-pull results, <stage>/<corner>/result.json")
     parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder with gds/ and schematic/")
+    parser.add_argument("--stage", nargs="+", choices=list(STAGES), default=list(STAGES))
     args = parser.parse_args(argv)
-    return study(args.results.resolve(), args.build.resolve())
+    return study(args.results.resolve(), args.build.resolve(), tuple(args.stage))
 
 
 if __name__ == "__main__":
