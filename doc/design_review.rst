@@ -51,22 +51,28 @@ First review
      - hbt_array_24 has 24 emitters. The generator refuses a current table whose collector peak
        exceeds 2.8 mA an emitter.
      - ``test_emitter_peak_held_to_the_knee`` (5.6 mA for two emitters passes, 5.62 mA fails).
-       The load-pull bench holds the peak collector current of every unit at saturation to 2.8 mA
-       an emitter at each stage's chosen load (``test_verdict_just_past_and_just_under_each_rating``),
-       but no whole run of it has finished (plan:loadpull, doc/studies/loadpull.rst). The power
-       bench's figure waits for the output stage.
+       The load-pull bench reads each unit's transport current, the emitter's current less the
+       rate of change of its base-emitter charge, checked against the collector's side in
+       ``test_transport_current_of_one_unit_by_both_terminals``, and chooses only loads whose peak
+       stays within 2.8 mA an emitter at saturation
+       (``test_chosen_point_passes_over_a_higher_pae_past_a_rating``). ``make loadpull`` at commit
+       8ce3426 gives the main stage 2.05 to 2.69 mA at its chosen loads at the three corners
+       (Load-pull and sizing of the CB stages, Results). The auxiliary stage has no chosen load
+       yet (plan:loadpull), and the power bench's figure waits for the output stage.
    * - R5
      - The gain chain falls to 11.7 dB at slow_hot, since the CB input resistance is 9.6 ohm at
        5 mA there.
      - high
      - Main quiescent current of 9 to 10 mA, a schematic gain-chain run at slow_hot first, and a
        pre-driver if the margin is under 1 dB.
-     - The load-pull bench is to measure the main stage's small-signal gain on the route netlist
-       at its chosen load and at its back-off load at every corner, and recomputes the gain chain
-       at slow_hot against the specification's 12 dB (``gain_chain``, tested by hand in
-       tests/test_loadpull.py). No whole run has finished, so the pre-driver decision is still
-       open (plan:loadpull). The PA's own gain waits for the output stage and driver
-       (cbdpa:spec:gain).
+     - The load-pull bench measures the main stage's small-signal gain on the route netlist at its
+       chosen and back-off loads at every corner and recomputes the gain chain at slow_hot
+       against the specification's 12 dB (``gain_chain``, tested by hand). At commit 8ce3426 the
+       CB stage gives 10.13 dB at its chosen load and 11.13 dB at its back-off load at slow_hot,
+       so the PA reaches 12.83 to 13.33 dB at small signal, under the 1 dB margin, and 11.83 to
+       12.33 dB at the chosen load. The decision is that the PA needs a pre-driver, which the
+       driver's design takes up (plan:driver). The PA's own gain waits for the output stage and
+       driver (cbdpa:spec:gain).
    * - R6
      - An rppd emitter ballast in the RF path adds 6.25 ohm to a 2 to 4 ohm CB input and the gain
        drops to 6.8 dB. A base ballast is divided by beta.
@@ -76,10 +82,11 @@ First review
      - ``test_ballast_width_from_resistance``, ``test_ballast_width_never_under_the_rppd_limit``
        and the schematic test above. The EM check holds each ballast to 1.2 mA/um of its width
        (``test_rppd_held_to_its_body_width``). ``python3 studies/self_heating/run.py`` gives every
-       unit's thermal loop gain with its neighbours, against a closed-loop run of the model, so far
-       on a made-up case of the load-pull results, where every gain lies under 0.11
-       (doc/studies/self_heating.rst). The load-pull bench's held run that gives it each unit's
-       current and rise at saturation has not finished (plan:self_heating).
+       unit's thermal loop gain with its neighbours, against a closed-loop run of the model. On
+       the main stage's held runs of ``make loadpull`` at commit 8ce3426 every gain of
+       hbt_array_24 lies between 0.080 and 0.100 at the three corners. hbt_array_28 is checked on
+       a made-up case only, where its gains lie under 0.11, until the auxiliary stage has a chosen
+       load (plan:self_heating; Self-heating of the ballasted power arrays).
    * - R7
      - Power transients of the extracted block cost 1 to 12 ms a time point, so the nine output
        stage runs and three PA runs take 12 to 90 minutes.
@@ -213,9 +220,10 @@ Release 2 review
      - The load-pull bench drives both stages from the conjugate of their own large-signal input
        at saturation, found by iteration, and holds the largest reverse emitter-base voltage up to
        saturation to BVEBO (1.0 V, SG13G2 Process Specification, Section 3.1) with the
-       collector-base and collector-emitter voltages. Its searches settle the auxiliary stage's
-       source at 14 to 17 ohm at every corner (doc/studies/loadpull.rst). No whole run has
-       finished (plan:loadpull), and the output stage's power bench waits (plan:soa).
+       collector-base and collector-emitter voltages. At commit 8ce3426 its searches settle the
+       auxiliary stage's source at 14 to 17 ohm at every corner, and the largest reverse
+       emitter-base voltage of its candidate loads is 0.22 V. The auxiliary stage has no chosen
+       load yet (plan:loadpull), and the output stage's power bench waits (plan:soa).
    * - R15
      - With Magic keeping to capacitance in a cell with no MOS, routes have no resistance. A 100 um
        emitter feed at its EM width is about 0.36 ohm in series with a 3 to 4 ohm input, 0.4 dB of
@@ -226,9 +234,9 @@ Release 2 review
        least width of 10 um of TopMetal1.
      - The straight-bar test of ``tests/test_route.py`` against the bar formula and its DC
        resistance by hand. ``make route`` gives the emitter feed of hbt_array_24 0.143 ohm at
-       28 GHz, 3.6 to 4.8 % of the input (doc/hbt_array.rst). The load-pull bench runs on the route
-       netlist, so its CB gain at slow_hot will carry the route resistance into the gain chain, once a
-       whole run has finished (plan:loadpull).
+       28 GHz, 3.6 to 4.8 % of the input (Ballasted npn13G2 array). The load-pull bench runs on the
+       route netlist, so the main stage's 10.13 dB at slow_hot in the gain chain carries the route
+       resistance.
    * - R16
      - At a 150 degree conduction angle a 32 mA fundamental needs 70.4 mA peak, 2.93 mA on each
        of 24 emitters, over the 2.8 mA knee limit. The halved copy runs past the model card's range.
@@ -236,11 +244,11 @@ Release 2 review
      - The auxiliary array hbt_array_28 has 28 emitters, with a class C current table at 2.51 mA
        an emitter.
      - The generator's knee check, which ``test_emitter_peak_held_to_the_knee`` holds at 2.8 mA,
-       passes hbt_array_28 in ``make build``. The load-pull bench is to give each stage its own Ropt
-       and Cdev at its chosen load and holds the auxiliary stage's peak collector current to 2.8 mA
-       an emitter at saturation, but no whole run has finished (plan:loadpull). Each Cdev in the
-       combiner and the model's range in the fault record wait for the output stage (output_stage
-       rows, plan:fault_aux_emitters).
+       passes hbt_array_28 in ``make build``. The load-pull bench gives each stage its own Ropt and
+       Cdev at its chosen load, 63 to 98 ohm and 70 to 120 fF for the main stage at commit 8ce3426.
+       The auxiliary stage's candidate loads keep 2.41 to 2.69 mA an emitter, within the rule, but
+       it has no chosen load yet (plan:loadpull). Each Cdev in the combiner and the model's range
+       in the fault record wait for the output stage (output_stage rows, plan:fault_aux_emitters).
 
 Findings from the work
 ----------------------
@@ -285,8 +293,22 @@ Findings from the work
   since its drive at saturation is large against any bias offset. Driven to 3 dB of compression,
   the auxiliary stage also stops ngspice on a too small time step unless the integration is Gear
   with a larger junction gmin.
-- On the main stage's whole grid at the typical corner every load reads more than 2.8 mA of peak
-  collector terminal current an emitter, 3.34 mA at the best PAE, because the terminal current
-  carries the collector-base junction's charging current. R4's rule is about the transport
-  current, so the load-pull bench has to separate the two before it can hold the rule
-  (plan:loadpull).
+- On the main stage's whole grid at the typical corner every load read more than 2.8 mA of peak
+  collector terminal current an emitter, because the terminal current carries the junctions'
+  charging currents. The load-pull bench now holds the transport current to R4's rule. At the main
+  stage's chosen loads the collector terminal reads 0.6 to 2.2 mA an emitter above it.
+- The main stage's optimum load at saturation lies at Ropt of 63 to 98 ohm with Cdev of 70 to
+  120 fF, far from the small-signal centre and from the plan's 35 ohm, and at slow_hot and
+  fast_cold beyond a grid centred on the small-signal point. The bench's grids now move to centre
+  their best point.
+- The gain chain at slow_hot with the main stage's measured gain leaves the PA's small-signal gain
+  under the 1 dB margin, so the PA needs a pre-driver. This adds a block to the plan's driver.
+- The auxiliary stage on hbt_array_28 exceeds BVCBO at every load of its fast_cold grid at
+  saturation, 4.00 V at the best PAE. The units furthest along the collector rows carry large
+  3f0 and 4f0 voltages that the harmonic traps at the array's pin do not reach, and the class C
+  pulses drive them. A probe of a 4 by 4 array of the same units was no better. The auxiliary
+  stage so needs its collector rows terminated at the harmonics, or a layout that brings every
+  unit close to the pin (plan:loadpull).
+- At the first drive levels the loads of high Q take more than 20 cycles to settle after each step.
+  Two of them, run again with 40 cycles a step, settled within 0.011 dB. We have not found which
+  network sets this time.

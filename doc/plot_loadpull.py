@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from phenix_tiles.loadpull import candidate, rating_failures, read_config
+
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "build" / "loadpull"
 FIGURE = ROOT / "doc" / "studies" / "loadpull_contours.png"
@@ -61,18 +63,21 @@ def rating_rows(results: dict) -> list[list[str]]:
 
 
 def unchosen_rows(results: dict) -> list[list[str]]:
-    """The highest PAE of each grid that gave no chosen point, with the figures that kept it out."""
+    """The point each grid without a chosen point would have chosen, the highest PAE within every
+    rating or else the highest of all, with the ratings it breaks."""
+    config = read_config()
     rows = []
     for (stage, corner), result in results.items():
-        measured = [point for point in result.get("points", []) if "failed" not in point]
-        if not measured:
-            rows.append([stage, corner, "no figure", "", "", "", "", "", "", result["failed"]])
+        points = result.get("points", [])
+        if not any("failed" not in point for point in points):
+            rows.append([stage, corner, "no figure", "", "", "", "", "", "", "no grid"])
             continue
-        top = max(measured, key=lambda point: point["pae_pct"])
+        top = points[candidate(config, points, False)[0]]
         load = complex(*top["load_ohm"])
+        broken = ", ".join(failure.rsplit(" ", 2)[0] for failure in rating_failures(config, top)) or "none"
         rows.append([stage, corner, f"{load.real:.2f}{load.imag:+.2f}j", f"{top['pout_dbm']:.2f}",
                      f"{top['pae_pct']:.1f}", f"{top['peak_transport_ma']:.2f}", f"{top['vcb_max']:.3f}",
-                     f"{top['vce_max']:.3f}", f"{top['veb_reverse_max']:.3f}", result["failed"]])
+                     f"{top['vce_max']:.3f}", f"{top['veb_reverse_max']:.3f}", broken])
     return rows
 
 
@@ -136,8 +141,8 @@ if __name__ == "__main__":
                                            "knee V", "hand dBm", "apart dB", "hottest unit K"]))
     if unchosen:
         print()
-        print(table(unchosen_rows(unchosen), ["stage", "corner", "best PAE at ohm", "Pout dBm", "PAE %", "It pk mA",
-                                              "Vcb V", "Vce V", "Veb rev V", "why no chosen point"]))
+        print(table(unchosen_rows(unchosen), ["stage", "corner", "candidate ohm", "Pout dBm", "PAE %", "It pk mA",
+                                              "Vcb V", "Vce V", "Veb rev V", "ratings broken"]))
     figure.suptitle(f"Pout at saturation in dBm (blue) and PAE in % (red, dashed), reflection coefficients "
                     f"on {REFERENCE_OHM:g} ohm, + the chosen load", fontsize=8)
     figure.tight_layout()

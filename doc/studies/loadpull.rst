@@ -3,11 +3,10 @@ Load-pull and sizing of the CB stages
 
 The output stage has two common-base stages, the main stage on hbt_array_24 in class AB and the
 auxiliary stage on hbt_array_28 in class C. This note describes the load-pull bench on the
-arrays' route netlists that sizes both. For each stage and corner it is to give the optimum load
-at saturation with its Ropt and Cdev, which the combiner and interstage synthesis start from, and
-to check the peak current per emitter, the junction voltages against the kit's ratings, the gain
-chain of the whole PA and the units' temperatures. The status section says how far the runs have
-come.
+arrays' route netlists that sizes both. For each stage and corner it gives the load of highest PAE
+at saturation with its Ropt and Cdev, which the combiner and interstage synthesis start from. It
+holds the peak current per emitter and the junction voltages to their limits, and gives the gain
+chain of the whole PA and the units' temperatures.
 
 Bench
 -----
@@ -15,8 +14,9 @@ Bench
 The deck ``benches/loadpull.sp`` is a template that ``phenix_tiles/loadpull.py`` fills for each
 stage, corner and load. Its numbers live in ``benches/loadpull.toml``. The array is the route
 netlist of its cell from ``make route``'s extractor, written with ``--mutual none``, so every route
-branch keeps its R, its skin ladder and its L but no K line. The cost section below says why, and
-what the kept mutual terms change at one point.
+branch keeps its R, its skin ladder and its L but no K line. The kept mutual terms cost hundreds of
+times the schematic a time point (Cost of the route netlist in a power transient), and the replay
+in the results shows what they change at one point.
 
 ======  ===========================================================================================
 node    bench connection
@@ -35,7 +35,7 @@ block, a series L and the load resistor, and Pout is the power in that resistor.
 the network with an ngspice AC run of the same elements.
 
 Each run is one transient. The drive steps through a fixed list of available powers, 20 cycles
-each with a one-cycle ramp, and the first level 40 cycles longer, at a 1 ps maximum step,
+each with a one-cycle ramp, the first level 60 cycles and the second 40, at a 1 ps maximum step,
 under Gear integration with a junction gmin of 1e-9 S, and with one thread. The trapezoidal rule
 and smaller gmin values stopped overdriven runs of the auxiliary stage on a too small time step. The
 runner measures each step from one FFT over its last four whole periods
@@ -43,6 +43,11 @@ runner measures each step from one FFT over its last four whole periods
 at f0, the DC power of the supply and the reference, PAE, gain (Pout over the delivered power), the
 input impedance and the phase of the collector against the source. A step up to saturation whose
 Pout moves by more than 0.2 dB between its last two windows fails the run.
+
+The first level starts the networks from the operating point. After the step to the second, the
+loads of high Q took more than 20 cycles to settle, so the second level lasts 40. The main stage's list runs in 1 dB steps from 6 to 18 dBm. The auxiliary stage's
+runs in half-dB steps from 5 to 12 dBm, where its current and junction voltages climb fastest, so
+that its saturation step lies close to 1 dB of compression, and on in 1 dB steps to 22 dBm.
 
 - Every sweep must reach 3 dB of compression under its highest gain, or the run fails. ngspice
   may still stop an overdriven run on a too small time step, and the bench then measures the
@@ -114,145 +119,221 @@ This runs both stages at the three corners of the specification, writes
 ``doc/studies/loadpull_contours.png`` with ``doc/plot_loadpull.py``. ``make loadpull-short`` runs
 a 3 by 3 grid of the main stage at the typical corner, which claims no optimum. CI runs it.
 
-Status
-------
+Results
+-------
 
-The bench, its measurement and their tests are in place, and CI runs the short form. No whole run
-of both stages at three corners has finished yet, so this note has no full sizing table and no
-contour plot. Only the main stage's typical corner has a chosen load, and the held temperatures
-and the gain chain at slow_hot are still open. The runs so far stopped for these reasons, each of which changed the bench.
+``make loadpull`` at commit 8ce3426 ran both stages at the three corners in 61 minutes on eight
+cores. It gives the main stage a chosen load at every corner, with its held run and back-off
+sweep, and the auxiliary stage at none. The tables below come from ``build/loadpull/loadpull.txt``
+and from ``doc/plot_loadpull.py``, which prints them and draws the contours.
 
-- A sweep at a grid load of low resistance ended short of 3 dB of compression at the end of its
-  drive list. The lists now reach 18 dBm for the main stage and 25 dBm for the auxiliary stage.
-- ngspice stopped overdriven runs of the auxiliary stage on a too small time step. Gear
-  integration and a junction gmin of 1e-10 S carried most of them, and a run that stops after its
-  3 dB point is now measured on its whole steps.
-- Two neighbours of the main stage's best load at the typical corner moved by 0.145 dB between the
-  last two windows of their first step, from the operating point, so the choice failed. The first
-  level is now held 40 cycles longer, and the limit is 0.2 dB, which the high-Q back-off load needs.
-- The latest run, at commit 222bb7d with its 40 more cycles at the first level, ended in the
-  auxiliary stage's search at the typical centre load, where ngspice stopped at 18 dBm after
-  2.91 dB of compression. That case is open.
+.. figure:: loadpull_contours.png
+
+   Pout at saturation (blue, dBm) and PAE (red, dashed, %) over each stage's final grid, on
+   reflection coefficients of 35 ohm. The cross marks the chosen load. Grey dots are the grid's
+   points, holes included.
 
 Search at the grid centre
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The searches of one whole run, ``make loadpull`` at commit 759ff16, settled at every corner, and
-their last round gives each stage at its grid centre with its own conjugate source. The grid
-choice of that run then failed as described above. The centre is 35 ohm in parallel with the
-inductance that resonates the small-signal Cdev, not the chosen load.
+Every search settled, in one to three rounds. The last round gives each stage at its grid centre
+with its own conjugate source.
 
-=====  =========  ======  =======  =======  =============  =============  =========  ========  =====
-stage  corner     Vref V  Iq mA    Cdev fF  centre ohm     source ohm     conduction Pout dBm  PAE %
-=====  =========  ======  =======  =======  =============  =============  =========  ========  =====
-main   typical    0.8918  9.60     71.2     29.36+12.87j   11.77-1.92j    210        14.29     38.3
-main   slow_hot   0.8596  9.60     79.8     28.20+13.85j   13.26-1.56j    207        14.47     34.2
-main   fast_cold  0.9328  9.60     62.9     30.44+11.78j   10.42-2.70j    215        14.23     43.0
-aux    typical    0.7281  0.28     76.9     28.59+13.54j   15.64-0.40j    200        16.27     30.3
-aux    slow_hot   0.6669  0.28     85.0     27.48+14.38j   17.35+0.43j    199        16.49     22.4
-aux    fast_cold  0.8006  0.28     68.9     29.66+12.59j   13.90-1.10j    204        15.87     33.2
-=====  =========  ======  =======  =======  =============  =============  =========  ========  =====
+=====  =========  ======  =====  =======  ============  =============  ==========  ========  =====
+stage  corner     Vref V  Iq mA  Cdev fF  centre ohm    source ohm     conduction  Pout dBm  PAE %
+=====  =========  ======  =====  =======  ============  =============  ==========  ========  =====
+main   typical    0.8918  9.60   71.2     29.36+12.87j  11.77-1.93j    210         14.29     38.3
+main   slow_hot   0.8596  9.60   79.8     28.20+13.85j  13.26-1.56j    206         14.47     34.2
+main   fast_cold  0.9328  9.60   62.9     30.44+11.78j  10.42-2.70j    214         14.23     43.0
+aux    typical    0.7281  0.28   76.9     28.59+13.54j  15.00+0.00j    200         16.27     30.3
+aux    slow_hot   0.6669  0.28   85.0     27.48+14.38j  17.33+0.42j    200         16.48     22.3
+aux    fast_cold  0.8006  0.28   68.9     29.66+12.59j  13.87-1.11j    204         15.88     33.2
+=====  =========  ======  =====  =======  ============  =============  ==========  ========  =====
 
-The conduction angle is in degrees at saturation, from the units' summed collector current.
+Cdev is the small-signal collector capacitance of the AC run, and the conduction angle is in
+degrees at saturation.
 
-- Both stages settle their source in two or three rounds. The main stage's large-signal input is
-  10 to 13 ohm, the auxiliary stage's 14 to 17 ohm, well above the 2 to 4 ohm of the plan's
-  budget, since the route resistance and the return spiral add to the emitters.
-- At the centre the main stage gives 14.2 to 14.5 dBm at 34 to 43 % PAE, above the plan's 12.4 dBm
-  for each stage.
-- The auxiliary stage conducts over 199 to 204 degrees at saturation, not about 150. Its drive
+- The main stage's large-signal input is 10 to 13 ohm, the auxiliary stage's 14 to 17 ohm, well
+  above the 2 to 4 ohm of the plan's budget, since the route resistance and the return spiral add
+  to the emitters.
+- The auxiliary stage conducts over 200 to 204 degrees at saturation, not about 150. Its drive
   at saturation is large against any bias offset, and the summed collector current broadens once
-  the collector reaches the knee. A probe outside the repository, one sweep at the typical centre
-  with 17 ohm of source, read 187 degrees at the step of highest gain with the reference at
-  0.728 V and 176 degrees at 0.578 V, while that gain fell from 3.4 to 2.2 dB. The bench therefore
-  biases the auxiliary stage off at rest and measures its angle, where an earlier version searched
-  the reference for 150 degrees and did not settle in ten rounds. The conduction study
-  (``python3 -m phenix_tiles.loadpull --conduction build/loadpull/aux/typical/result.json``)
-  is to record that cost once a whole run exists.
+  the collector reaches the knee. The bench therefore biases it off at rest and measures its
+  angle. The conduction study (``--conduction``), which would show what a lower reference costs,
+  needs a chosen auxiliary load and did not run.
 
-Main stage, whole grids
-~~~~~~~~~~~~~~~~~~~~~~~
+Main stage
+~~~~~~~~~~
 
-``python3 -m phenix_tiles.loadpull --stage main`` at commit cff3cf0 ran the whole 7 by 7 grid of
-the main stage at all three corners, every point with a figure. It wrote the typical corner's
-result and then stopped at slow_hot, whose highest PAE lies on the grid's edge at
-33.90+46.62j ohm, so that grid does not surround its optimum. The fast_cold result was not
-written, and the held runs and back-off sweeps did not run.
+=========  ============  =====  =======  ======  ========  =====  =======  ========  ===  ========
+corner     load ohm      Ropt   Cdev fF  at dBm  Pout dBm  PAE %  gain dB  small dB  deg  AM-PM
+=========  ============  =====  =======  ======  ========  =====  =======  ========  ===  ========
+typical    39.45+30.40j  62.9   69.7     6       12.34     45.9   6.35     9.56      216  1.9 deg
+slow_hot   33.90+46.62j  98.0   79.8     4       10.70     43.1   6.71     10.13     219  2.0 deg
+fast_cold  21.35+33.62j  74.3   120.5    4       11.20     41.5   7.22     10.33     212  8.6 deg
+=========  ============  =====  =======  ======  ========  =====  =======  ========  ===  ========
 
-==========================================  ===================
-quantity                                    main, typical
-==========================================  ===================
-chosen load (Ropt, Cdev)                    39.45+30.40j ohm (62.9 ohm, 69.7 fF)
-saturation at                               6 dBm available
-Pout, PAE and gain at saturation            12.34 dBm, 45.9 %, 6.35 dB
-small-signal gain, AM-PM                    9.57 dB, 1.9 deg
-supply at saturation, conduction            19.04 mA, 216 deg
-peak collector and emitter current          3.34 and 2.71 mA an emitter
-largest Vcb, Vce and reverse Veb            2.978 V, 3.458 V, -0.384 V
-knee, load line                             0.049 V, 12.24 dBm (+0.10 dB)
-==========================================  ===================
+The columns give the chosen load, its Ropt and Cdev, the available power of the saturation step,
+and Pout, PAE and gain there, the small-signal gain of the first step, the conduction angle and
+AM-PM up to saturation. The held runs give the same Pout within 0.01 dB and PAE within 0.1 %.
 
-- The typical optimum sits at a higher resistance and reactance than the small-signal centre
-  (29.36+12.87j ohm), and the slow_hot optimum lies beyond the grid. The grid's centre has to
-  come from the large-signal point, for instance the first round's best, before the grid can
-  surround every corner.
-- PAE over the grid runs from 1.5 to 45.9 %, and Pout from 10.2 to 16.1 dBm, the highest at
-  14.23-5.29j ohm, where PAE is 1.5 %.
-- No point of the grid keeps the peak collector terminal current at or under 2.8 mA an emitter,
-  not even the ones of least output. The terminal current carries the collector-base junction's
-  charging current, which a swing of about 3 V at 28 GHz makes a large share of it, so the rule
-  of the plan, which is about the transport current at the knee, cannot be read from it. The
-  bench has to read the transport current, or subtract the charging current, before the rule
-  can be judged.
-- The main stage's Pout at its best PAE, 12.34 dBm, sits at the plan's 12.4 dBm for each stage.
+=========  ===========  ===========  =====  =====  =========  ======  ===============  ============
+corner     It peak mA   Ic peak mA   Vcb V  Vce V  Veb rev V  knee V  load line dBm    hottest unit
+=========  ===========  ===========  =====  =====  =========  ======  ===============  ============
+typical    2.69         3.29         2.978  3.458  -0.384     0.051   12.23 (+0.11)    XQ12 7.20 K
+slow_hot   2.05         2.75         2.808  3.394  -0.435     -0.017  10.70 (-0.00)    XQ12 5.43 K
+fast_cold  2.30         4.48         3.189  3.786  -0.526     0.118   11.09 (+0.11)    XQ7 7.21 K
+=========  ===========  ===========  =====  =====  =========  ======  ===============  ============
 
-Short form at the typical corner
+The currents are peaks an emitter of the busiest unit at saturation, It the transport current
+that the 2.8 mA rule holds and Ic the collector terminal's. The voltages are the largest of any
+unit up to saturation, held to BVCBO (3.8 V) and BVEBO (1.0 V). The load line is the hand
+estimate, with the FFT's Pout above it in brackets, and the hottest unit's rise is over ambient
+at the end of the held run.
+
+- The main stage holds every rating at its chosen load at every corner. At typical the chosen
+  load is also the grid's highest PAE. At slow_hot and fast_cold the grid moved once to centre
+  its best point. At fast_cold the highest PAE of all, 48.2 % at 33.31+36.60j ohm, takes Vce to
+  3.878 V, over its rating, and the chosen load is the best within every rating.
+- Ropt is 63 to 98 ohm and Cdev 70 to 120 fF, well above the 35 ohm of the plan's budget. Pout at
+  saturation is 10.7 to 12.3 dBm, against the plan's 12.4 dBm for each stage.
+- The collector terminal's peak runs 0.6 to 2.2 mA above the transport current, most at fast_cold,
+  where the collector swings furthest.
+- The load-line estimate, with the collector's least voltage as the knee, agrees with the FFT
+  within 0.11 dB at every corner.
+- The held runs last 720 cycles, and every unit's rise settles within 0.1 K over the last 72. The
+  hottest unit rises 5.4 to 7.2 K. The self-heating study (Self-heating of the ballasted power
+  arrays, Results) takes the units from these runs.
+
+Back-off and the gain chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The back-off sweep runs the main stage at half the chosen load's conductance with the same
+susceptance.
+
+=========  ============  ===========  ========  =====
+corner     load ohm      small dB     Pout dBm  PAE %
+=========  ============  ===========  ========  =====
+typical    37.26+57.43j  11.26        10.15     37.0
+slow_hot   22.89+62.95j  11.13        7.80      33.2
+fast_cold  13.61+42.86j  11.15        9.20      25.3
+=========  ============  ===========  ========  =====
+
+The gain chain at slow_hot takes the plan's budget for every block but the main CB stage: the
+driver 7.9 dB, the input balun -1.5 dB, the interstage with its balun -2.5 dB, the combiner
+-1.2 dB and the capacitor corner's detuning -1.0 to -0.5 dB. The specification's PA gain is
+12 dB, and the plan adds a pre-driver where the margin is under 1 dB.
+
+===================  ========  ==============  ==============
+main CB load         CB dB     PA dB           margin dB
+===================  ========  ==============  ==============
+chosen               10.13     11.83 to 12.33  -0.17 to +0.33
+back-off             11.13     12.83 to 13.33  +0.83 to +1.33
+===================  ========  ==============  ==============
+
+At small signal the Doherty combiner gives the main stage its back-off load, so the second row is
+the PA's small-signal gain. Its margin falls under 1 dB at the capacitor corner, and at the chosen
+load the chain misses 12 dB. We therefore record the decision that the PA needs a pre-driver. The
+driver's design takes it up (plan:driver).
+
+Auxiliary stage
+~~~~~~~~~~~~~~~
+
+No corner has a chosen auxiliary load. The table gives the load the bench would choose, the
+highest PAE within every rating, or at fast_cold, where no load holds them, the highest of all.
+
+=========  ============  ========  =====  ==========  =====  =====  =========  ===========================
+corner     load ohm      Pout dBm  PAE %  It peak mA  Vcb V  Vce V  Veb rev V  why it is not chosen
+=========  ============  ========  =====  ==========  =====  =====  =========  ===========================
+typical    34.73+46.70j  11.87     45.5   2.41        3.556  3.782  -0.031     four neighbours are holes
+slow_hot   32.44+46.44j  12.30     38.7   2.69        3.453  3.617  0.220      three neighbours are holes
+fast_cold  31.83+36.87j  12.50     47.7   2.58        3.997  4.229  -0.158     Vcb and Vce over 3.8 V
+=========  ============  ========  =====  ==========  =====  =====  =========  ===========================
+
+- At typical and slow_hot the neighbours of the candidate are loads of high Q whose Pout moved by
+  0.205 to 0.210 dB between the last two windows of the third level, 0 dBm, just past the 0.2 dB
+  limit. The second level's 40 cycles cured the same fault one level lower, and the third level
+  still has 20.
+- At fast_cold no load of the grid keeps the collector within BVCBO at saturation. The
+  voltage rises along the array: at the candidate the units' largest Vcb runs from 2.37 V on XQ1
+  to 4.00 V on XQ14, the unit furthest along its collector row, while the main stage's units at
+  its fast_cold load stay between 2.04 and 3.19 V. A probe outside the repository ran one
+  auxiliary load at the typical corner again and kept its waveforms. The array's collector pin
+  swung 1.83 V at f0 with under 0.05 V at 2f0 and 3f0, while the collector of XQ14 carried 0.76 V
+  at 3f0 and 0.88 V at 4f0. The class C current pulses drive their harmonics through the
+  inductance of the collector rows, and the traps at the pin do not reach the far units.
+- A second probe outside the repository built a 4 by 4 array of the same units, 32 emitters, and
+  ran it at eight loads at the typical corner. Its largest Vcb was 3.49 to 4.73 V, so fewer
+  columns alone do not bring the class C stage within BVCBO.
+- The candidates deliver 11.9 to 12.5 dBm at 38.7 to 47.7 % PAE with 2.4 to 2.7 mA an emitter,
+  within the peak current rule, so the auxiliary stage's emitter count is not what fails.
+
+The auxiliary stage's sizing so stays open in signoff/pending (plan:loadpull). It needs the third
+level settled and a collector layout or harmonic termination that keeps the far units within
+BVCBO at fast_cold.
+
+Replay of the typical main point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI's ``make loadpull-short`` runs a 3 by 3 grid of the main stage around the same centre. At commit
-cff3cf0 its best load gave the figures below, with the held run and the back-off sweep. The short
-grid does not surround its best point, which lies on its edge, so this is not the optimum.
+The replay runs the main stage's chosen typical load again, under the trapezoidal rule, under the
+KLU solver, and on the route netlist with its kept mutual terms under KLU.
 
-==========================================  ===================
-quantity                                    main, typical
-==========================================  ===================
-load (Ropt, Cdev)                           32.13+23.86j ohm (49.9 ohm, 84.7 fF)
-Pout, PAE and gain at saturation            12.89 dBm, 44.9 %, 5.91 dB
-small-signal gain, AM-PM                    8.93 dB, 3.0 deg
-supply at saturation, conduction            21.43 mA, 213 deg
-peak collector and emitter current          3.30 and 3.01 mA an emitter
-largest Vcb, Vce and reverse Veb            2.929 V, 3.324 V, -0.327 V
-knee, load line                             0.125 V, 12.78 dBm (+0.11 dB)
-back-off load, small-signal gain there      31.10+46.19j ohm, 11.19 dB
-held at 7 dBm                               12.89 dBm, 44.9 %, hottest unit XQ1 7.57 K at 1.21 mW
-==========================================  ===================
+.. code-block:: console
 
-- The load-line estimate with the collector's least voltage as the knee agrees with the FFT within
-  0.11 dB.
-- The held run's hottest unit rises 7.57 K at 1.21 mW, where the card's 6083 K/W gives 7.36 K by
-  hand.
-- The peak collector current of the busiest unit is 3.30 mA an emitter, over the 2.8 mA of the
-  design rule. This is the device's terminal current, which carries the collector-base junction's
-  charging current as the collector swings, so it overstates the transport current, but the bench
-  does not yet separate the two. Whether the chosen load of a whole grid meets the rule is open,
-  and the short form prints the figure without holding it.
-- The junction voltages stay within BVCBO, 3.8 V, and the emitter never rises above the base.
-  The collector-emitter voltage exceeds BVCEO (1.4 V) as planned, since every base sits on its own
-  bypass.
+   python3 -m phenix_tiles.loadpull --replay build/loadpull/main/typical/result.json --out build/loadpull_replay
+
+We started it at commit 8ce3426 on the result above. The three runs without mutual terms ended
+within five minutes, while the run with the kept terms had not ended after more than six minutes
+of its own CPU time, and the replay prints its table only when all four have ended. Its figures
+are not in this note.
+
+Short form in CI
+~~~~~~~~~~~~~~~~
+
+CI's ``make loadpull-short`` runs a 3 by 3 grid of the main stage at the typical corner around the
+same centre and holds its best point to the load line alone, since the short grid claims no
+optimum. It prints the ratings it does not hold.
 
 What was simulated and what was not
 -----------------------------------
 
-We simulated both stages on their route netlists without K lines, at the three corners, in the
-searches above and in the grid runs that preceded each stop. We did not yet simulate the
-following.
+We simulated both stages on their route netlists without K lines at the three corners, over the
+grids above, with held runs and back-off sweeps at the main stage's chosen loads. We did not
+simulate the following.
 
-- A whole grid of the auxiliary stage, and a choice of the main stage at slow_hot and fast_cold,
-  the held runs of whole grids, the back-off sweeps at slow_hot, the gain chain and the contour
-  plot.
-- The route netlist with its kept mutual terms. The replay (``--replay``) compares them at one
-  point under KLU, and checks KLU and the trapezoidal rule on the netlist without them. Its
-  first attempt, under the default solver, stopped on a too small time step after 2.6 hours, and
-  its second was stopped to free the cores.
+- A chosen load of the auxiliary stage, and so its held runs, its Ropt and Cdev, its conduction
+  study and its self-heating at saturation.
+- The route netlist with its kept mutual terms, except the one point of the replay.
 - The harmonics above 3f0, which the ideal network leaves to its elements, and the input
-  harmonics, which see the source's R and series element.
+  harmonics, which see the source's R and series element. The auxiliary stage's far units show
+  that the harmonics at the units, not only at the pin, matter.
+- The array's collector rows with harmonic terminations of their own.
+
+Runs that shaped the bench
+--------------------------
+
+Each of these runs stopped or failed a choice, and each changed the bench.
+
+- A sweep at a grid load of low resistance ended short of 3 dB of compression at the end of its
+  drive list. The lists now reach 18 dBm for the main stage and 22 dBm for the auxiliary stage.
+- ngspice stopped overdriven runs of the auxiliary stage on a too small time step. Gear
+  integration and a larger junction gmin carried most of them, and a run that stops after its
+  3 dB point is measured on its whole steps. The run at commit 222bb7d still ended in the
+  auxiliary stage's search at the typical centre, stopped at 18 dBm after 2.91 dB of compression.
+  With gmin at 1e-9 S that search settles. Loads far from the optimum still stop, and stay holes.
+- On the main stage's whole grid at commit cff3cf0 every load read more than 2.8 mA of peak
+  collector current an emitter. That is the terminal current, which carries the junctions'
+  charging currents, so the bench now reads the transport current.
+- The same grid's optimum at slow_hot lay on its edge, beyond the small-signal centre. Grids now
+  move to centre their best point.
+- A run of the working tree that became commit 165072b, with 1 dB steps through the auxiliary
+  stage's 1 dB point, took that stage's saturation step as much as 1.5 dB into compression. At
+  29.94+37.07j ohm at the typical corner its PAE was 47.9 % at 8 dBm, 0.37 dB compressed, and
+  38.7 % at the 10 dBm step that the bench took as saturation. The list now has half-dB steps
+  there.
+- The run at commit 165072b left holes beside the best auxiliary loads at typical and slow_hot,
+  and failed the main stage's back-off sweep at slow_hot, all on the second level, whose Pout
+  moved by 0.21 to 0.46 dB between its last two windows. The failed back-off sweep also stopped
+  every held run. A probe outside the repository ran two of those loads again with 40 cycles a
+  step, and the second level moved by 0.011 dB and 0.008 dB. The second level now lasts 40
+  cycles, and a held run or back-off sweep that gives no figure no longer stops the others.

@@ -5,9 +5,11 @@ Each unit of a power array heats itself, and a hotter npn13G2 draws more collect
 same base voltage. If the extra dissipation raised the temperature by more than it started with,
 the unit would run away. The rppd ballast in each unit's DC emitter return is what holds this
 loop back. This note measures the thermal loop gain of every unit of both power arrays at the
-three corners of the output stage, with the heat of the neighbouring units included. On a
-made-up case of the load-pull results it finds every loop gain between 0.093 and 0.110. The design
-review's finding R6 asked for this check.
+three corners of the output stage, with the heat of the neighbouring units included. At the main
+stage's chosen loads of the load-pull bench every loop gain of hbt_array_24 lies between 0.080
+and 0.100. The auxiliary stage has no chosen load yet, so hbt_array_28 is checked on a made-up
+case only, where the loop gains of both arrays lie between 0.093 and 0.110. The design review's finding R6 asked
+for this check.
 
 Design
 ------
@@ -117,8 +119,45 @@ main array and 2.5 mA and 1.46 V in the auxiliary array.
 Results
 -------
 
-The tables are taken from the output of the command above, with the case's units, the GDS and
-schematic of ``make build`` and the kit's models. The figures of the load-pull bench may differ.
+Main array at its chosen loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load-pull bench's held runs at the main stage's chosen loads (Load-pull and sizing of the CB
+stages, Results), from ``make loadpull`` at commit 8ce3426, give the units of hbt_array_24 1.08 to
+1.85 mA and 1.37 to 1.40 V. The study ran on them with
+
+.. code-block:: console
+
+   python3 studies/self_heating/run.py --stage main
+
+at commit 8ce3426.
+
+============  =========  =====  ========  ==========  ==========  ======  ==========  =========
+cell          corner     worst  Rth self  neighbours  dP/dT uW/K  G       rise model  rise hand
+============  =========  =====  ========  ==========  ==========  ======  ==========  =========
+hbt_array_24  typical    XQ10   6083      207.6       14.73       0.0927  6.65        6.42
+hbt_array_24  slow_hot   XQ10   6083      263.8       13.15       0.0835  5.27        4.89
+hbt_array_24  fast_cold  XQ9    6083      143.6       16.04       0.0999  5.68        5.25
+============  =========  =====  ========  ==========  ==========  ======  ==========  =========
+
+Every loop gain lies between 0.080 and 0.100, the greatest 0.0999 on XQ9 at fast_cold, a margin
+of ten to one. The model's rise in the held runs is 1.02 to 1.15 times R_self times the unit's
+power, since the held run's dissipation includes the RF swing that the DC bench leaves out. The
+formula and the closed loop agree within 7.3 % on every unit.
+
+============  =========  ====  =========  ========  ======  ========  ===============
+cell          corner     unit  G formula  G closed  apart   G device  Rth closed, K/W
+============  =========  ====  =========  ========  ======  ========  ===============
+hbt_array_24  typical    XQ9   0.0901     0.0857    +5.1%   0.0854    6084
+hbt_array_24  slow_hot   XQ9   0.0807     0.0752    +7.3%   0.0776    6083
+hbt_array_24  fast_cold  XQ8   0.0956     0.0985    -2.9%   0.0922    6083
+============  =========  ====  =========  ========  ======  ========  ===============
+
+Both arrays on the case
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables below are taken from the output of the case's command above, with the case's units,
+the GDS and schematic of ``make build`` and the kit's models.
 
 The worst unit of each array and corner is one of the middle units, which have the most
 neighbours close by and, in the case, the highest current. The neighbour sum is in K/W, the rises
@@ -167,13 +206,14 @@ within 0.02 % on every unit, so the model does not scale rth with temperature.
 What was simulated and what was not
 -----------------------------------
 
-We simulated each unit of both arrays alone, at DC, at its current and Vce from the case, at the
+We simulated each unit of hbt_array_24 alone, at DC, at its current and Vce from the main stage's
+held runs, and each unit of both arrays at its current and Vce from the case, at the
 three corners of the output stage, with and without the model's self-heating.
 
 We did not simulate the following.
 
-- The load-pull bench's own results, which do not exist yet. All figures above come from the case
-  in ``tests/cases/self_heating_loadpull``.
+- The auxiliary array at its load-pull results, since the bench has no chosen auxiliary load yet.
+  Its figures come from the case in ``tests/cases/self_heating_loadpull`` alone.
 - The array with its neighbours in one circuit. The coupling is the hand formula alone, and it
   takes the substrate as semi-infinite, without the back side, the metal stack or the guard ring.
 - The RF drive. dIc/dT is the DC slope at the unit's DC current, while at saturation the DC

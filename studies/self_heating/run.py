@@ -413,7 +413,8 @@ def print_closed_loop(rows: list[tuple[str, str, float, dict]]) -> None:
           f"and from the unit's own dissipation in the open-loop runs; the first two must agree within {AGREEMENT:.0%}")
 
 
-def study(results: Path, build: Path, stages: tuple[str, ...] = tuple(STAGES)) -> int:
+def study(results: Path, build: Path, stages: tuple[str, ...] = tuple(STAGES),
+          corner_names: tuple[str, ...] = CORNERS) -> int:
     try:
         init = spiceinit()
         corners = read_corners()
@@ -424,7 +425,7 @@ def study(results: Path, build: Path, stages: tuple[str, ...] = tuple(STAGES)) -
             form = read_form(build / "schematic" / f"{cell}.spice")
             units = layouts[cell] = thermal.unit_centres(build / "gds" / f"{cell}.gds")
             rth = thermal.self_resistance(form.nx)
-            for name in CORNERS:
+            for name in corner_names:
                 result = read_result(result_path(results, stage, name), stage, corners[name])
                 named = {point.name for point in result.units}
                 if named != set(form.units) or named != {unit.name for unit in units}:
@@ -493,8 +494,9 @@ def main(argv: list[str] | None = None) -> int:
                         help="folder of the load-pull results, <stage>/<corner>/result.json")
     parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder with gds/ and schematic/")
     parser.add_argument("--stage", nargs="+", choices=list(STAGES), default=list(STAGES))
+    parser.add_argument("--corner", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     args = parser.parse_args(argv)
-    return study(args.results.resolve(), args.build.resolve(), tuple(args.stage))
+    return study(args.results.resolve(), args.build.resolve(), tuple(args.stage), tuple(args.corner))
 
 
 if __name__ == "__main__":
