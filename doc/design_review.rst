@@ -55,7 +55,7 @@ First review
        rate of change of its base-emitter charge, checked against the collector's side in
        ``test_transport_current_of_one_unit_by_both_terminals``, and chooses only loads whose peak
        stays within 2.8 mA an emitter at saturation
-       (``test_chosen_point_passes_over_a_higher_pae_past_a_rating``). ``make loadpull`` at commit
+       (``test_chosen_point_passes_over_a_higher_pae_past_a_rating``). The load-pull bench at commit
        8ce3426 gives the main stage 2.05 to 2.69 mA at its chosen loads at the three corners
        (Load-pull and sizing of the CB stages, Results). The auxiliary stage has no chosen load
        yet (plan:loadpull), and the power bench's figure waits for the output stage.
@@ -83,7 +83,7 @@ First review
        and the schematic test above. The EM check holds each ballast to 1.2 mA/um of its width
        (``test_rppd_held_to_its_body_width``). ``python3 studies/self_heating/run.py`` gives every
        unit's thermal loop gain with its neighbours, against a closed-loop run of the model. On
-       the main stage's held runs of ``make loadpull`` at commit 8ce3426 every gain of
+       the main stage's held runs of the load-pull bench at commit 8ce3426 every gain of
        hbt_array_24 lies between 0.080 and 0.100 at the three corners. hbt_array_28 is checked on
        a made-up case only, where its gains lie under 0.11, until the auxiliary stage has a chosen
        load (plan:self_heating; Self-heating of the ballasted power arrays).
@@ -195,7 +195,7 @@ Release 2 review
        that is not positive definite), the report of ``make route``, and the rows of the base
        inductance study with every and with no mutual term. The case holds, and worse than the
        review feared: ``python3 studies/route_cost/run.py`` times the route netlist of hbt_array_24
-       at 577 times the schematic a time point (doc/studies/route_cost.rst). No bench of the stage
+       at 577 times the schematic a time point (Cost of the route netlist in a power transient). No bench of the stage
        runs on the route netlist until that is mended, which stands in the plan:route_netlist row.
    * - R13
      - One bypass per row leaves the end units of hbt_array_24 about 24 pH of Metal2 from the
@@ -289,7 +289,7 @@ Findings from the work
 - The load-pull searches put the CB stages' large-signal input at 10 to 17 ohm on the route
   netlist with the planned return spiral, against the 2 to 4 ohm of the plan's budget, and the
   auxiliary stage, biased off at rest, conducts over 199 to 204 degrees at saturation rather than
-  about 150 (doc/studies/loadpull.rst). A search of its reference for 150 degrees did not settle,
+  about 150 (Load-pull and sizing of the CB stages). A search of its reference for 150 degrees did not settle,
   since its drive at saturation is large against any bias offset. Driven to 3 dB of compression,
   the auxiliary stage also stops ngspice on a too small time step unless the integration is Gear
   with a larger junction gmin.

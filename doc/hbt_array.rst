@@ -72,7 +72,7 @@ base_width             1.3    the base stack into the bypass, which the generato
 ground_width           7.0    TopMetal2 straps of the mesh
 =====================  =====  ====================================================
 
-The route extractor (doc/route_extractor.rst) gives the series resistance of the emitter feed at
+The route extractor (Route extractor) gives the series resistance of the emitter feed at
 28 GHz, from erf to the feed MIMs and on from each MIM to its emitter. On hbt_array_24 it is
 0.143 ohm, 0.043 ohm in the erf routes and 0.100 ohm in the twelve emitter nets, which is 3.6 to
 4.8 % of the 3 to 4 ohm common-base input. Most of the emitter nets' part is the cut resistance of
@@ -100,7 +100,7 @@ hbt_array_28  14     3.00        10
 
 The limit of 10 pH is a quarter of the 40 pH a unit carries when hbt_array_8 has 10 pH in its
 common base lead, the smallest value at which the first base inductance study found K negative at
-the top of the band (doc/studies/base_inductance.rst).
+the top of the band (Base inductance of the common-base array).
 
 Sizing from the current table
 -----------------------------
@@ -153,13 +153,13 @@ Limits of the present cell
 --------------------------
 
 - The thermal coupling between units is a hand estimate. The self-heating study
-  (doc/studies/self_heating.rst) adds it to the model's own rise of each unit, which the load-pull
+  (Self-heating of the ballasted power arrays) adds it to the model's own rise of each unit, which the load-pull
   bench reads at saturation.
 - The auxiliary table is still the plan's budget. The load-pull bench gives the stage's own
-  currents at saturation (doc/studies/loadpull.rst), and the table takes them once the output
+  currents at saturation (Load-pull and sizing of the CB stages), and the table takes them once the output
   stage's power bench confirms them in the stage.
 - The stage's ground plane is not drawn yet, so how well the input and output returns reach the
   mesh is still open.
 - The DC return routes add to the ballast. At the same base voltage the route netlist of
-  hbt_array_24 idles at 8.03 mA against 9.60 mA on the schematic (doc/studies/route_cost.rst), so
+  hbt_array_24 idles at 8.03 mA against 9.60 mA on the schematic (Cost of the route netlist in a power transient), so
   the stage's bias has to be set on the route netlist.

@@ -229,8 +229,8 @@ Known limits
 - On the arrays the groups of the rule take in nearly every branch, so their netlists carry nearly
   the full matrix and the rule saves little there. In a power transient that matrix makes the route
   netlist of hbt_array_24 577 times dearer a time point than the schematic
-  (doc/studies/route_cost.rst), while without any mutual term its least K falls from 1.30 to 0.87
-  (doc/studies/base_inductance.rst). A sparser rule that keeps the coupling of the ground mesh to
+  (Cost of the route netlist in a power transient), while without any mutual term its least K falls from 1.30 to 0.87
+  (Base inductance of the common-base array). A sparser rule that keeps the coupling of the ground mesh to
   the routes beside it is still to be found.
 - The rule names no pair of collinear pieces of neighbouring branches, which do not overlap along
   their axis, unless a group joins them. The report of each cell gives what the neglected terms

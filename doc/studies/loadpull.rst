@@ -64,8 +64,8 @@ that its saturation step lies close to 1 dB of compression, and on in 1 dB steps
   28 GHz are a few percent of the peak at the emitter and more at the collector, whose swing is
   large. The runner takes the emitter's current less the rate of change of the model's
   base-emitter charge (VBIC's ``qbe``, saved for every unit). A test runs one npn13G2 under a
-  large collector swing and finds the same peak within 1.5 % from the collector's side, its
-  current plus the rate of change of ``qbc``. Every step of the record keeps its own peak.
+  large collector swing and finds the same current, within 1.5 % of its peak at every time point,
+  from the collector's side, its current plus the rate of change of ``qbc``. Every step of the record keeps its own peak.
 
 Bias and source
 ---------------
@@ -122,10 +122,11 @@ a 3 by 3 grid of the main stage at the typical corner, which claims no optimum. 
 Results
 -------
 
-``make loadpull`` at commit 8ce3426 ran both stages at the three corners in 61 minutes on eight
-cores. It gives the main stage a chosen load at every corner, with its held run and back-off
-sweep, and the auxiliary stage at none. The tables below come from ``build/loadpull/loadpull.txt``
-and from ``doc/plot_loadpull.py``, which prints them and draws the contours.
+The bench of ``make loadpull``, ``python3 -m phenix_tiles.loadpull``, ran both stages at the three
+corners at commit 8ce3426 in 61 minutes on eight cores. It gives the main stage a chosen load at
+every corner, with its held run and back-off sweep, and the auxiliary stage at none. The tables
+below come from its ``build/loadpull/loadpull.txt`` and from ``doc/plot_loadpull.py`` at commit
+e13506c, which printed them from the same results and drew the contours.
 
 .. figure:: loadpull_contours.png
 
@@ -282,17 +283,34 @@ KLU solver, and on the route netlist with its kept mutual terms under KLU.
 
    python3 -m phenix_tiles.loadpull --replay build/loadpull/main/typical/result.json --out build/loadpull_replay
 
-We started it at commit 8ce3426 on the result above. The three runs without mutual terms ended
-within five minutes, while the run with the kept terms had not ended after more than six minutes
-of its own CPU time, and the replay prints its table only when all four have ended. Its figures
-are not in this note.
+It ran on the bench of commit 8ce3426 and the result above, four runs on four cores.
+
+=============  ========  ======  ========  =====  =======  ========  =========  ======  ========
+mutual terms   solver    method  Pout dBm  PAE %  gain dB  small dB  supply mA  at dBm  ms/point
+=============  ========  ======  ========  =====  =======  ========  =========  ======  ========
+none           default   gear    12.34     45.9   6.35     9.56      19.04      6       1.79
+none           default   trap    12.33     45.8   6.35     9.94      19.03      6       1.66
+none           KLU       gear    12.34     45.9   6.35     9.56      19.04      6       1.63
+kept           KLU       gear    12.77     46.3   5.82     9.35      19.99      7       22.61
+=============  ========  ======  ========  =====  =======  ========  =========  ======  ========
+
+- KLU gives the default solver's figures to the printed digit, and the trapezoidal rule the same
+  figures at saturation. Its small-signal gain lies 0.38 dB higher, which we have not explained.
+- The kept mutual terms move the saturation step from 6 to 7 dBm and give 0.43 dB more Pout at
+  0.4 % more PAE, 0.21 dB less small-signal gain and 0.53 dB less gain at saturation. The load
+  was chosen without them, so these are not the figures of their own optimum.
+- They cost 22.6 ms a time point under KLU, 14 times the netlist without them, and the run took
+  526 s of transient time against 37 to 49 s.
 
 Short form in CI
 ~~~~~~~~~~~~~~~~
 
 CI's ``make loadpull-short`` runs a 3 by 3 grid of the main stage at the typical corner around the
 same centre and holds its best point to the load line alone, since the short grid claims no
-optimum. It prints the ratings it does not hold.
+optimum. It prints the ratings it does not hold. In CI at commit e13506c its best point was
+32.13+23.86j ohm, at 12.89 dBm and 44.8 % PAE, with the load line 0.11 dB under the FFT and a peak
+transport current of 2.98 mA an emitter, which it printed as not held. The load-pull stage took
+282 s of CI's 484.
 
 What was simulated and what was not
 -----------------------------------

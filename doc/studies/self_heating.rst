@@ -123,7 +123,7 @@ Main array at its chosen loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The load-pull bench's held runs at the main stage's chosen loads (Load-pull and sizing of the CB
-stages, Results), from ``make loadpull`` at commit 8ce3426, give the units of hbt_array_24 1.08 to
+stages, Results), from the load-pull bench at commit 8ce3426, give the units of hbt_array_24 1.08 to
 1.85 mA and 1.37 to 1.40 V. The study ran on them with
 
 .. code-block:: console

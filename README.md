@@ -16,9 +16,9 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 | rppd_bias_damp | cells/rppd_bias/rppd_bias_damp.toml | 25 ohm damping resistor for the driver's supply feed, six rppd segments in parallel | doc/rppd_bias.rst |
 | spiral_100p, spiral_300p, spiral_600p | cells/spiral/spiral_*.toml | octagonal TopMetal2 spirals of about 100, 300 and 600 pH, one TopMetal2 piece per turn, with our own inductor2 model and extraction | doc/spiral.rst |
 
-Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (doc/em_check.rst).
+Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (Current-density check).
 
-The route extractor reads a built cell's GDS and schematic and writes a netlist of the same subcircuit that gives every route its series R, with its temperature coefficient and skin effect, and its L with the mutual terms its rule keeps (doc/route_extractor.rst). The bypass check reads the inductance from every base of an array to its bypass plate back from the GDS and holds it to the design file's limit.
+The route extractor reads a built cell's GDS and schematic and writes a netlist of the same subcircuit that gives every route its series R, with its temperature coefficient and skin effect, and its L with the mutual terms its rule keeps (Route extractor). The bypass check reads the inductance from every base of an array to its bypass plate back from the GDS and holds it to the design file's limit.
 
 ## Studies
 
