@@ -157,12 +157,8 @@ def impedance(reflection: complex, reference: float) -> complex:
 
 
 def load_grid(centre: complex, size: int, step: float) -> list[complex]:
-    """Reflection coefficients of a square grid around centre, row by row from the lowest imaginary part."""
-    if size < 3 or size % 2 == 0 or not step > 0:
-        raise BenchError(f"a grid of {size} by {size} points {step:g} apart has no centre")
-    half = size // 2
-    points = [centre + step * complex(column, row) for row in range(-half, half + 1)
-              for column in range(-half, half + 1)]
+    """Reflection coefficients of the first grid around centre, all inside the chart's limit."""
+    points = [reflection for _, reflection in lattice(centre, step, (0, 0), size)]
     outside = [point for point in points if not abs(point) < EDGE_MARGIN]
     if outside:
         raise BenchError(f"{len(outside)} grid points lie at |gamma| of {EDGE_MARGIN} or more")
@@ -487,19 +483,19 @@ class Bench:
         collector_total = sum(vectors[raw_name(unit_vectors(unit)["ic"])] for unit in units)
         conduction = [conduction_deg(time, collector_total, self.frequency, end - window, end)
                       for end in ends[:len(steps)]]
-        transports = [transport_current(time, vectors[raw_name(unit_vectors(unit)["ie"])],
-                                        vectors[raw_name(unit_vectors(unit)["qbe"])]) / unit.emitters for unit in units]
+        transports = {unit.name: transport_current(time, vectors[raw_name(unit_vectors(unit)["ie"])],
+                                                   vectors[raw_name(unit_vectors(unit)["qbe"])]) / unit.emitters
+                      for unit in units}
         step_transport = []
         for end in ends[:len(steps)]:
             window_mask = (time >= end - window) & (time <= end)
-            step_transport.append(1e3 * max(float(np.max(current[window_mask])) for current in transports))
+            step_transport.append(1e3 * max(float(np.max(current[window_mask])) for current in transports.values()))
 
         records = []
         for unit in units:
             named = {key: vectors[raw_name(vector)] for key, vector in unit_vectors(unit).items()}
             base_current = -(named["ic"] + named["ie"])
             power = named["ic"] * (named["c"] - named["e"]) + base_current * (named["b"] - named["e"])
-            transport = transport_current(time, named["ie"], named["qbe"])
             rise = average(time, named["t"], self.frequency, start, stop)
             if held is not None:
                 earlier = average(time, named["t"], self.frequency, start - self.config["thermal_check_cycles"] * period,
@@ -515,7 +511,7 @@ class Bench:
                 "power_mw": 1e3 * average(time, power, self.frequency, start, stop),
                 "peak_collector_ma": 1e3 * float(np.max(named["ic"][inside])) / unit.emitters,
                 "peak_emitter_ma": 1e3 * float(np.max(-named["ie"][inside])) / unit.emitters,
-                "peak_transport_ma": 1e3 * float(np.max(transport[inside])) / unit.emitters,
+                "peak_transport_ma": 1e3 * float(np.max(transports[unit.name][inside])),
                 "vcb_max": float(np.max((named["c"] - named["b"])[up_to])),
                 "vce_max": float(np.max((named["c"] - named["e"])[up_to])),
                 "veb_reverse_max": float(np.max((named["e"] - named["b"])[up_to])),
