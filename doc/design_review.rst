@@ -195,8 +195,9 @@ Release 2 review
        that is not positive definite), the report of ``make route``, and the rows of the base
        inductance study with every and with no mutual term. The case holds, and worse than the
        review feared: ``python3 studies/route_cost/run.py`` times the route netlist of hbt_array_24
-       at 577 times the schematic a time point (Cost of the route netlist in a power transient). No bench of the stage
-       runs on the route netlist until that is mended, which stands in the plan:route_netlist row.
+       at 577 times the schematic a time point (Cost of the route netlist in a power transient). No
+       bench of the stage runs on the route netlist until that is mended, which stands in the
+       plan:route_netlist row.
    * - R13
      - One bypass per row leaves the end units of hbt_array_24 about 24 pH of Metal2 from the
        MIM, where the first base inductance study found K negative from 10 pH, and no schematic
@@ -286,13 +287,13 @@ Findings from the work
   the schematic and gives 2.1 dB less output in the power transient of the route cost study. The
   resistance of the DC return routes adds to the ballast, so the stage's bias has to be set on the
   route netlist, as the base inductance study's bias search already does.
-- The load-pull searches put the CB stages' large-signal input at 10 to 17 ohm on the route
-  netlist with the planned return spiral, against the 2 to 4 ohm of the plan's budget, and the
-  auxiliary stage, biased off at rest, conducts over 199 to 204 degrees at saturation rather than
-  about 150 (Load-pull and sizing of the CB stages). A search of its reference for 150 degrees did not settle,
-  since its drive at saturation is large against any bias offset. Driven to 3 dB of compression,
-  the auxiliary stage also stops ngspice on a too small time step unless the integration is Gear
-  with a larger junction gmin.
+- The load-pull searches put the CB stages' large-signal input at 10 to 17 ohm on the route netlist
+  with the planned return spiral, against the 2 to 4 ohm of the plan's budget, and the auxiliary
+  stage, biased off at rest, conducts over 199 to 204 degrees at saturation rather than about 150
+  (Load-pull and sizing of the CB stages). A search of its reference for 150 degrees did not settle,
+  since its drive at saturation is large against any bias offset. Driven to 3 dB of compression, the
+  auxiliary stage also stops ngspice on a too small time step unless the integration is Gear with a
+  larger junction gmin.
 - On the main stage's whole grid at the typical corner every load read more than 2.8 mA of peak
   collector terminal current an emitter, because the terminal current carries the junctions'
   charging currents. The load-pull bench now holds the transport current to R4's rule. At the main

@@ -152,14 +152,14 @@ passes drc, lvs and pex on all three cells.
 Limits of the present cell
 --------------------------
 
-- The thermal coupling between units is a hand estimate. The self-heating study
-  (Self-heating of the ballasted power arrays) adds it to the model's own rise of each unit, which the load-pull
-  bench reads at saturation.
-- The auxiliary table is still the plan's budget. The load-pull bench gives the stage's own
-  currents at saturation (Load-pull and sizing of the CB stages), and the table takes them once the output
+- The thermal coupling between units is a hand estimate. The self-heating study (Self-heating of the
+  ballasted power arrays) adds it to the model's own rise of each unit, which the load-pull bench
+  reads at saturation.
+- The auxiliary table is still the plan's budget. The load-pull bench gives the stage's own currents
+  at saturation (Load-pull and sizing of the CB stages), and the table takes them once the output
   stage's power bench confirms them in the stage.
-- The stage's ground plane is not drawn yet, so how well the input and output returns reach the
-  mesh is still open.
+- The stage's ground plane is not drawn yet, so how well the input and output returns reach the mesh
+  is still open.
 - The DC return routes add to the ballast. At the same base voltage the route netlist of
-  hbt_array_24 idles at 8.03 mA against 9.60 mA on the schematic (Cost of the route netlist in a power transient), so
-  the stage's bias has to be set on the route netlist.
+  hbt_array_24 idles at 8.03 mA against 9.60 mA on the schematic (Cost of the route netlist in a
+  power transient), so the stage's bias has to be set on the route netlist.

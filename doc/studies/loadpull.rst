@@ -45,9 +45,10 @@ input impedance and the phase of the collector against the source. A step up to 
 Pout moves by more than 0.2 dB between its last two windows fails the run.
 
 The first level starts the networks from the operating point. After the step to the second, the
-loads of high Q took more than 20 cycles to settle, so the second level lasts 40. The main stage's list runs in 1 dB steps from 6 to 18 dBm. The auxiliary stage's
-runs in half-dB steps from 5 to 12 dBm, where its current and junction voltages climb fastest, so
-that its saturation step lies close to 1 dB of compression, and on in 1 dB steps to 22 dBm.
+loads of high Q took more than 20 cycles to settle, so the second level lasts 40. The main stage's
+list runs in 1 dB steps from 6 to 18 dBm. The auxiliary stage's runs in half-dB steps from 5 to 12
+dBm, where its current and junction voltages climb fastest, so that its saturation step lies close
+to 1 dB of compression, and on in 1 dB steps to 22 dBm.
 
 - Every sweep must reach 3 dB of compression under its highest gain, or the run fails. ngspice
   may still stop an overdriven run on a too small time step, and the bench then measures the
@@ -59,13 +60,13 @@ that its saturation step lies close to 1 dB of compression, and on in 1 dB steps
   collector-emitter and reverse emitter-base voltage up to that step), its peak transport,
   collector and emitter current over the step's window, and the conduction angle of the summed
   collector current (the share of the period above a tenth of its peak).
-- The peak current rule of 2.8 mA an emitter holds the transport current, the current carried
-  across the base. The terminal currents also carry the junctions' charging currents, which at
-  28 GHz are a few percent of the peak at the emitter and more at the collector, whose swing is
-  large. The runner takes the emitter's current less the rate of change of the model's
-  base-emitter charge (VBIC's ``qbe``, saved for every unit). A test runs one npn13G2 under a
-  large collector swing and finds the same current, within 1.5 % of its peak at every time point,
-  from the collector's side, its current plus the rate of change of ``qbc``. Every step of the record keeps its own peak.
+- The peak current rule of 2.8 mA an emitter holds the transport current, the current carried across
+  the base. The terminal currents also carry the junctions' charging currents, which at 28 GHz are a
+  few percent of the peak at the emitter and more at the collector, whose swing is large. The runner
+  takes the emitter's current less the rate of change of the model's base-emitter charge (VBIC's
+  ``qbe``, saved for every unit). A test runs one npn13G2 under a large collector swing and finds
+  the same current, within 1.5 % of its peak at every time point, from the collector's side, its
+  current plus the rate of change of ``qbc``. Every step of the record keeps its own peak.
 
 Bias and source
 ---------------
@@ -98,8 +99,9 @@ load's admittance Y we take Ropt = 1 / Re(Y) and Cdev = -Im(Y) / (2 pi f0).
 The centre from the small-signal capacitance need not be near the large-signal optimum. When the
 best point lies on the grid's edge, the grid moves to centre it, on the same lattice of reflection
 coefficients so that it keeps every point it shares, and runs only the new ones. A grid moves at
-most twice. A moved grid's points at |gamma| of 0.95 or more are holes. A stage and corner whose
-search or choice fails still writes its result.json, with the reason and whatever grid it has.
+most twice. Points of a moved grid whose reflection coefficient reaches a magnitude of 0.95 are
+holes. A stage and corner whose search or choice fails still writes its result.json, with the
+reason and whatever grid it has.
 
 At the chosen load the runner makes two more runs.
 

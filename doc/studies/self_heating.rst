@@ -2,14 +2,14 @@ Self-heating of the ballasted power arrays
 ==========================================
 
 Each unit of a power array heats itself, and a hotter npn13G2 draws more collector current at the
-same base voltage. If the extra dissipation raised the temperature by more than it started with,
-the unit would run away. The rppd ballast in each unit's DC emitter return is what holds this
-loop back. This note measures the thermal loop gain of every unit of both power arrays at the
-three corners of the output stage, with the heat of the neighbouring units included. At the main
-stage's chosen loads of the load-pull bench every loop gain of hbt_array_24 lies between 0.080
-and 0.100. The auxiliary stage has no chosen load yet, so hbt_array_28 is checked on a made-up
-case only, where the loop gains of both arrays lie between 0.093 and 0.110. The design review's finding R6 asked
-for this check.
+same base voltage. If the extra dissipation raised the temperature by more than it started with, the
+unit would run away. The rppd ballast in each unit's DC emitter return is what holds this loop back.
+This note measures the thermal loop gain of every unit of both power arrays at the three corners of
+the output stage, with the heat of the neighbouring units included. At the main stage's chosen loads
+of the load-pull bench every loop gain of hbt_array_24 lies between 0.080 and 0.100. The auxiliary
+stage has no chosen load yet, so hbt_array_28 is checked on a made-up case only, where the loop
+gains of both arrays lie between 0.093 and 0.110. The design review's finding R6 asked for this
+check.
 
 Design
 ------
