@@ -895,7 +895,7 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
                 folder = out / stage / corner.name / "points" / f"r{position[0]:+d}_c{position[1]:+d}"
                 case = Case(stage, cell, corner, design_emitters(cell), setting["vref"], setting["source"],
                             impedance(reflection, reference), folder)
-                waiting[pool.submit(point_task, (bench, case))] = ("point", key, position)
+                waiting[pool.submit(point_task, (bench, case))] = ("point", key, (position, reflection))
                 grid["asked"].add(position)
                 asked += 1
             return asked
@@ -935,12 +935,20 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
                         raise
                     print(f"{key[0]} {key[1].name}:", *(f"  {line}" for line in setting["log"]), sep="\n", flush=True)
                     origin = gamma(setting["centre"], reference)
-                    load_grid(origin, size, step)
+                    try:
+                        load_grid(origin, size, step)
+                    except BenchError as error:
+                        failures[key] = f"first grid: {error}"
+                        continue
                     grids[key] = {"origin": origin, "centre": (0, 0), "points": {}, "asked": set(), "moves": []}
                     ask(key)
                     continue
-                record = future.result()
-                reflection = gamma(complex_of(record["load_ohm"]), reference)
+                try:
+                    record = future.result()
+                except BaseException:
+                    pool.shutdown(wait=False, cancel_futures=True)
+                    raise
+                position, reflection = position
                 grids[key]["points"][position] = {**record, "reflection": [reflection.real, reflection.imag]}
                 if not any(other == key for _, other, _ in waiting.values()):
                     settle(key)
@@ -953,7 +961,7 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
                   "emitters": design_emitters(cell), "grid_size": size, "mutual": mutual}
         path = out / stage / corner.name / "result.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        if key in failures:
+        if key not in grids:
             path.write_text(json.dumps({**result, "failed": failures[key]}, indent=1))
             continue
         setting, grid = settings[key], grids[key]

@@ -651,3 +651,18 @@ def test_search_that_fails_leaves_a_result_that_says_why(tmp_path, monkeypatch):
     assert loadpull.run(["aux"], ["slow_hot"], tmp_path, 1, False, "none") == 1
     result = json.loads((tmp_path / "aux" / "slow_hot" / "result.json").read_text())
     assert result["failed"] == "the transient stopped short of 3 dB" and "points" not in result
+
+
+def far_search(arguments) -> dict:
+    return {**stand_in_search(arguments), "centre": 300 + 0j}
+
+
+def test_first_grid_past_the_chart_fails_its_pair_alone(tmp_path, monkeypatch):
+    # 300 ohm lies at |gamma| 0.79 on 35 ohm, so the first grid's corners pass 0.95.
+    monkeypatch.setattr(loadpull, "settle_task", far_search)
+    monkeypatch.setattr(loadpull, "support_files", lambda cell: ())
+    monkeypatch.setattr(loadpull, "netlists_for", lambda out, mutual: tmp_path)
+    assert loadpull.run(["main", "aux"], ["typical"], tmp_path, 2, False, "none") == 1
+    for stage in ("main", "aux"):
+        result = json.loads((tmp_path / stage / "typical" / "result.json").read_text())
+        assert result["failed"].startswith("first grid:") and "0.95" in result["failed"]
