@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 SPIRAL_CELLS := $(basename $(notdir $(wildcard cells/spiral/spiral_*.toml)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build extract guard em coupling route bypass loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build extract guard em coupling route bypass feed loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
-all: build extract guard em coupling route bypass signoff
+all: build extract guard em coupling route bypass feed signoff
 
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
@@ -61,6 +61,14 @@ bypass: build
 		cell=$$(basename $$gds .gds); \
 		echo "make: bypass check on $$cell"; \
 		$(PYTHON) -m phenix_tiles.bypass_check $$gds cells/hbt_array/$$cell.toml || exit 1; \
+	done
+
+# Each array's feed check runs ngspice in its own folder under build/feed.
+feed: route
+	@for netlist in build/route/hbt_array_*.spice; do \
+		cell=$$(basename $$netlist .spice); \
+		echo "make: feed check on $$cell"; \
+		$(PYTHON) -m phenix_tiles.feed_check $$netlist cells/hbt_array/$$cell.toml --out build/feed/$$cell || exit 1; \
 	done
 
 # LOAD-PULL

@@ -25,6 +25,10 @@ TRUNK_CLEAR = 1.65  # MIM bottom to the erf trunk, the TopMetal1 space to the by
 RPPD_GAP = 0.8  # rppd block to the npn13G2 substrate ring
 TILE_GAP = 2.0
 SPINE_GAP = 2.0  # spine to spine, above the widest metal space met on the way
+CORRIDOR_MARGIN = 7.0  # collector exit edge to the tiles beside it
+EXIT_SPACE = 2.0  # ground strip end to the collector exit, the TopMetal2 space
+BRIDGE_LANDING = 3.0  # TopVia2 landing at each end of a ground bridge
+ARM_CLEAR = 2.0  # feed arm's drop to the collector exit
 
 
 def ballast_width(design: dict) -> tuple[float, float]:
@@ -45,6 +49,9 @@ def mim_pf(width: float, length: float) -> float:
 
 def check(design: dict) -> None:
     require(design["currents"], *TERMINALS)
+    if design["units"] % 2 or design["units"] < 4:
+        raise DesignError(f"{design['path']}: key units must be even and at least 4, two rows of at least "
+                          "two units that face the collector bus")
     if design["emitters_per_unit"] < 2 or design["emitters_per_unit"] > 10:
         raise DesignError(f"{design['path']}: key emitters_per_unit must lie from 2 to 10 "
                           "(the collector stack needs two emitters of strip)")
@@ -56,6 +63,10 @@ def check(design: dict) -> None:
         area = design[f"{key}_width"] * design[f"{key}_length"]
         if area > 5625 or min(design[f"{key}_width"], design[f"{key}_length"]) < 1.14:
             raise DesignError(f"{design['path']}: key {key}_width or {key}_length is outside the kit's MIM limits")
+    clear = design["collector_width"] / 2 + ARM_CLEAR + design["feed_arm_width"] / 2
+    if design["feed_arm_offset"] < clear - 1e-9:
+        raise DesignError(f"{design['path']}: key feed_arm_offset puts the arm's drop within {ARM_CLEAR:g} um of "
+                          f"the collector exit; it needs at least {clear:g} um")
     link = geometry.collector_strip(design["emitters_per_unit"])[0] - BYPASS_GAP - BASE_LINK[0]
     if link < design["base_width"] - 1e-9:
         raise DesignError(f"{design['path']}: the {link:g} um base stack to the bypass is narrower than key base_width")
@@ -69,6 +80,10 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     length = design["ballast_length"]
     bypass_width, bypass_length = design["bypass_width"], design["bypass_length"]
     feed_width, feed_length = design["feed_width"], design["feed_length"]
+    collector_width = design["collector_width"]
+    rf_width = design["emitter_feed_width"]
+    arm_width = design["feed_arm_width"]
+    ground = design["ground_width"]
 
     layout = kit.new_layout()
     top = layout.create_cell(design["cell"])
@@ -83,6 +98,7 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     bypass_plate = bypass.bbox_per_layer(top_plate).to_dtype(layout.dbu)
 
     # TILE GEOMETRY
+    # Offsets in the frame of a lower-row unit; the upper row draws the same tile mirrored.
     strip = geometry.collector_strip(nx)
     base = geometry.base_strip(nx)
     outline = geometry.npn_outline(nx)
@@ -90,8 +106,8 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     bypass_right = strip[0] - BYPASS_GAP  # Metal5 plate edge
     bypass_x = bypass_right - PLATE_MARGIN - bypass_width
     feed_x = bypass_right - PLATE_MARGIN + FEED_GAP
-    units_per_row = min(design["columns"], design["units"])
-    trunk_half = max(design["emitter_feed_width"],
+    units_per_row = design["units"] // 2
+    trunk_half = max(rf_width,
                      tech.width_for_current("TopMetal1", currents["emitter_rf"].design_ma * units_per_row),
                      tech.width_for_current("Metal4", currents["emitter_dc"].design_ma * units_per_row)) / 2
     band_bottom = BAND_TOP - max(bypass_length, feed_length) - PLATE_MARGIN
@@ -100,170 +116,214 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     right = max(outline[2], feed_x + feed_width + PLATE_MARGIN)
     bottom = trunk_y - trunk_half
     pitch_x = tech.snap(right - left + TILE_GAP)
-    pitch_y = tech.snap(LANDING[1] + design["collector_width"] / 2 - bottom + TILE_GAP)
+    corridor = tech.snap(collector_width + 2 * CORRIDOR_MARGIN - TILE_GAP)  # added to the middle gap
+    row_offset = tech.snap(LANDING[0] + collector_width / 2)  # bus centre to each row's npn13G2 origin
 
-    placement = placer.place({"unit": design["units"]}, columns=design["columns"], pitch=(pitch_x, pitch_y))
+    # FLOOR PLAN
+    # Two rows of units face the collector bus on y = 0, the lower row as drawn and the upper row
+    # mirrored about the bus. The collector exit leaves the bus's middle through a corridor between
+    # the middle columns; an odd row puts its extra unit right of it.
+    placement = placer.place({"unit": design["units"]}, rows=2, columns=units_per_row, pitch=(pitch_x, 1.0))
+    split = units_per_row // 2
     units = []
-    for row in range(placement.rows):
-        for column in range(placement.columns):
-            if placement.grid[row][column] == "unit":
-                x, y = placement.position(row, column)
-                units.append((row, x, y))
+    for row in range(2):
+        for column in range(units_per_row):
+            if placement.grid[row][column] != "unit":
+                raise DesignError(f"{design['path']}: the placer left site ({row}, {column}) empty")
+            x = placement.position(row, column)[0] + (corridor if column >= split else 0.0)
+            if row == 0:
+                units.append((row, x, db.DTrans(db.DVector(x, -row_offset))))
+            else:
+                units.append((row, x, db.DTrans(db.DTrans.M0, db.DVector(x, row_offset))))
+    column_x = sorted({x for _, x, _ in units})
+    first, last = column_x[0], column_x[-1]
+    middle = tech.snap((column_x[split - 1] + right + column_x[split] + left) / 2)
+
+    def place(trans: db.DTrans, offset_x: float, offset_y: float) -> tuple[float, float]:
+        point = trans * db.DPoint(offset_x, offset_y)
+        return point.x, point.y
+
+    def area(trans: db.DTrans, corners) -> db.DBox:
+        return trans * db.DBox(*corners)
+
+    def row_y(row: int, offset: float) -> float:
+        return -row_offset + offset if row == 0 else row_offset - offset
 
     # DEVICES
-    for _, x, y in units:
-        top.insert(db.DCellInstArray(transistor.cell_index(), db.DTrans(db.DVector(x, y))))
-        top.insert(db.DCellInstArray(ballast.cell_index(),
-                                     db.DTrans(db.DVector(x + ballast_x, y + ballast_y))))
-        top.insert(db.DCellInstArray(feed.cell_index(),
-                                     db.DTrans(db.DVector(x + feed_x, y + BAND_TOP - feed_length))))
-        top.insert(db.DCellInstArray(bypass.cell_index(),
-                                     db.DTrans(db.DVector(x + bypass_x, y + BAND_TOP - bypass_length))))
+    for _, _, trans in units:
+        for device, offset in ((transistor, (0.0, 0.0)), (ballast, (ballast_x, ballast_y)),
+                               (feed, (feed_x, BAND_TOP - feed_length)),
+                               (bypass, (bypass_x, BAND_TOP - bypass_length))):
+            top.insert(db.DCellInstArray(device.cell_index(), trans * db.DTrans(db.DVector(*offset))))
 
     # UNIT WIRING
     centre = (strip[0] + strip[1]) / 2
     ballast_centre = ballast_x + width / 2
     base_stack_x = (BASE_LINK[0] + bypass_right) / 2
     feed_centre = feed_x + feed_plate.center().x
-    for index, (_, x, y) in enumerate(units):
+    for index, (_, _, trans) in enumerate(units):
         unit = f"q{index + 1}"
 
-        # collector strip up to TopMetal1
-        router.box("c", "Metal1", db.DBox(x + strip[0], y + geometry.COLLECTOR_Y[0], x + strip[1], y + LANDING[1]),
-                   f"{unit}.c")
-        router.stack("c", "Metal1", "TopMetal1",
-                     db.DBox(x + strip[0], y + LANDING[0], x + strip[1], y + LANDING[1]),
+        # collector strip up to TopMetal1, then TopMetal2 from a pad that reaches the bus centre
+        router.box("c", "Metal1", area(trans, (strip[0], geometry.COLLECTOR_Y[0], strip[1], LANDING[1])), f"{unit}.c")
+        router.stack("c", "Metal1", "TopMetal1", area(trans, (strip[0], LANDING[0], strip[1], LANDING[1])),
                      currents["collector"], f"{unit}.c")
+        pad = (outline[0], LANDING[0], outline[2], max(row_offset, LANDING[1]))
+        router.via_array("c", "TopVia2", area(trans, pad), currents["collector"], f"{unit}.c.bus")
 
         # emitter plate up to Metal5 and down the column into the feed MIM's bottom plate
-        plate = db.DBox(x + strip[0], y + geometry.EMITTER_Y[0], x + strip[1], y + geometry.EMITTER_Y[1])
-        router.stack(f"{unit}.e", "Metal2", "Metal5", plate, currents["emitter_rf"], f"{unit}.e")
-        router.segment(f"{unit}.e", "Metal5", (x + centre, y), (x + centre, y + BAND_TOP + PLATE_MARGIN - 0.3),
+        router.stack(f"{unit}.e", "Metal2", "Metal5",
+                     area(trans, (strip[0], geometry.EMITTER_Y[0], strip[1], geometry.EMITTER_Y[1])),
+                     currents["emitter_rf"], f"{unit}.e")
+        router.segment(f"{unit}.e", "Metal5", place(trans, centre, 0.0),
+                       place(trans, centre, BAND_TOP + PLATE_MARGIN - 0.3),
                        currents["emitter_rf"], strip[1] - strip[0], f"{unit}.e.feed", extend=False)
 
         # emitter to ballast on Metal2
-        contact = geometry.box(x + ballast_x, y + ballast_y, geometry.rppd_top_contact(width, length))
-        router.box(f"{unit}.e", "Metal2", db.DBox(contact.left, y + geometry.EMITTER_Y[0],
-                                                  x + strip[0] + 0.5, y + geometry.EMITTER_Y[1]), f"{unit}.e.ballast")
-        router.via_array(f"{unit}.e", "Via1", contact, currents["emitter_dc"], f"{unit}.e.ballast")
+        contact = geometry.box(ballast_x, ballast_y, geometry.rppd_top_contact(width, length))
+        router.box(f"{unit}.e", "Metal2", area(trans, (contact.left, geometry.EMITTER_Y[0],
+                                                       strip[0] + 0.5, geometry.EMITTER_Y[1])), f"{unit}.e.ballast")
+        router.via_array(f"{unit}.e", "Via1", trans * contact, currents["emitter_dc"], f"{unit}.e.ballast")
 
         # ballast down under the bypass to the DC return trunk on Metal4
-        contact_bottom = geometry.box(x + ballast_x, y + ballast_y, geometry.rppd_bottom_contact(width)).top
+        contact_bottom = geometry.box(ballast_x, ballast_y, geometry.rppd_bottom_contact(width)).top
         half = (width - 0.04) / 2
-        router.segment("edc", "Metal1", (x + ballast_centre, contact_bottom), (x + ballast_centre, y + trunk_y),
-                       currents["emitter_dc"], width - 0.04, f"{unit}.edc", extend=False)
+        router.segment("edc", "Metal1", place(trans, ballast_centre, contact_bottom),
+                       place(trans, ballast_centre, trunk_y), currents["emitter_dc"], width - 0.04,
+                       f"{unit}.edc", extend=False)
         router.stack("edc", "Metal1", "Metal4",
-                     db.DBox(x + ballast_centre - half, y + trunk_y - 1.0, x + ballast_centre + half, y + trunk_y + 1.0),
+                     area(trans, (ballast_centre - half, trunk_y - 1.0, ballast_centre + half, trunk_y + 1.0)),
                      currents["emitter_dc"], f"{unit}.edc")
 
         # base strip straight down into the bypass's bottom plate
-        router.box("b", "Metal1", db.DBox(x + BASE_LINK[0], y + BASE_LINK[1], x + base[1], y + geometry.BASE_Y[1]),
-                   f"{unit}.b")
-        router.stack("b", "Metal1", "Metal5",
-                     db.DBox(x + BASE_LINK[0], y + BASE_LINK[1], x + bypass_right, y + BASE_LINK[2]),
+        router.box("b", "Metal1", area(trans, (BASE_LINK[0], BASE_LINK[1], base[1], geometry.BASE_Y[1])), f"{unit}.b")
+        router.stack("b", "Metal1", "Metal5", area(trans, (BASE_LINK[0], BASE_LINK[1], bypass_right, BASE_LINK[2])),
                      currents["base"], f"{unit}.b")
-        router.box("b", "Metal5", db.DBox(x + BASE_LINK[0], y + BAND_TOP, x + bypass_right, y + BASE_LINK[2]),
+        router.box("b", "Metal5", area(trans, (BASE_LINK[0], BAND_TOP, bypass_right, BASE_LINK[2])),
                    f"{unit}.b.bypass")
 
-        # bypass top plate up to the ground plane
-        router.via_array("gnd", "TopVia2", bypass_plate.moved(db.DVector(x + bypass_x, y + BAND_TOP - bypass_length)),
+        # bypass top plate up to the ground strip
+        router.via_array("gnd", "TopVia2", trans * bypass_plate.moved(db.DVector(bypass_x, BAND_TOP - bypass_length)),
                          currents["emitter_rf"], f"{unit}.gnd")
 
         # feed top plate down to the RF trunk
-        router.segment("erf", "TopMetal1", (x + feed_centre, y + BAND_TOP - feed_length + feed_plate.bottom + 0.5),
-                       (x + feed_centre, y + trunk_y), currents["emitter_rf"], None, f"{unit}.erf", extend=False,
-                       min_width=design["emitter_feed_width"])
+        router.segment("erf", "TopMetal1", place(trans, feed_centre, BAND_TOP - feed_length + feed_plate.bottom + 0.5),
+                       place(trans, feed_centre, trunk_y), currents["emitter_rf"], None, f"{unit}.erf",
+                       extend=False, min_width=rf_width)
+
+    # COLLECTOR BUS
+    # The bus joins both rows on TopMetal2 and is fed at its middle, from which its exit climbs the
+    # corridor to the top edge. The exit passes over no device and crosses only the upper row's
+    # trunks and the upper feed arm, each at a right angle.
+    column_current = currents["collector"] * 2
+    router.trunk("c", "TopMetal2", "x", 0.0, middle, [(x + centre, column_current) for x in column_x], "c.bus",
+                 min_width=collector_width)
+    collector_total = total(currents["collector"] for _ in units)
 
     # ROW TRUNKS
-    rows = sorted({row for row, _, _ in units})
-    row_y = {row: y for row, _, y in units}
-    column_x = sorted({x for _, x, _ in units})
-    first, last = column_x[0], column_x[-1]
-    widths = {"c": design["collector_width"], "erf": design["emitter_feed_width"]}
+    # The base and DC return rows are fed from their spines on the right, the RF rows by the feed
+    # arms, which drop onto them beside the collector exit.
     spine_width = {
-        "c": max(tech.width_for_current("TopMetal1", total(currents["collector"] for _ in units).design_ma),
-                 design["collector_width"]),
         "b": tech.width_for_current("Metal2", total(currents["base"] for _ in units).design_ma),
         "edc": tech.width_for_current("TopMetal2", total(currents["emitter_dc"] for _ in units).design_ma),
-        "erf": max(tech.width_for_current("TopMetal1", total(currents["emitter_rf"] for _ in units).design_ma),
-                   design["emitter_feed_width"]),
     }
-    c_spine = first + left - SPINE_GAP - spine_width["c"] / 2
-    b_spine = c_spine - spine_width["c"] / 2 - SPINE_GAP - spine_width["b"] / 2
-    edc_spine = b_spine - spine_width["b"] / 2 - SPINE_GAP - 2.0
-    erf_spine = last + right + SPINE_GAP + spine_width["erf"] / 2
-    spines = {  # net: (row layer, spine x, trunk offset, tap offset, current)
-        "c": ("TopMetal1", c_spine, sum(LANDING) / 2, centre, currents["collector"]),
-        "b": ("Metal2", b_spine, (BASE_LINK[1] + BASE_LINK[2]) / 2, base_stack_x, currents["base"]),
-        "edc": ("Metal4", edc_spine, trunk_y, ballast_centre, currents["emitter_dc"]),
-        "erf": ("TopMetal1", erf_spine, trunk_y, feed_centre, currents["emitter_rf"]),
-    }
-    row_currents = {}
-    for net, (layer, spine_x, offset, tap, current) in spines.items():
-        row_currents[net] = []
-        for row in rows:
-            taps = [(x + tap, current) for r, x, _ in units if r == row]
-            router.trunk(net, layer, "x", row_y[row] + offset, spine_x, taps, f"{net}.row{row}",
-                         min_width=widths.get(net, 0.0))
-            row_currents[net].append((row_y[row] + offset, total(c for _, c in taps)))
+    arm_x = tech.snap(middle + design["feed_arm_offset"])
+    b_spine = last + right + SPINE_GAP + spine_width["b"] / 2
+    edc_spine = b_spine + spine_width["b"] / 2 + SPINE_GAP + 2.0
+    row_currents = {"b": [], "edc": []}
+    for row in range(2):
+        taps = {net: [(x + tap, current) for r, x, _ in units if r == row]
+                for net, tap, current in (("b", base_stack_x, currents["base"]),
+                                          ("edc", ballast_centre, currents["emitter_dc"]),
+                                          ("erf", feed_centre, currents["emitter_rf"]))}
+        base_y = row_y(row, (BASE_LINK[1] + BASE_LINK[2]) / 2)
+        router.trunk("b", "Metal2", "x", base_y, b_spine, taps["b"], f"b.row{row}")
+        router.trunk("edc", "Metal4", "x", row_y(row, trunk_y), edc_spine, taps["edc"], f"edc.row{row}")
+        router.trunk("erf", "TopMetal1", "x", row_y(row, trunk_y), arm_x, taps["erf"], f"erf.row{row}",
+                     min_width=rf_width)
+        row_currents["b"].append((base_y, total(c for _, c in taps["b"])))
+        row_currents["edc"].append((row_y(row, trunk_y), total(c for _, c in taps["edc"])))
 
     # The DC return rows rise to a TopMetal2 spine, which crosses nothing on its way.
-    for row, (_, current) in zip(rows, row_currents["edc"]):
-        rule = tech.VIA_RULES["TopVia1"]
-        side = math.ceil(math.sqrt(current.design_ma / tech.CURRENT_PER_CUT_MA["TopVia1"]) - 1e-9)
-        landing = tech.snap((side * (rule.size + rule.space) - rule.space + 2 * rule.enclosure_above) / 2 + tech.GRID)
-        landing = max(landing, tech.METAL_RULES["TopMetal2"].width / 2)
+    for row, (trunk, current) in enumerate(row_currents["edc"]):
+        landing = tech.METAL_RULES["TopMetal2"].width / 2
+        for via in ("TopVia1", "TopVia2"):
+            rule = tech.VIA_RULES[via]
+            side = math.ceil(math.sqrt(current.design_ma / tech.CURRENT_PER_CUT_MA[via]) - 1e-9)
+            enclosure = max(rule.enclosure_below, rule.enclosure_above)
+            landing = max(landing, tech.snap((side * (rule.size + rule.space) - rule.space + 2 * enclosure) / 2
+                                             + tech.GRID))
         router.stack("edc", "Metal4", "TopMetal2",
-                     db.DBox(edc_spine - landing, row_y[row] + trunk_y - landing,
-                             edc_spine + landing, row_y[row] + trunk_y + landing),
+                     db.DBox(edc_spine - landing, trunk - landing, edc_spine + landing, trunk + landing),
                      current, f"edc.row{row}.rise")
+    router.trunk("b", "Metal2", "y", b_spine, 0.0, row_currents["b"], "b.spine")
+    router.trunk("edc", "TopMetal2", "y", edc_spine, 0.0, row_currents["edc"], "edc.spine")
 
-    # GROUND PLANE
-    # A TopMetal2 strip over each row's MIM band and a strap over each column's bypass join
-    # every bypass to one mesh. No strip is wider than 30 um, so none needs slits.
-    ground = design["ground_width"]
-    strip_bottom = BAND_TOP - bypass_length
-    ground_right = erf_spine + spine_width["erf"] / 2 + SPINE_GAP + ground / 2
-    for row in rows:
-        router.box("gnd", "TopMetal2", db.DBox(first + bypass_x, row_y[row] + strip_bottom,
-                                               ground_right + ground / 2, row_y[row] + BAND_TOP), f"gnd.row{row}")
-    for column in column_x:
-        router.box("gnd", "TopMetal2", db.DBox(column + bypass_x, row_y[rows[0]] + strip_bottom,
-                                               column + bypass_x + max(bypass_width, ground),
-                                               row_y[rows[-1]] + BAND_TOP), f"gnd.column{column:g}")
+    # EMITTER FEED ARMS
+    # Mirror-image arms join the two RF rows to erf on the bus axis left of the array. Each leaves
+    # its trunk at right angles and turns along the row only after a lift, which keeps the run that
+    # parallels the trunk away from it.
+    outer_edge = row_offset - bottom  # upper row's outer trunk edge above the bus axis
+    leg_y = tech.snap(outer_edge + design["feed_arm_lift"] + arm_width / 2)
+    ground_x = first + left - SPINE_GAP - ground / 2
+    erf_x = ground_x - ground / 2 - SPINE_GAP - arm_width / 2
+    erf_total = total(currents["emitter_rf"] for _ in units)
+    arm_current = erf_total * 0.5
+    arm = max(arm_width, tech.width_for_current("TopMetal1", arm_current.design_ma))
+    for row, sign in enumerate((-1, 1)):
+        # The drop stops at the trunk's centre, so that a wide arm does not reach into the MIM band.
+        router.segment("erf", "TopMetal1", (arm_x, sign * (outer_edge - trunk_half)), (arm_x, sign * leg_y),
+                       arm_current, arm, f"erf.arm{row}.drop", extend=False)
+        router.path("erf", "TopMetal1", [(arm_x, sign * leg_y), (erf_x, sign * leg_y), (erf_x, 0.0)],
+                    arm_current, arm, f"erf.arm{row}")
+
+    # GROUND STRIPS
+    # A TopMetal2 strip over each row's MIM band joins its bypasses. The strips stop short of the
+    # collector exit and are bridged under it on TopMetal1, and a strap on the left joins the rows.
+    exit_left, exit_right = middle - collector_width / 2, middle + collector_width / 2
+    strip_left = ground_x - ground / 2
+    strip_right = last + right
+    bridge = tech.snap(BRIDGE_LANDING)
+    for row in range(2):
+        low, high = sorted((row_y(row, BAND_TOP - bypass_length), row_y(row, BAND_TOP)))
+        for name, (start, stop) in (("left", (strip_left, exit_left - EXIT_SPACE)),
+                                    ("right", (exit_right + EXIT_SPACE, strip_right))):
+            router.box("gnd", "TopMetal2", db.DBox(start, low, stop, high), f"gnd.row{row}.{name}")
+        mid_y = (low + high) / 2
+        router.box("gnd", "TopMetal1", db.DBox(exit_left - EXIT_SPACE - bridge, mid_y - ground / 2,
+                                               exit_right + EXIT_SPACE + bridge, mid_y + ground / 2),
+                   f"gnd.row{row}.bridge")
+        for end in (exit_left - EXIT_SPACE - bridge, exit_right + EXIT_SPACE):
+            router.via_array("gnd", "TopVia2", db.DBox(end, mid_y - ground / 2, end + bridge, mid_y + ground / 2),
+                             Current(), f"gnd.row{row}.bridge")
+    strap_low = row_y(0, BAND_TOP - bypass_length / 2)
+    router.box("gnd", "TopMetal2", db.DBox(ground_x - ground / 2, strap_low, ground_x + ground / 2, -strap_low),
+               "gnd.strap")
 
     # GUARD RING
-    inner = db.DBox(edc_spine - 3.0, min(row_y.values()) + bottom - 1.0,
-                    ground_right + ground / 2 + 1.0, max(row_y.values()) + LANDING[1] + design["collector_width"] / 2 + 1.0)
+    # Two micrometres inside keep the ground's TopMetal1 landing on the ring clear of the lower arm.
+    inner = top.dbbox().enlarged(2.0, 2.0)
     outer = guard_ring.draw_ring(layout, top, inner, width=design["ring_width"], net=None)
 
-    # SPINES AND PORTS
-    # Each spine is fed half its width inside the ring's outer edge, so its end stops at that edge.
-    for net, (layer, spine_x, _, _, _) in spines.items():
-        spine_layer = "TopMetal2" if net == "edc" else layer
-        half = max(spine_width[net], tech.METAL_RULES[spine_layer].width) / 2
-        port_y = outer.top - half if net == "c" else outer.bottom + half
-        router.trunk(net, spine_layer, "y", spine_x, port_y, row_currents[net], f"{net}.spine",
-                     min_width=spine_width[net] if net in widths else 0.0)
-        router.label(net, spine_layer, (spine_x, port_y))
-
-    # The ground spine runs down the right side to the ring, which it joins by a full stack.
-    # The ring has no current of its own to pass on, so the stack is sized for none.
-    ring_y = outer.bottom + design["ring_width"] / 2
-    router.box("gnd", "TopMetal2", db.DBox(ground_right - ground / 2, outer.bottom,
-                                           ground_right + ground / 2, row_y[rows[-1]] + BAND_TOP), "gnd.spine")
+    # PORTS
+    # The collector exit and the ground strap end at the ring's outer edge, where the stage joins
+    # them; the ground strap also drops to the ring, which has no current of its own to pass on.
+    router.segment("c", "TopMetal2", (middle, 0.0), (middle, outer.top), collector_total, None, "c.exit",
+                   extend=False, min_width=collector_width)
+    router.box("gnd", "TopMetal2", db.DBox(ground_x - ground / 2, outer.bottom, ground_x + ground / 2, strap_low),
+               "gnd.strap")
     join = tech.METAL_RULES["TopMetal2"].width / 2
-    router.box("gnd", "Metal1", db.DBox(ground_right - join, outer.bottom, ground_right + join, ring_y + 2 * join),
+    ring_y = outer.bottom + design["ring_width"] / 2
+    router.box("gnd", "Metal1", db.DBox(ground_x - join, outer.bottom, ground_x + join, ring_y + 2 * join),
                "gnd.ring")
     router.stack("gnd", "Metal1", "TopMetal2",
-                 db.DBox(ground_right - join, outer.bottom, ground_right + join, outer.bottom + 2 * join),
+                 db.DBox(ground_x - join, outer.bottom, ground_x + join, outer.bottom + 2 * join),
                  Current(), "gnd.ring")
-
-    # The ground port sits at the middle of the mesh, so the common path from it to any bypass stays short.
-    middle_row = rows[len(rows) // 2]
-    middle_column = column_x[len(column_x) // 2]
-    router.label("gnd", "TopMetal2", (middle_column + bypass_x + bypass_width / 2,
-                                      row_y[middle_row] + BAND_TOP - bypass_length / 2))
+    router.label("c", "TopMetal2", (middle, 0.0))
+    router.label("erf", "TopMetal1", (erf_x, 0.0))
+    router.label("gnd", "TopMetal2", (ground_x, 0.0))
+    router.label("b", "Metal2", (b_spine, 0.0))
+    router.label("edc", "TopMetal2", (edc_spine, 0.0))
 
     report = {
         "cell": design["cell"],

@@ -23,18 +23,18 @@ def variant(tmp_path, replace=None, append="", currents=None):
 
 def test_good_design_loads():
     table = design.load(GOOD)
-    assert table["units"] == 2
+    assert table["units"] == 4
     assert table["currents"]["terminal"]["collector"].rms_ma == pytest.approx(2.58)
 
 
 @pytest.mark.parametrize("replace, append, message", [
-    ({"units = 2\n": ""}, "", "missing key units"),
+    ({"units = 4\n": ""}, "", "missing key units"),
     ({}, "colour = 3\n", "unknown key colour"),
-    ({"units = 2": 'units = "two"'}, "", "key units is str, not int"),
-    ({"units = 2": "units = 2.0"}, "", "key units is float, not int"),
-    ({"units = 2": "units = true"}, "", "key units is bool, not int"),
+    ({"units = 4": 'units = "two"'}, "", "key units is str, not int"),
+    ({"units = 4": "units = 4.0"}, "", "key units is float, not int"),
+    ({"units = 4": "units = true"}, "", "key units is bool, not int"),
     ({"ballast_ohm = 40.0": 'ballast_ohm = "40"'}, "", "key ballast_ohm is str, not float"),
-    ({"units = 2": "units = 0"}, "", "key units must be positive"),
+    ({"units = 4": "units = 0"}, "", "key units must be positive"),
     ({'generator = "hbt_array"': 'generator = "nokit"'}, "", "key generator is 'nokit'"),
 ])
 def test_bad_design_names_file_and_key(tmp_path, replace, append, message):

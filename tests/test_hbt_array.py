@@ -75,6 +75,27 @@ def test_base_stack_held_to_the_base_width(base_width, refused):
         hbt_array.check(table)
 
 
+@pytest.mark.parametrize("units, refused", [(4, False), (3, True), (2, True), (13, True)])
+def test_units_fill_two_rows(units, refused):
+    table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), units=units)
+    if refused:
+        with pytest.raises(design.DesignError, match="two rows of at least two units"):
+            hbt_array.check(table)
+    else:
+        hbt_array.check(table)
+
+
+@pytest.mark.parametrize("offset, refused", [(11.0, False), (10.99, True)])
+def test_arm_drop_kept_clear_of_the_collector_exit(offset, refused):
+    # 4 um of half exit, 2 um of clearance and 5 um of half arm on hbt_array_8
+    table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), feed_arm_offset=offset)
+    if refused:
+        with pytest.raises(design.DesignError, match="needs at least 11 um"):
+            hbt_array.check(table)
+    else:
+        hbt_array.check(table)
+
+
 def test_missing_terminal_is_refused():
     table = design.load(ROOT / "cells/hbt_array/hbt_array_8.toml")
     terminals = {k: v for k, v in table["currents"]["terminal"].items() if k != "base"}
@@ -124,6 +145,77 @@ def test_layout_holds_each_unit_and_labels_every_port(built, path):
     assert top.name == table["cell"]
     assert instance_names(gds) == sorted(["npn13G2", "rppd", "cmim", "cmim"] * table["units"])
     assert port_labels(gds) == set(hbt_array.PORTS)
+
+
+def units_of(gds):
+    """(x, y, mirrored) of every npn13G2 instance."""
+    layout, top = read_top(gds)
+    found = []
+    for instance in top.each_inst():
+        if instance.cell.basic_name() == "npn13G2":
+            trans = instance.dcplx_trans
+            found.append((round(trans.disp.x, 3), round(trans.disp.y, 3), trans.is_mirror()))
+    return found
+
+
+def label_at(gds, text, layer):
+    layout, top = read_top(gds)
+    [found] = [shape.dtext for shape in top.shapes(layout.layer(*tech.LAYERS[f"{layer}.text"])).each()
+               if shape.text_string == text]
+    return found.x, found.y
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_rows_mirror_each_other_about_the_bus(built, path):
+    table = design.load(path)
+    units = units_of(built / "gds" / f"{table['cell']}.gds")
+    lower = sorted((x, -y) for x, y, mirrored in units if y < 0 and not mirrored)
+    upper = sorted((x, y) for x, y, mirrored in units if y > 0 and mirrored)
+    assert len(lower) == len(upper) == table["units"] // 2
+    assert lower == upper
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_collector_pin_sits_at_the_bus_middle(built, path):
+    # The pin lies on the bus axis, half way across the corridor between the middle columns; an odd
+    # row has its extra unit right of it.
+    table = design.load(path)
+    gds = built / "gds" / f"{table['cell']}.gds"
+    x, y = label_at(gds, "c", "TopMetal2")
+    assert y == 0.0
+    columns = sorted({unit[0] for unit in units_of(gds)})
+    left = [column for column in columns if column < x]
+    right = [column for column in columns if column > x]
+    assert (len(left), len(right)) == (len(columns) // 2, len(columns) - len(columns) // 2)
+    # the tile reaches 14.5 um right of its npn13G2 and 9.55 um left of it
+    assert (x - left[-1]) - (right[0] - x) == pytest.approx(14.5 - 9.55, abs=0.01)
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_collector_exit_passes_over_no_device(built, path):
+    table = design.load(path)
+    gds = built / "gds" / f"{table['cell']}.gds"
+    layout, top = read_top(gds)
+    x, _ = label_at(gds, "c", "TopMetal2")
+    half = table["collector_width"] / 2
+    corridor = db.DBox(x - half, half, x + half, top.dbbox().top)
+    assert not [instance.cell.basic_name() for instance in top.each_inst() if instance.dbbox().overlaps(corridor)]
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["TopMetal2"]))).merged()
+    exit_region = metal2 & db.Region(corridor.to_itype(layout.dbu))
+    assert exit_region.area() * layout.dbu ** 2 == pytest.approx(corridor.area(), rel=1e-6)
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_feed_arms_mirror_each_other(built, path):
+    # TopMetal1 holds the feed arms, the RF rows, the collector pads and the ground bridges, all drawn
+    # mirror-image; only the ground's landing on the guard ring, 2 um square, stands alone.
+    table = design.load(path)
+    layout, top = read_top(built / "gds" / f"{table['cell']}.gds")
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["TopMetal1"]))).merged()
+    mirrored = metal.transformed(db.Trans(db.Trans.M0))
+    assert (metal ^ mirrored).area() * layout.dbu ** 2 == pytest.approx(2 * 4.0, abs=0.01)  # it and its image
+    erf_x, erf_y = label_at(built / "gds" / f"{table['cell']}.gds", "erf", "TopMetal1")
+    assert erf_y == 0.0 and erf_x < min(unit[0] for unit in units_of(built / "gds" / f"{table['cell']}.gds"))
 
 
 @pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)

@@ -352,7 +352,7 @@ def test_real_cell_netlist_runs_in_ngspice(tmp_path):
             ".control\nset num_threads=1\nop\nprint i(vc)\n.endc\n.end\n")
     text = run_ngspice(tmp_path, deck)
     collector = float(re.search(r"^i\(vc\) = (\S+)", text, re.MULTILINE).group(1))
-    assert -20e-3 < collector < -0.1e-3  # two units of two emitters drawing collector current
+    assert -20e-3 < collector < -0.1e-3  # four units of two emitters drawing collector current
 
     # The longest branch of one straight metal piece, against the bar formula and the sheet
     # resistance for the width the drawn metal has there.
@@ -368,8 +368,9 @@ def test_real_cell_netlist_runs_in_ngspice(tmp_path):
     layout.read(str(gds))
     # Only the top cell's own metal is route; a device's plate under it is the device's.
     metal = db.Region(layout.top_cell().shapes(layout.layer(*tech.LAYERS[piece.layer]))).merged()
-    across = db.DBox(middle[0] - 50, middle[1], middle[0] + 50, middle[1]) if piece.axis == 1 else \
-        db.DBox(middle[0], middle[1] - 50, middle[0], middle[1] + 50)
+    # a short cut across the piece, since the same net's trunk in the other row lies 15 um away
+    across = db.DBox(middle[0] - 2, middle[1], middle[0] + 2, middle[1]) if piece.axis == 1 else \
+        db.DBox(middle[0], middle[1] - 2, middle[0], middle[1] + 2)
     centre = db.DPoint(middle[0], middle[1]).to_itype(layout.dbu)
     metal = metal.interacting(db.Region(db.Box(centre, centre).enlarged(1, 1)))
     drawn = (db.Edges([db.Edge(across.to_itype(layout.dbu).p1, across.to_itype(layout.dbu).p2)]) & metal)

@@ -106,8 +106,8 @@ def test_unit_centres_of_hbt_array_24(array_24):
     # the middle of two emitter windows 1.85 um apart, named along the rows from the bottom
     assert [unit.name for unit in units] == [f"XQ{n}" for n in range(1, 13)]
     assert [(unit.y, unit.x) for unit in units] == [pytest.approx((y, x + 0.925)) for y, x in origins]
-    assert len({unit.y for unit in units}) == 3
-    assert units[0].y == units[3].y < units[4].y
+    assert len({unit.y for unit in units}) == 2
+    assert units[0].y == units[5].y < units[6].y
     assert units[0].x < units[1].x
 
 
