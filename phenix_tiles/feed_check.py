@@ -20,6 +20,7 @@ LIMIT_KEYS = {
 }
 PORTS = ("c", "b", "erf", "edc", "gnd")
 BAND_HZ = (24e9, 30e9)  # the carrier band
+CARRIER_HZ = 28e9
 BAND_POINTS = 13  # 0.5 GHz apart
 HARMONICS = (2, 3, 4)
 EMITTER_MA = 0.4  # an emitter, the main stage's quiescent density, for the emitter-side figure
@@ -245,6 +246,7 @@ class Result:
     units: list[str]
     harmonic: dict[int, Worst]
     per_unit: np.ndarray  # ohm, each unit's largest |Z| in each harmonic band
+    carrier: np.ndarray  # ohm, each unit's |Z| at each harmonic of the carrier
     collector: tuple[Worst, str]
     emitter: tuple[Worst, str]
     supply_ma: float
@@ -314,12 +316,14 @@ def run(netlist, folder) -> Result:
 
 def measure(folder: Path, cell: str, units: list[Unit], supply_ma: float) -> Result:
     names = [unit.name for unit in units]
-    harmonic, per_unit = {}, []
+    harmonic, per_unit, carrier = {}, [], []
+    at_carrier = int(np.argmin(np.abs(band() - CARRIER_HZ)))
     for order in HARMONICS:
         values = np.column_stack([read_wrdata(folder / f"z_{unit.name.lower()}_{order}.txt",
                                               [f"v({unit.collector})"], order * band())[:, 0] for unit in units])
         harmonic[order] = largest(values, names, order * band())
         per_unit.append(np.abs(values).max(axis=0))
+        carrier.append(np.abs(values[at_carrier]))
     collector = read_wrdata(folder / "collector.txt", [f"v({unit.collector})" for unit in units], band())
     emitter = read_wrdata(folder / "emitter.txt", [f"i(vsense_{unit.name.lower()})" for unit in units], band())
     spreads = [spread(values, names, band()) for values in (collector, emitter)]
@@ -327,18 +331,21 @@ def measure(folder: Path, cell: str, units: list[Unit], supply_ma: float) -> Res
     for values, (worst, _) in zip((collector, emitter), spreads):
         row = np.abs(values[int(np.argmin(np.abs(band() - worst.hz)))])
         shares.append(row / row.mean())
-    return Result(cell, names, harmonic, np.array(per_unit).T, *spreads, supply_ma, np.array(shares).T)
+    return Result(cell, names, harmonic, np.array(per_unit).T, np.array(carrier).T, *spreads, supply_ma,
+                  np.array(shares).T)
 
 
 def report(result: Result, limits: dict[str, float]) -> list[str]:
-    orders = " ".join(f"{order}f0 ohm".rjust(10) for order in HARMONICS)
-    lines = [f"feed: {result.cell}, largest |Z| at each unit's collector over each harmonic band of "
-             f"{BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz, pin c shorted, devices unbiased, "
-             "and each unit's |Vc| and |Ie| over their means where their spreads are greatest",
-             f"feed: unit  {orders}  {'Vc share':>9} {'Ie share':>9}"]
-    for name, row, shares in zip(result.units, result.per_unit, result.shares):
-        lines.append(f"feed: {name:<5} " + " ".join(f"{value:>10.2f}" for value in row)
-                     + "  " + " ".join(f"{value:>9.4f}" for value in shares))
+    carrier = " ".join(f"{order * CARRIER_HZ / 1e9:g} GHz".rjust(8) for order in HARMONICS)
+    orders = " ".join(f"{order}f0 max".rjust(8) for order in HARMONICS)
+    lines = [f"feed: {result.cell}, |Z| in ohm at each unit's collector, pin c shorted, devices unbiased, at the "
+             f"harmonics of {CARRIER_HZ / 1e9:g} GHz and largest over each harmonic band of {BAND_HZ[0] / 1e9:g} "
+             f"to {BAND_HZ[1] / 1e9:g} GHz; each unit's |Vc| and |Ie| over their means where their spreads are "
+             "greatest",
+             f"feed: unit  {carrier} {orders}  {'Vc share':>8} {'Ie share':>8}"]
+    for name, near, row, shares in zip(result.units, result.carrier, result.per_unit, result.shares):
+        lines.append(f"feed: {name:<5} " + " ".join(f"{value:>8.2f}" for value in (*near, *row))
+                     + "  " + " ".join(f"{value:>8.4f}" for value in shares))
     for order, worst in result.harmonic.items():
         lines.append(f"feed: {order}f0 largest {worst.value:.2f} ohm at {worst.unit}, {worst.hz / 1e9:g} GHz")
     for figure, what in (("collector", "collector voltage, pin c driven, unbiased"),

@@ -185,7 +185,7 @@ LIMITS = {"harmonic": 120.0, "collector": 1.08, "emitter": 1.25}
 def result(harmonic=100.0, collector=1.05, emitter=1.2):
     return Result("pair", NAMES, {order: Worst(harmonic if order == 3 else 10.0, "XQ2", order * 28e9)
                                   for order in feed_check.HARMONICS},
-                  np.ones((2, 3)), (Worst(collector, "XQ2", 30e9), "XQ1"), (Worst(emitter, "XQ1", 24e9), "XQ2"),
+                  np.ones((2, 3)), np.ones((2, 3)), (Worst(collector, "XQ2", 30e9), "XQ1"), (Worst(emitter, "XQ1", 24e9), "XQ2"),
                   4.0, np.ones((2, 2)))
 
 
@@ -266,17 +266,20 @@ def test_measure_reads_a_whole_run(tmp_path):
     band = feed_check.band()
     for order in feed_check.HARMONICS:
         for number, unit in enumerate(units, start=1):
-            values = [[complex(order * number, 0)] for _ in band]
+            values = [[complex(order * number + index, 0)] for index in range(len(band))]
             wrdata(tmp_path / f"z_{unit.name.lower()}_{order}.txt", [f"v({unit.collector})"], order * band, values)
     wrdata(tmp_path / "collector.txt", ["v(c_1)", "v(c_2)"], band, [[1.0, 1.02 + 0j]] * len(band))
     emitter = [[1e-3, 1.1e-3 if index == 3 else 1e-3] for index in range(len(band))]
     wrdata(tmp_path / "emitter.txt", ["i(vsense_xq1)", "i(vsense_xq2)"], band,
            [[complex(value) for value in row] for row in emitter])
     found = feed_check.measure(tmp_path, "pair", units, 4.0)
-    assert found.harmonic[4].value == pytest.approx(8.0) and found.harmonic[4].unit == "XQ2"
+    # the band's last point, 30 GHz, is the greatest, and 28 GHz is its ninth
+    assert found.harmonic[4].value == pytest.approx(20.0) and found.harmonic[4].unit == "XQ2"
+    assert found.harmonic[4].hz == pytest.approx(120e9)
     assert found.collector[0].value == pytest.approx(1.02)
     assert found.emitter[0].value == pytest.approx(1.1) and found.emitter[0].hz == pytest.approx(band[3])
-    assert found.per_unit.tolist() == [[2.0, 3.0, 4.0], [4.0, 6.0, 8.0]]
+    assert found.per_unit.tolist() == [[14.0, 15.0, 16.0], [16.0, 18.0, 20.0]]
+    assert found.carrier.tolist() == [[10.0, 11.0, 12.0], [12.0, 14.0, 16.0]]
     (tmp_path / "emitter.txt").unlink()
     with pytest.raises(FeedError, match="wrote no emitter.txt"):
         feed_check.measure(tmp_path, "pair", units, 4.0)
