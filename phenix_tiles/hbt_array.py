@@ -29,6 +29,7 @@ CORRIDOR_MARGIN = 7.0  # collector exit edge to the tiles beside it
 EXIT_SPACE = 2.0  # ground strip end to the collector exit, the TopMetal2 space
 BRIDGE_LANDING = 3.0  # TopVia2 landing at each end of a ground bridge
 ARM_CLEAR = 2.0  # feed arm's drop to the collector exit
+EDGE_MARGIN = 2.0  # edge ground strip beyond the arm it covers
 
 
 def ballast_width(design: dict) -> tuple[float, float]:
@@ -278,17 +279,29 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
                     arm_current, arm, f"erf.arm{row}")
 
     # GROUND STRIPS
-    # A TopMetal2 strip over each row's MIM band joins its bypasses. The strips stop short of the
-    # collector exit and are bridged under it on TopMetal1, and a strap on the left joins the rows.
+    # A TopMetal2 strip over each row's MIM band joins its bypasses, and a second strip over each
+    # arm's run lies along the cell's edge, where the stage's ground joins the array. Ribs between
+    # the tiles join the two. The strips stop short of the collector exit, the band strips are
+    # bridged under it on TopMetal1, and a strap on the left joins the rows. The ground reaches the
+    # stage along both edges because a single ground pin left the bases a path to it long enough
+    # to make the array regenerative in the stage's bench.
     exit_left, exit_right = middle - collector_width / 2, middle + collector_width / 2
     strip_left = ground_x - ground / 2
     strip_right = last + right
     bridge = tech.snap(BRIDGE_LANDING)
+    ribs = [ground_x, exit_left - EXIT_SPACE - ground / 2, exit_right + EXIT_SPACE + ground / 2,
+            strip_right - ground / 2] + [x + right + TILE_GAP / 2 for x in column_x[:-1] if x != column_x[split - 1]]
     for row in range(2):
         low, high = sorted((row_y(row, BAND_TOP - bypass_length), row_y(row, BAND_TOP)))
+        edge = sorted((row_y(row, row_offset - leg_y - arm / 2 - EDGE_MARGIN),
+                       row_y(row, row_offset - leg_y + arm / 2 + EDGE_MARGIN)))
         for name, (start, stop) in (("left", (strip_left, exit_left - EXIT_SPACE)),
                                     ("right", (exit_right + EXIT_SPACE, strip_right))):
             router.box("gnd", "TopMetal2", db.DBox(start, low, stop, high), f"gnd.row{row}.{name}")
+            router.box("gnd", "TopMetal2", db.DBox(start, edge[0], stop, edge[1]), f"gnd.edge{row}.{name}")
+        for index, rib in enumerate(sorted(ribs)):
+            router.box("gnd", "TopMetal2", db.DBox(rib - ground / 2, min(low, edge[0]), rib + ground / 2,
+                                                   max(high, edge[1])), f"gnd.rib{row}.{index}")
         mid_y = (low + high) / 2
         router.box("gnd", "TopMetal1", db.DBox(exit_left - EXIT_SPACE - bridge, mid_y - ground / 2,
                                                exit_right + EXIT_SPACE + bridge, mid_y + ground / 2),
@@ -321,7 +334,11 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
                  Current(), "gnd.ring")
     router.label("c", "TopMetal2", (middle, 0.0))
     router.label("erf", "TopMetal1", (erf_x, 0.0))
-    router.label("gnd", "TopMetal2", (ground_x, 0.0))
+    # One gnd pin at each rib on either edge, all on one net. The route extractor takes labels of
+    # one name as one node, as the stage's ground joins them.
+    for sign in (-1, 1):
+        for rib in sorted(ribs):
+            router.label("gnd", "TopMetal2", (rib, sign * (leg_y + arm / 2 + EDGE_MARGIN - 1.0)))
     router.label("b", "Metal2", (b_spine, 0.0))
     router.label("edc", "TopMetal2", (edc_spine, 0.0))
 
