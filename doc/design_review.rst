@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any design work by three reviewers, who each hunted one kind of
 failure. A second review read the plan and the specification again and found two more cases, and a
-review of the plan's Release 2 part, before the output stage was started, found five more. This
-note keeps the project's table of those findings, with what the design does about each one and the
-test or run that covers it. A finding whose part is not built yet says so, and its rule stands in
+review of the plan's Release 2 part, before the output stage was started, found five more. The
+plan's change to centre-fed power arrays and two route netlists was reviewed in turn, and its
+findings that the arrays' floor plan covers are listed here with the rest. This note keeps the
+project's table of those findings, with what the design does about each one and the test or run
+that covers it. A finding whose part is not built yet says so, and its rule stands in
 the part's row of signoff/pending until the part exists.
 
 First review
@@ -234,8 +236,10 @@ Release 2 review
        the skin ladder of the inductor model, from the same code as its L. The erf routes have a
        least width of 10 um of TopMetal1.
      - The straight-bar test of ``tests/test_route.py`` against the bar formula and its DC
-       resistance by hand. ``make route`` gives the emitter feed of hbt_array_24 0.143 ohm at
-       28 GHz, 3.6 to 4.8 % of the input (Ballasted npn13G2 array). The load-pull bench runs on the
+       resistance by hand. ``make route`` gives the emitter feed of the centre-fed hbt_array_24
+       0.346 ohm at 28 GHz, 8.7 to 11.5 % of the input, under the 0.36 ohm whose loss the plan's
+       gain budget carries (Ballasted npn13G2 array). The corner-fed array read 0.143 ohm, but there the erf label
+       sat on one row's trunk and the figure left out the spine to the other rows. The load-pull bench runs on the
        route netlist, so the main stage's 10.13 dB at slow_hot in the gain chain carries the route
        resistance.
    * - R16
@@ -250,6 +254,52 @@ Release 2 review
        The auxiliary stage's candidate loads keep 2.41 to 2.69 mA an emitter, within the rule, but
        it has no chosen load yet (plan:loadpull). Each Cdev in the combiner and the model's range
        in the fault record wait for the output stage (output_stage rows, plan:fault_aux_emitters).
+
+Release 2 review, second part
+-----------------------------
+
+The findings of this review that the route netlists for transients and the re-sizing of the stages
+cover (R18, R20 to R25) join the table when those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - finding and failing case
+     - severity
+     - what the design does
+     - covered by
+   * - R17
+     - The power arrays take the collector out at one corner and the RF feed in at the opposite
+       one. With the pin shorted, the far unit's collector sees 24 to 26 ohm at 28 GHz and 205 to
+       280 ohm at 84 GHz, against 2.6 and 6 to 7 ohm beside the pin. The auxiliary stage's far
+       unit reaches 4.00 V collector-base at fast_cold, and the main stage's best fast_cold load is
+       passed over for one unit's Vce.
+     - high
+     - The units stand in two mirror-image rows that face a TopMetal2 collector bus, each joined to
+       it by its own stack. The pin c sits at the bus's middle, and the exit leaves through a
+       corridor between the middle columns over no device. The design file states three limits
+       on the feed.
+     - ``make feed`` runs the feed check on the route netlist of every array, and
+       ``tests/test_feed_check.py`` holds each limit at and just past its value, picks the worst
+       unit in both orders and compares the far unit of hbt_array_24 at 84 GHz with a Grover hand
+       value. At commit a20786c the far unit's impedance at 84 GHz falls to 25.4 ohm on
+       hbt_array_24 and 34.1 ohm on hbt_array_28, from 205 and 280 ohm on the corner-fed arrays
+       (Ballasted npn13G2 array, Feed check). Every unit's Vcb under drive waits for the
+       re-sizing of the stages on the new arrays (plan:loadpull).
+   * - R19
+     - One feed entering from one side of a mirror-image array drives the far row through about
+       73 pH more feed, so the rows differ by up to 1.5 dB and 33 degrees, which two
+       collector-side limits cannot see.
+     - high
+     - The RF feed reaches both rows by mirror-image TopMetal1 arms from erf on the bus axis, each
+       dropping at right angles onto its row's trunk beside the collector exit. The feed check's
+       third limit holds the spread of the units' emitter current with erf driven.
+     - ``test_feed_arms_mirror_each_other`` in ``tests/test_hbt_array.py`` holds the TopMetal1 of
+       each array to its mirror image, and the feed check holds the emitter-side spread to 1.25:
+       1.134 on hbt_array_24 and 1.178 on hbt_array_28 at commit a20786c, against 1.309 and 1.329
+       on the corner-fed arrays. A feed into one row would show as the two rows' units apart.
 
 Findings from the work
 ----------------------
@@ -310,6 +360,13 @@ Findings from the work
   pulses drive them. A probe of a 4 by 4 array of the same units was no better. The auxiliary
   stage so needs its collector rows terminated at the harmonics, or a layout that brings every
   unit close to the pin (plan:loadpull).
+- The centre-fed arrays with a single gnd pin at one end of the array were regenerative in the
+  base inductance study's stage bench, K min under 1 at every corner and K at 28 GHz down to
+  -0.17, while the corner-fed arrays, whose pin sat in the middle of their ground mesh, had K min
+  of 1.18 to 1.40. With every bypass tied straight to ground the same netlist was stable. The
+  ground now reaches both long edges of each array with a pin at every rib, which gives K min of
+  1.006 to 1.277 at commit a20786c, and the stage's layout has to join its ground to those pins
+  (Ballasted npn13G2 array, RF ground).
 - At the first drive levels the loads of high Q take more than 20 cycles to settle after each step.
   Two of them, run again with 40 cycles a step, settled within 0.011 dB. We have not found which
   network sets this time.

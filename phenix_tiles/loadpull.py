@@ -16,6 +16,7 @@ import numpy as np
 
 from . import kit
 from .corners import Corner, CornerError, read_corners as corners_of
+from .feed_check import Unit
 from .large_signal import (MeasureError, am_pm_deg, average, best, conduction_deg, dbm, load_line_w,
                            measure_step, read_raw, saturation, transport_current)
 
@@ -223,15 +224,6 @@ def gain_chain(chain: dict, cb_gain_db: float, limit_db: float) -> dict:
 
 
 # ARRAY UNITS
-
-@dataclass(frozen=True)
-class Unit:
-    name: str
-    collector: str
-    base: str
-    emitter: str
-    emitters: int
-
 
 def array_units(netlist: str, cell: str) -> list[Unit]:
     """The npn13G2 instances of a cell's subcircuit with the nodes of their pins."""

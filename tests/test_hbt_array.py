@@ -219,6 +219,23 @@ def test_feed_arms_mirror_each_other(built, path):
 
 
 @pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_ground_pins_line_both_long_edges(built, path):
+    # The stage's bench finds the array stable only with its ground joined to the stage along both
+    # long edges, so every gnd pin lies within 6 um of one, just inside the guard ring, and each
+    # edge holds pins across most of the array's width.
+    table = design.load(path)
+    layout, top = read_top(built / "gds" / f"{table['cell']}.gds")
+    box = top.dbbox()
+    pins = [shape.dtext for shape in top.shapes(layout.layer(*tech.LAYERS["TopMetal2.text"])).each()
+            if shape.text_string == "gnd"]
+    for edge in (box.bottom, box.top):
+        near = sorted(pin.x for pin in pins if abs(pin.y - edge) < 6.0)
+        assert len(near) >= 4
+        assert near[-1] - near[0] > 0.7 * (box.width() - 40.0)  # less the erf arm and the DC spines
+    assert all(min(abs(pin.y - box.bottom), abs(pin.y - box.top)) < 6.0 for pin in pins)
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
 def test_ground_mesh_needs_no_slits(built, path):
     # The layout rules ask for slits in metal wider than 30 um; no 30 um square fits in the mesh.
     table = design.load(path)

@@ -314,6 +314,12 @@ optimum. It prints the ratings it does not hold. In CI at commit e13506c its bes
 transport current of 2.98 mA an emitter, which it printed as not held. The load-pull stage took
 282 s of CI's 484.
 
+On the centre-fed arrays of commit a20786c, ``make loadpull-short`` picks 33.76+22.96j ohm, at
+12.71 dBm and 40.7 % PAE, with the load line 0.15 dB under the FFT. Its busiest unit's peak
+transport current is 2.41 mA an emitter, within the 2.8 mA rule, where the corner-fed array's was
+2.98 mA. The figures above this paragraph are those of the corner-fed arrays, and the stages are
+sized again on the new ones.
+
 What was simulated and what was not
 -----------------------------------
 
