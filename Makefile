@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 SPIRAL_CELLS := $(basename $(notdir $(wildcard cells/spiral/spiral_*.toml)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build extract guard em coupling route bypass feed loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build extract guard em coupling route bypass feed route-check route-check-small loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
-all: build extract guard em coupling route bypass feed signoff
+all: build extract guard em coupling route bypass feed route-check signoff
 
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
@@ -53,7 +53,7 @@ route: build
 	@for gds in build/gds/hbt_array_*.gds; do \
 		cell=$$(basename $$gds .gds); \
 		echo "make: route netlist of $$cell"; \
-		$(PYTHON) -m phenix_tiles.route $$gds build/schematic/$$cell.spice --out build/route || exit 1; \
+		$(PYTHON) -m phenix_tiles.route $$gds build/schematic/$$cell.spice --out build/route --reduced benches/route.toml || exit 1; \
 	done
 
 bypass: build
@@ -62,6 +62,15 @@ bypass: build
 		echo "make: bypass check on $$cell"; \
 		$(PYTHON) -m phenix_tiles.bypass_check $$gds cells/hbt_array/$$cell.toml || exit 1; \
 	done
+
+# The reduced route netlists against the full ones: small signal alone, or with the load-pull points.
+route-check: route
+	@echo "make: reduced route netlists against the full ones, whole"
+	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part whole
+
+route-check-small: route
+	@echo "make: reduced route netlists against the full ones, small signal"
+	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part small
 
 # Each array's feed check runs ngspice in its own folder under build/feed.
 feed: route

@@ -26,6 +26,8 @@ DECK = ROOT / "benches" / "loadpull.sp"
 LIMITS = ROOT / "signoff" / "output_stage.limits.toml"
 PA_LIMITS = ROOT / "signoff" / "cbdpa.limits.toml"
 INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
+ROUTE_DESIGN = ROOT / "benches" / "route.toml"
+MUTUAL_CHOICES = ("reduced", "none", "kept")  # the netlists run under KLU but the one without K lines
 CORNERS = ("typical", "slow_hot", "fast_cold")
 STAGES = ("main", "aux")
 NGSPICE = ("ngspice", "-b")
@@ -746,17 +748,19 @@ def verdicts(config: dict, chosen: dict) -> list[str]:
 
 
 def netlists_for(out: Path, mutual: str) -> Path:
+    """The folder of both arrays' route netlists: reduced, or the full one with its kept or no mutual terms."""
     folder = out / f"route_{mutual}"
+    options = ["--mutual", "kept", "--reduced", str(ROUTE_DESIGN)] if mutual == "reduced" else ["--mutual", mutual]
     for cell in ("hbt_array_24", "hbt_array_28"):
         gds, schematic = ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "build" / "schematic" / f"{cell}.spice"
         for path in (gds, schematic):
             if not path.is_file():
                 raise BenchError(f"no {path.relative_to(ROOT)}; run make build first")
         result = subprocess.run([sys.executable, "-m", "phenix_tiles.route", str(gds), str(schematic),
-                                 "--out", str(folder), "--mutual", mutual], capture_output=True, text=True)
+                                 "--out", str(folder), *options], capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"route netlist of {cell} failed:\n{result.stdout}{result.stderr}")
-    return folder
+    return folder / "reduced" if mutual == "reduced" else folder
 
 
 def support_files(return_cell: str) -> tuple[Path, ...]:
@@ -861,7 +865,7 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
     all_corners = read_corners()
     support = support_files(config["return_cell"])
     netlists = netlists_for(out, mutual)
-    bench = Bench(config, netlists, support)
+    bench = Bench(config, netlists, support, klu=mutual != "none")
     size = 3 if short else int(config["grid_size"])
     step, reference = float(config["grid_step"]), float(config["reference_ohm"])
     moves = 0 if short else int(config["grid_moves"])
@@ -982,12 +986,13 @@ def run(stages: list[str], corners: list[str], out: Path, jobs: int, short: bool
 
 
 # REPLAY
-# The chosen point of one result again: under the trapezoidal rule, under KLU, and on the route
-# netlist with its kept mutual terms. The kept terms run under KLU alone, since under the default
-# solver they cost hundreds of ms a time point, and the run without them checks KLU against it.
+# The chosen point of one result again: on the route netlist without mutual terms under the
+# trapezoidal rule and under KLU, and on the reduced and the full route netlists. Netlists with K
+# lines run under KLU alone, since under the default solver the full one costs hundreds of ms a
+# time point, and the run without them checks KLU against the default solver.
 
 REPLAYS = (("none", False, "gear"), ("none", False, "trap"), ("none", True, "gear"),
-           ("kept", True, "gear"))  # mutual terms, KLU, integration
+           ("reduced", True, "gear"), ("kept", True, "gear"))  # netlist, KLU, integration
 
 
 def replay_task(arguments) -> tuple[dict, float] | str:
@@ -1091,7 +1096,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "loadpull")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     parser.add_argument("--short", action="store_true", help="a 3 by 3 grid, which claims no optimum")
-    parser.add_argument("--mutual", choices=("none", "kept"), default="none")
+    parser.add_argument("--mutual", choices=MUTUAL_CHOICES, default="reduced",
+                        help="the arrays' reduced route netlists, or the full ones with their kept or no mutual terms")
     parser.add_argument("--replay", type=Path, metavar="RESULT",
                         help="run the chosen point of a result.json with and without the kept mutual terms")
     parser.add_argument("--conduction", type=Path, metavar="RESULT",
@@ -1110,7 +1116,8 @@ def main(argv: list[str] | None = None) -> int:
             paths = [arguments.out / stage / corner / "result.json" for stage in arguments.stage
                      for corner in arguments.corner]
             config = read_config()
-            bench = Bench(config, netlists_for(arguments.out, "none"), support_files(config["return_cell"]))
+            bench = Bench(config, netlists_for(arguments.out, arguments.mutual), support_files(config["return_cell"]),
+                          klu=arguments.mutual != "none")
             hold_chosen(bench, paths, arguments.jobs)
             return report(paths, arguments.out, arguments.short)
         return run(arguments.stage, arguments.corner, arguments.out, arguments.jobs, arguments.short,

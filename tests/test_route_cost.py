@@ -233,12 +233,45 @@ def test_deck_without_a_parameter_fails():
 
 
 # CI BUDGET
-# 9 x 36,000 + 9 x 4,800 + 20 x 36,000 = 1,087,200 points, 18.12 minutes at 1 ms a point.
+# output_stage 9 x 36,000 + 9 x 4,800 + 20 x 36,000 = 1,087,200 points and cbdpa 3 x 36,000 + 9 x 4,800
+# + 20 x 36,000 = 871,200, so 1,958,400 points, 32.64 minutes at 1 ms a point.
 
-def test_output_stage_minutes():
-    assert study.stage_points() == 1_087_200
-    assert study.minutes(1.0) == pytest.approx(18.12)
-    assert study.minutes(1.0, 2) == pytest.approx(9.06)
+def test_transient_minutes():
+    assert study.transient_points() == 1_958_400
+    assert study.minutes(1.0) == pytest.approx(32.64)
+    assert study.minutes(1.0, 2) == pytest.approx(16.32)
+
+
+def test_cost_limits_are_read():
+    assert study.read_limits() == {"cost_ratio": 3.0, "ci_transient_minutes": 40.0}
+
+
+@pytest.mark.parametrize("text", ["[limits]\ncost_ratio = 3.0\n", "[limits]\ncost_ratio = 3.0\nci_transient_minutes = -1.0\n",
+                                  "[limits]\ncost_ratio = nan\nci_transient_minutes = 40.0\n", "[limits\n", ""])
+def test_garbled_cost_limits_fail(tmp_path, text):
+    path = tmp_path / "route.toml"
+    path.write_text(text)
+    with pytest.raises(study.StudyError):
+        study.read_limits(path)
+
+
+def rows(schematic_s, reduced_s):
+    row = {"accepted": 36_000, "finished": True, "ms_per_point": 1.0}
+    return [dict(row, name="schematic", seconds=schematic_s), dict(row, name="reduced_klu", seconds=reduced_s)]
+
+
+# 3.0 times passes and 3.01 does not; at 1 ms a point, 40 minutes on two cores is a ratio of 2.451
+@pytest.mark.parametrize("reduced_s, missed", [(30.0, 0), (30.1, 1), (24.5, 0), (24.6, 0)])
+def test_cost_limit_holds_up_to_its_value(capsys, reduced_s, missed):
+    found = study.budget(rows(10.0, reduced_s), {"cost_ratio": 3.0, "ci_transient_minutes": 40.0})
+    assert len([line for line in found if "times the schematic" in line]) == missed
+    assert "limit 3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("reduced_s, missed", [(24.5, 0), (24.6, 1)])
+def test_projection_holds_up_to_its_limit(reduced_s, missed):
+    found = study.budget(rows(10.0, reduced_s), {"cost_ratio": 3.0, "ci_transient_minutes": 40.0})
+    assert len([line for line in found if "project to" in line]) == missed
 
 
 # MUTUAL TERMS AND OPTIONS

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -41,18 +42,18 @@ STATISTICS = {
 SAVED = ("v(c)", "v(erf)", "v(out)", "i(vsupply)")
 
 # RUNS
-# The schematic, twice, and the route netlist run whole. The probes measure the cost per point of
-# the route netlist with every mutual term, with none, and under the KLU solver, which the
-# kit's .spiceinit leaves off.
+# The schematic, twice, and the reduced route netlist under KLU run whole. The probes measure the
+# cost per point of the reduced netlist under the default solver, of the full route netlist under
+# KLU, and of the full one without mutual terms, which the load-pull bench ran on before.
 ROWS = (  # name, netlist, accepted points, ngspice option
     ("schematic", "schematic", POINT_LIMIT, ""),
-    ("route", "route", POINT_LIMIT, ""),
-    ("route_every_mutual", "every_mutual", PROBE_LIMIT, ""),
-    ("route_no_mutual", "no_mutual", PROBE_LIMIT, ""),
+    ("reduced_klu", "reduced", POINT_LIMIT, "klu"),
+    ("reduced", "reduced", PROBE_LIMIT, ""),
     ("route_klu", "route", PROBE_LIMIT, "klu"),
+    ("route_no_mutual", "no_mutual", PROBE_LIMIT, ""),
     ("schematic_repeat", "schematic", POINT_LIMIT, ""),  # the spread of the cost between two equal runs
 )
-WHOLE = ("schematic", "route", "schematic_repeat")
+WHOLE = ("schematic", "reduced_klu", "schematic_repeat")
 
 # BIAS SEARCH
 # The same deck with a DC sweep of the base in place of its analysis, 251 points 1 mV apart.
@@ -66,11 +67,15 @@ wrdata bias.txt collector_current
 .endc
 """
 
-# CI BUDGET OF THE OUTPUT STAGE
-OUTPUT_STAGE = (("power transients", 9, 36_000), ("kick runs", 9, 4_800), ("paths samples", 20, 36_000))
+# CI BUDGET OF THE TRANSIENTS
+# output_stage runs three corners and two faults at three corners each; cbdpa the same less the faults.
+CONFIGURATIONS = {
+    "output_stage": (("power transients", 9, 36_000), ("kick runs", 9, 4_800), ("paths samples", 20, 36_000)),
+    "cbdpa": (("power transients", 3, 36_000), ("kick runs", 9, 4_800), ("paths samples", 20, 36_000)),
+}
 CI_CORES = 2
-CI_MINUTES = 60
-PLAN_MS_PER_POINT = 1.0  # extracted output stage without routes, as budgeted
+PLAN_MS_PER_POINT = 1.0  # extracted stage without routes, as budgeted
+LIMITS = ROOT / "benches" / "route.toml"
 
 
 class StudyError(RuntimeError):
@@ -305,20 +310,6 @@ def find_bias(deck: str, netlist: Path, init: Path) -> float:
     return bias_voltage(sweep["v-sweep"], sweep["collector_current"], TARGET_COLLECTOR_MA / 1e3)
 
 
-def extract_every_mutual(gds: Path, schematic: Path) -> Path:
-    folder = RUNS / "netlists" / "every_mutual"
-    if folder.exists():
-        shutil.rmtree(folder)
-    result = subprocess.run([sys.executable, "-m", "phenix_tiles.route", str(gds), str(schematic),
-                             "--out", str(folder), "--mutual", "all"],
-                            cwd=ROOT, env=dict(os.environ, PDK=KIT), capture_output=True, text=True)
-    netlist = folder / f"{CELL}.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        last = result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
-        raise StudyError(f"route extraction with every mutual term failed: {last[0]}")
-    return netlist
-
-
 def check_fresh(gds: Path, route: Path) -> None:
     """A route netlist older than its layout describes a layout that is gone."""
     if route.stat().st_mtime < gds.stat().st_mtime:
@@ -360,12 +351,26 @@ def transient(name: str, deck: str, netlist: Path, init: Path, settings: dict) -
 
 # CI BUDGET
 
-def stage_points() -> int:
-    return sum(runs * points for _, runs, points in OUTPUT_STAGE)
+def transient_points() -> int:
+    return sum(runs * points for runs_list in CONFIGURATIONS.values() for _, runs, points in runs_list)
 
 
 def minutes(ms_per_point: float, cores: int = 1) -> float:
-    return stage_points() * ms_per_point / 1e3 / 60 / cores
+    return transient_points() * ms_per_point / 1e3 / 60 / cores
+
+
+def read_limits(path: Path = LIMITS) -> dict[str, float]:
+    """The cost limits of the extractor's design file, each a positive number."""
+    if not path.is_file():
+        raise StudyError(f"no design file {path.name}")
+    try:
+        table = tomllib.loads(path.read_text())["limits"]
+        limits = {key: float(table[key]) for key in ("cost_ratio", "ci_transient_minutes")}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"{path.name} has no readable cost limits ({type(error).__name__}: {error})") from None
+    if not all(math.isfinite(value) and value > 0 for value in limits.values()):
+        raise StudyError(f"{path.name}: a cost limit is not a positive number")
+    return limits
 
 
 # REPORT
@@ -375,8 +380,7 @@ def load() -> str:
 
 
 def netlists(inputs: dict) -> dict[str, Path]:
-    result = {"schematic": inputs["schematic"], "route": inputs["route"],
-              "every_mutual": extract_every_mutual(inputs["gds"], inputs["schematic"])}
+    result = {"schematic": inputs["schematic"], "route": inputs["route"], "reduced": inputs["reduced"]}
     folder = RUNS / "netlists" / "no_mutual"
     folder.mkdir(parents=True, exist_ok=True)
     result["no_mutual"] = folder / f"{CELL}.spice"
@@ -404,39 +408,47 @@ def print_rows(rows: list[dict], settings: dict, vbase: float) -> None:
           "over the same cycles")
 
 
-def print_budget(rows: list[dict]) -> None:
+def budget(rows: list[dict], limits: dict[str, float]) -> list[str]:
+    """The cost table, and the limits the reduced netlist misses."""
     named = {row["name"]: row for row in rows}
-    schematic, route = named["schematic"], named["route"]
-    ratio = route["ms_per_point"] / schematic["ms_per_point"]
+    schematic, reduced = named["schematic"], named["reduced_klu"]
+    ratio = reduced["seconds"] / schematic["seconds"]
+    projected = minutes(PLAN_MS_PER_POINT * ratio, CI_CORES)
     print(f"{'run':<19} {'over schematic':>14} {'whole run min':>13}  measured over")
     for row in rows[1:]:
         over = "the whole run" if row["finished"] else f"the first {row['accepted']:,} points"
         whole = schematic["accepted"] * row["ms_per_point"] / 1e3 / 60
         print(f"{row['name']:<19} {row['ms_per_point'] / schematic['ms_per_point']:>14.1f} {whole:>13.1f}  {over}")
-    print(f"the ratio of the route netlist, both runs whole: {ratio:.1f}")
+    print(f"the reduced netlist under KLU, both runs whole, rejected points included: {ratio:.2f} times the "
+          f"schematic's analysis time, limit {limits['cost_ratio']:g}")
 
     print()
-    print(f"output_stage in CI: {stage_points():,} points "
-          f"({', '.join(f'{runs} {what} of {points:,}' for what, runs, points in OUTPUT_STAGE)})")
-    print(f"{'cost per point':<36} {'ms':>8} {'1 core min':>10} {f'{CI_CORES} cores min':>11}")
-    costs = [(f"{row['name']}, measured", row["ms_per_point"]) for row in rows]
-    costs.append((f"plan's {PLAN_MS_PER_POINT:g} ms times the route ratio", PLAN_MS_PER_POINT * ratio))
-    for what, ms in costs:
-        print(f"{what:<36} {ms:>8.3f} {minutes(ms):>10.1f} {minutes(ms, CI_CORES):>11.1f}")
-    print(f"CI ends within {CI_MINUTES} minutes on {CI_CORES} cores, every stage included")
+    for name, runs_list in CONFIGURATIONS.items():
+        print(f"{name} in CI: " + ", ".join(f"{runs} {what} of {points:,}" for what, runs, points in runs_list))
+    print(f"{transient_points():,} points in all; at the plan's {PLAN_MS_PER_POINT:g} ms a point times the reduced "
+          f"ratio, {projected:.1f} minutes on {CI_CORES} cores, limit {limits['ci_transient_minutes']:g}")
+    missed = []
+    if not ratio <= limits["cost_ratio"]:
+        missed.append(f"the reduced netlist costs {ratio:.2f} times the schematic, over {limits['cost_ratio']:g}")
+    if not projected <= limits["ci_transient_minutes"]:
+        missed.append(f"the transients project to {projected:.1f} minutes, over {limits['ci_transient_minutes']:g}")
+    return missed
 
 
 def main() -> int:
     build = ROOT / "build"
     inputs = {"gds": build / "gds" / f"{CELL}.gds",
               "schematic": build / "schematic" / f"{CELL}.spice",
-              "route": build / "route" / f"{CELL}.spice"}
+              "route": build / "route" / f"{CELL}.spice",
+              "reduced": build / "route" / "reduced" / f"{CELL}.spice"}
     try:
+        limits = read_limits()
         init = spiceinit()
         for path in inputs.values():
             if not path.is_file():
                 raise StudyError(f"{path.relative_to(ROOT)} is missing, run make build route first")
         check_fresh(inputs["gds"], inputs["route"])
+        check_fresh(inputs["gds"], inputs["reduced"])
         template = (STUDY / DECK).read_text()
         settings = parameters(template, ("frequency", "cycles", "pav_dbm", "rsource", "rload"))
 
@@ -462,8 +474,10 @@ def main() -> int:
     print()
     print_rows(rows, settings, vbase)
     print()
-    print_budget(rows)
-    return 0
+    missed = budget(rows, limits)
+    for line in missed:
+        print(f"route_cost: {line}")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
