@@ -64,11 +64,11 @@ bypass: build
 	done
 
 # The reduced route netlists against the full ones: small signal alone, or with the load-pull points.
-route-check: route
+route-check: route extract
 	@echo "make: reduced route netlists against the full ones, whole"
 	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part whole
 
-route-check-small: route
+route-check-small: route extract
 	@echo "make: reduced route netlists against the full ones, small signal"
 	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part small
 

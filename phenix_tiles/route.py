@@ -931,7 +931,7 @@ def netlist(extraction: Extraction) -> str:
 # reduction names keep mutual terms, every one of the full netlist among them, a principal block of
 # its matrix, so that the reduced matrix stays positive definite.
 
-REDUCTION_KEYS = {"coupled_nets": list}
+REDUCTION_KEYS = {"coupled_nets": list, "return_nets": list, "return_coupling": float}
 
 
 def read_reduction(path) -> dict:
@@ -944,14 +944,18 @@ def read_reduction(path) -> dict:
     except (tomllib.TOMLDecodeError, KeyError, UnicodeDecodeError) as error:
         raise RouteError(f"{path} has no readable [reduction] table ({type(error).__name__}: {error})") from None
     for key, kind in REDUCTION_KEYS.items():
-        if not isinstance(table.get(key), kind):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, int if kind is float else kind) and \
+                not isinstance(value, kind):
             raise RouteError(f"{path}: [reduction] key {key} is missing or not a {kind.__name__}")
     unknown = sorted(set(table) - set(REDUCTION_KEYS))
     if unknown:
         raise RouteError(f"{path}: [reduction] has the unknown key {unknown[0]}")
-    nets = table["coupled_nets"]
+    nets = table["coupled_nets"] + table["return_nets"]
     if not all(isinstance(net, str) and net for net in nets) or len(set(nets)) != len(nets):
-        raise RouteError(f"{path}: [reduction] coupled_nets must name each net once")
+        raise RouteError(f"{path}: [reduction] coupled_nets and return_nets must name each net once")
+    if not (math.isfinite(table["return_coupling"]) and 0 < table["return_coupling"] <= 1):
+        raise RouteError(f"{path}: [reduction] return_coupling must lie above 0 and at most 1")
     return table
 
 
@@ -974,26 +978,38 @@ def reduce_branch(branch: Branch, hz: float = DESIGN_HZ) -> ReducedBranch:
     return ReducedBranch(branch.resistance, magnitude / (omega * target.imag), magnitude / target.real)
 
 
-def reduced_block(extraction: Extraction, coupled: list[str]) -> np.ndarray:
-    """Whether each pair of branches keeps its mutual term in the reduced netlist."""
+def reduced_block(extraction: Extraction, reduction: dict) -> np.ndarray:
+    """Whether each pair of branches keeps its mutual term in the reduced netlist: both belong to the
+    coupled nets, or to a return net with a coupling coefficient of at least return_coupling to some
+    branch of the coupled nets."""
+    coupled, returns = reduction["coupled_nets"], reduction["return_nets"]
     ports = {net.port for net in extraction.nets if net.port}
-    missing = [name for name in coupled if name not in ports]
+    missing = [name for name in coupled + returns if name not in ports]
     if missing:
         raise RouteError(f"{extraction.cell} has no net labelled {', '.join(missing)} to keep coupled")
-    members = np.zeros(len(extraction.branches), dtype=bool)
+    size = len(extraction.branches)
+    members, candidates = np.zeros(size, dtype=bool), np.zeros(size, dtype=bool)
     for net in extraction.nets:
         if net.port in coupled:
             members[net.branches] = True
+        elif net.port in returns:
+            candidates[net.branches] = True
+    self_l = np.sqrt(np.diag(extraction.full))
+    coupling = np.abs(np.where(extraction.kept, extraction.full, 0.0)) / np.outer(self_l, self_l)
+    if members.any():
+        candidates &= coupling[:, members].max(axis=1) >= reduction["return_coupling"]
+    members |= candidates
     block = members[:, None] & members[None, :] & extraction.kept
     np.fill_diagonal(block, False)
     return block
 
 
-def reduced_netlist(extraction: Extraction, coupled: list[str], source: str) -> tuple[str, dict]:
+def reduced_netlist(extraction: Extraction, reduction: dict, source: str) -> tuple[str, dict]:
     schematic = extraction.schematic
     branches = extraction.branches
     values = [reduce_branch(branch) for branch in branches]
-    block = reduced_block(extraction, coupled)
+    block = reduced_block(extraction, reduction)
+    coupled = reduction["coupled_nets"] + reduction["return_nets"]
     matrix = np.where(block, extraction.full, 0.0)
     np.fill_diagonal(matrix, [value.inductance for value in values])
     least = check_positive_definite(matrix, [branch.name for branch in branches])
@@ -1203,8 +1219,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.reduced:
             if args.mutual != "kept":
                 raise RouteError("the reduced netlist derives from the netlist with the kept mutual terms")
-            reduced_text, reduced_summary = reduced_netlist(extraction, read_reduction(args.reduced)["coupled_nets"],
-                                                            args.reduced)
+            reduced_text, reduced_summary = reduced_netlist(extraction, read_reduction(args.reduced), args.reduced)
     except RouteError as error:
         print(f"route: {error}")
         return 1

@@ -68,17 +68,27 @@ def design_with(tmp_path, text):
 
 
 def test_design_file_names_the_coupled_nets():
-    assert route.read_reduction(DESIGN)["coupled_nets"] == ["c", "erf"]
+    reduction = route.read_reduction(DESIGN)
+    assert (reduction["coupled_nets"], reduction["return_nets"]) == (["c", "erf"], ["gnd"])
+    assert 0 < reduction["return_coupling"] <= 1
+
+
+GOOD = "[reduction]\ncoupled_nets = [\"c\", \"erf\"]\nreturn_nets = [\"gnd\"]\nreturn_coupling = 0.2\n"
 
 
 @pytest.mark.parametrize("text, message", [
     ("[limits]\nk_min = 0.05\n", "no readable \\[reduction\\] table"),
     ("[reduction\ncoupled_nets = []\n", "no readable"),
-    ("[reduction]\ncoupled_nets = \"c\"\n", "coupled_nets is missing or not a list"),
+    (GOOD.replace('[\"c\", \"erf\"]', '\"c\"'), "coupled_nets is missing or not a list"),
     ("[reduction]\n", "coupled_nets is missing"),
-    ("[reduction]\ncoupled_nets = [\"c\", \"c\"]\n", "name each net once"),
-    ("[reduction]\ncoupled_nets = [\"c\", 3]\n", "name each net once"),
-    ("[reduction]\ncoupled_nets = [\"c\"]\nthreshold = 0.1\n", "unknown key threshold"),
+    (GOOD.replace('[\"c\", \"erf\"]', '[\"c\", \"c\"]'), "name each net once"),
+    (GOOD.replace('[\"gnd\"]', '[\"c\"]'), "name each net once"),
+    (GOOD.replace('[\"c\", \"erf\"]', '[\"c\", 3]'), "name each net once"),
+    (GOOD.replace("0.2", "0.0"), "above 0 and at most 1"),
+    (GOOD.replace("0.2", "1.01"), "above 0 and at most 1"),
+    (GOOD.replace("0.2", "nan"), "above 0 and at most 1"),
+    (GOOD.replace("0.2", "true"), "return_coupling is missing or not a float"),
+    (GOOD + "threshold = 0.1\n", "unknown key threshold"),
 ])
 def test_garbled_design_file_fails(tmp_path, text, message):
     with pytest.raises(RouteError, match=message):
@@ -120,15 +130,40 @@ def test_only_the_named_nets_stay_coupled(small):
     net_of = {extraction.branches[index].name: net.port for net in extraction.nets for index in net.branches}
     pairs = [line.split()[1:3] for line in reduced.splitlines() if line.startswith("K")]
     assert pairs
-    assert all({net_of[first[1:]], net_of[second[1:]]} <= {"c", "erf"} for first, second in pairs)
-    block = route.reduced_block(extraction, ["c", "erf"])
+    assert all({net_of[first[1:]], net_of[second[1:]]} <= {"c", "erf", "gnd"} for first, second in pairs)
+    block = route.reduced_block(extraction, route.read_reduction(DESIGN))
     assert len(pairs) == int(np.count_nonzero(np.triu(block, k=1)))
+
+
+def ground_members(extraction, coupling):
+    reduction = {"coupled_nets": ["c", "erf"], "return_nets": ["gnd"], "return_coupling": coupling}
+    block = route.reduced_block(extraction, reduction)
+    [ground] = [net for net in extraction.nets if net.port == "gnd"]
+    return {extraction.branches[index].name for index in ground.branches if block[index].any()}
+
+
+def test_a_return_branch_joins_at_its_coupling(small):
+    # A ground branch joins the block when its largest coupling coefficient to a branch of c or erf
+    # reaches the design file's value, and not when the value lies just above it.
+    _, extraction = small
+    names = [branch.name for branch in extraction.branches]
+    self_l = np.sqrt(np.diag(extraction.full))
+    coupling = np.abs(np.where(extraction.kept, extraction.full, 0.0)) / np.outer(self_l, self_l)
+    nets = {net.port: net.branches for net in extraction.nets if net.port}
+    feed = nets["c"] + nets["erf"]
+    strongest = {names[index]: coupling[index, feed].max() for index in nets["gnd"]}
+    value = sorted(strongest.values())[len(strongest) // 2]
+    above = value * (1 + 1e-6)
+    assert ground_members(extraction, value) == {name for name, k in strongest.items() if k >= value}
+    assert ground_members(extraction, above) == {name for name, k in strongest.items() if k >= above}
+    assert ground_members(extraction, above) < ground_members(extraction, value)
 
 
 def test_a_net_that_is_not_there_fails(small):
     _, extraction = small
+    reduction = {"coupled_nets": ["c", "nokit"], "return_nets": ["gnd"], "return_coupling": 0.2}
     with pytest.raises(RouteError, match="no net labelled nokit"):
-        route.reduced_block(extraction, ["c", "nokit"])
+        route.reduced_block(extraction, reduction)
 
 
 def run_op(folder: Path, netlist: Path) -> float:
