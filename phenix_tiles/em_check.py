@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from collections import defaultdict
@@ -17,12 +18,18 @@ from .trace import Network, Pin, Rect, TraceError, centre, net_network, plural, 
 EmError = TraceError
 
 SLACK = 1e-6  # solved currents carry rounding of about 1e-8, so a utilisation this close to 1 is at the limit
+CURRENT_KEYS = ("dc_ma", "rms_ma", "peak_ma")
 
 PASS_THROUGH = ("rppd.ends", "cmim.plates", "inductor2.ends")  # pins whose current leaves again at the other end
 PLATES = "cmim.plates"
 
 
 # RESULTS
+
+def _rank(utilisation: float) -> float:
+    """A utilisation to pick the worst by, nan above any figure."""
+    return math.inf if math.isnan(utilisation) else utilisation
+
 
 @dataclass(frozen=True)
 class Item:
@@ -48,7 +55,7 @@ class NetResult:
 
     @property
     def worst(self) -> Item | None:
-        return max(self.items, key=lambda item: item.utilisation, default=None)
+        return max(self.items, key=lambda item: _rank(item.utilisation), default=None)
 
     @property
     def utilisation(self) -> float:
@@ -57,7 +64,7 @@ class NetResult:
 
     @property
     def over(self) -> bool:
-        return self.utilisation > 1 + SLACK
+        return not self.utilisation <= 1 + SLACK
 
     @property
     def passed(self) -> bool:
@@ -82,7 +89,7 @@ class Report:
 
     @property
     def worst(self) -> NetResult | None:
-        return max(self.nets.values(), key=lambda net: net.utilisation, default=None)
+        return max(self.nets.values(), key=lambda net: _rank(net.utilisation), default=None)
 
     def messages(self) -> list[str]:
         return self.errors + [f"net {net.name}: {net.error}" for net in self.nets.values() if net.error]
@@ -155,11 +162,23 @@ def _pin_summary(pins: list[Pin]) -> str:
     return " and ".join(f"{count} {name} pin" + ("s" if count > 1 else "") for name, count in sorted(counts.items()))
 
 
+def _unmeasured(currents: dict) -> list[str]:
+    """The table's currents that are no finite figure, such as nan or inf, which no comparison may pass."""
+    found = []
+    for terminal, current in currents["terminal"].items():
+        values = (current.dc_ma, current.rms_ma, currents["peak"][terminal])
+        for key, value in zip(CURRENT_KEYS, values):
+            if not math.isfinite(value):
+                found.append(f"{currents['path']}: key terminal.{terminal}.{key} is {value}, no finite current")
+    return found
+
+
 def check(gds_path, table_path, cell: str | None = None) -> Report:
     """EM check of one cell of a GDS against its current table."""
     report = Report(cell or os.path.splitext(os.path.basename(str(gds_path)))[0])
     try:
         currents = load_currents(table_path)
+        report.errors.extend(_unmeasured(currents))
     except DesignError as error:
         report.errors.append(str(error))
     try:

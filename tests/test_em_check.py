@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -213,6 +214,67 @@ def test_unread_shape_fails(top, tmp_path, shape, message):
     report = em_check.check(write(top, tmp_path), table("em_feed_1.99"))
     assert not report.passed
     assert any(text.startswith(message) for text in report.messages())
+
+
+# NON-FINITE CURRENTS
+# hbt_array_4 against its own table, one collector current changed to nan or inf.
+
+ROOT = Path(__file__).parent.parent
+UNIT_TABLE = ROOT / "cells" / "hbt_array" / "unit_2e.currents.toml"
+
+
+@pytest.fixture(scope="module")
+def array_gds(tmp_path_factory):
+    from helpers import build_cells
+    built = build_cells(tmp_path_factory.mktemp("build"), CASES / "hbt_array_4.toml")
+    return built / "gds" / "hbt_array_4.gds"
+
+
+def collector_table(tmp_path, key, value):
+    text = UNIT_TABLE.read_text()
+    head, collector = text.split("[terminal.collector]\n")
+    line = next(line for line in collector.splitlines() if line.startswith(f"{key} = "))
+    path = tmp_path / "unit.currents.toml"
+    path.write_text(f"{head}[terminal.collector]\n" + collector.replace(line, f"{key} = {value}", 1))
+    return path
+
+
+def test_array_passes_on_its_own_table(array_gds, tmp_path):
+    report = em_check.check(array_gds, collector_table(tmp_path, "peak_ma", "5.33"))
+    assert report.passed, report.lines()
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+@pytest.mark.parametrize("key", ["dc_ma", "rms_ma", "peak_ma"])
+def test_current_that_is_no_finite_figure_fails(array_gds, tmp_path, capsys, key, value):
+    table_path = collector_table(tmp_path, key, value)
+    report = em_check.check(array_gds, table_path)
+    assert not report.passed
+    assert f"key terminal.collector.{key} is {value}, no finite current" in report.messages()[0]
+    assert em_check.main([str(array_gds), str(table_path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "em: hbt_array_4 FAIL (1 error)"
+
+
+def test_nan_peak_fails_on_the_comparison_alone(array_gds, tmp_path, monkeypatch):
+    # With the table's own check stood aside, the collector rating's nan must still fail.
+    monkeypatch.setattr(em_check, "_unmeasured", lambda currents: [])
+    report = em_check.check(array_gds, collector_table(tmp_path, "peak_ma", "nan"))
+    assert not report.errors
+    failing = [net for net in report.nets.values() if not net.passed]
+    assert failing and all(net.worst.what.startswith("npn13G2") for net in failing)
+    assert not report.passed
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["nan_first", "nan_second"])
+def test_nan_utilisation_is_worst_and_over_in_either_order(first):
+    unknown = em_check.Item("npn13G2 collector", 0.0, 0.0, math.nan, 8.0)
+    known = em_check.Item("Metal2 segment", 1.0, 0.0, 0.5, 2.0)
+    net = em_check.NetResult("c", [unknown, known] if first else [known, unknown])
+    assert net.worst is unknown and net.over and not net.passed
+    clean = em_check.NetResult("b", [known])
+    report = em_check.Report("case", {"c": net, "b": clean} if first else {"b": clean, "c": net})
+    assert report.worst is net and not report.passed
+    assert report.lines()[-1] == "em: case FAIL (1 net over its limit)"
 
 
 # COMMAND LINE
