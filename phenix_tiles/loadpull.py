@@ -39,6 +39,11 @@ KEYS = ("frequency_hz", "time_step_s", "cycles_per_step", "window_cycles", "ramp
         "sweep_compression_db", "grid_size", "grid_step", "reference_ohm", "trap_pf", "block_pf",
         "source_tolerance", "source_rounds", "bias_sweep", "return_cell", "peak_emitter_ma", "hold_cycles",
         "thermal_check_cycles", "thermal_settle_k", "grid_moves", "stage", "rating", "gain_chain")
+POSITIVE = ("frequency_hz", "time_step_s", "ramp_cycles", "settle_db", "sweep_compression_db", "grid_step",
+            "reference_ohm", "trap_pf", "block_pf", "source_tolerance", "peak_emitter_ma", "thermal_settle_k")
+COUNTS = ("cycles_per_step", "window_cycles", "grid_size", "source_rounds", "hold_cycles", "thermal_check_cycles")
+RATINGS = ("collector_base_v", "collector_emitter_v", "emitter_base_reverse_v")
+CHAIN = ("driver_db", "input_balun_db", "interstage_db", "combiner_db")
 
 
 class BenchError(RuntimeError):
@@ -59,9 +64,44 @@ def read_config(path: Path = CONFIG) -> dict:
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path.name} cannot be read ({type(error).__name__}: {error})") from None
     first = config["first_cycles"]
-    if not isinstance(first, list) or any(isinstance(count, bool) or not isinstance(count, int) or count <= 0
-                                          for count in first):
+    if not isinstance(first, list) or not all(count_of(count) for count in first):
         raise BenchError(f"{path.name}: first_cycles {first!r} is no list of whole counts")
+
+    # limits and counts
+    # A nan compares false with any figure and would switch its check off, so every limit must be a
+    # finite positive number.
+    for key in POSITIVE:
+        if not positive(config[key]):
+            raise BenchError(f"{path.name}: {key} {config[key]!r} is no finite positive number")
+    for key in COUNTS:
+        if not count_of(config[key]):
+            raise BenchError(f"{path.name}: {key} {config[key]!r} is no positive whole count")
+    if not count_of(config["grid_moves"], 0):
+        raise BenchError(f"{path.name}: grid_moves {config['grid_moves']!r} is no whole count")
+    sweep = config["bias_sweep"]
+    if not (isinstance(sweep, list) and len(sweep) == 3 and all(finite(value) for value in sweep)
+            and sweep[0] < sweep[1] and 0 < sweep[2] <= sweep[1] - sweep[0]):
+        raise BenchError(f"{path.name}: bias_sweep {sweep!r} is no rising Vref from, to and step")
+    for table, keys in (("rating", RATINGS), ("gain_chain", (*CHAIN, "detuning_db", "pre_driver_below_db"))):
+        if not isinstance(config[table], dict):
+            raise BenchError(f"{path.name}: {table} is not a table")
+        lacking = [key for key in keys if key not in config[table]]
+        if lacking:
+            raise BenchError(f"{path.name}: {table} has no {', '.join(lacking)}")
+    for key in RATINGS:
+        if not positive(config["rating"][key]):
+            raise BenchError(f"{path.name}: rating.{key} {config['rating'][key]!r} is no finite positive number")
+    threshold = config["gain_chain"]["pre_driver_below_db"]
+    if not positive(threshold):
+        raise BenchError(f"{path.name}: gain_chain.pre_driver_below_db {threshold!r} is no finite positive number")
+    for key in CHAIN:
+        if not finite(config["gain_chain"][key]):
+            raise BenchError(f"{path.name}: gain_chain.{key} {config['gain_chain'][key]!r} is no finite number")
+    detuning = config["gain_chain"]["detuning_db"]
+    if not (isinstance(detuning, list) and len(detuning) == 2 and all(finite(value) for value in detuning)):
+        raise BenchError(f"{path.name}: gain_chain.detuning_db {detuning!r} is no pair of finite numbers")
+
+    # stages
     missing = [stage for stage in STAGES if stage not in config["stage"]]
     if missing:
         raise BenchError(f"{path.name} has no stage {', '.join(missing)}")
@@ -74,12 +114,37 @@ def read_config(path: Path = CONFIG) -> dict:
         if lacking:
             raise BenchError(f"{path.name}: stage {stage} has no {', '.join(lacking)}")
         compression = settings["compression_db"]
-        if isinstance(compression, bool) or not isinstance(compression, (int, float)):
+        if not finite(compression):
             raise BenchError(f"{path.name}: stage {stage} states compression_db {compression!r}, no number")
         if not 0 < compression <= config["sweep_compression_db"]:
             raise BenchError(f"{path.name}: stage {stage} saturates at {settings['compression_db']} dB of "
                              f"compression, beyond the sweep's {config['sweep_compression_db']} dB")
+        for key in ("quiescent_ma", "first_source_ohm"):
+            if not positive(settings[key]):
+                raise BenchError(f"{path.name}: stage {stage} states {key} {settings[key]!r}, "
+                                 "no finite positive number")
+        levels = settings["available_dbm"]
+        if not (isinstance(levels, list) and levels and all(finite(level) for level in levels)
+                and all(a < b for a, b in zip(levels, levels[1:]))):
+            raise BenchError(f"{path.name}: stage {stage} states available_dbm {levels!r}, "
+                             "no rising list of finite levels")
+        offsets = settings.get("conduction_offsets_v", [])
+        if not (isinstance(offsets, list) and all(finite(offset) for offset in offsets)):
+            raise BenchError(f"{path.name}: stage {stage} states conduction_offsets_v {offsets!r}, "
+                             "no list of finite numbers")
     return config
+
+
+def finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def positive(value) -> bool:
+    return finite(value) and value > 0
+
+
+def count_of(value, least: int = 1) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool) and value >= least
 
 
 def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
@@ -467,7 +532,7 @@ class Bench:
                     raise MeasureError(f"the transient stopped in the step of {stopped_dbm:g} dBm, and {error}") from None
                 raise
             top = saturation(steps, settings["compression_db"])
-        unsettled = [step for step in steps[:top + 1] if step.settle_db > self.config["settle_db"]]
+        unsettled = [step for step in steps[:top + 1] if not step.settle_db <= self.config["settle_db"]]
         if unsettled:
             raise MeasureError(f"Pout moves {unsettled[0].settle_db:.3f} dB between the last two windows "
                                f"at {unsettled[0].available_dbm:g} dBm available")
@@ -494,7 +559,7 @@ class Bench:
             if held is not None:
                 earlier = average(time, named["t"], self.frequency, start - self.config["thermal_check_cycles"] * period,
                                   stop - self.config["thermal_check_cycles"] * period)
-                if abs(rise - earlier) > self.config["thermal_settle_k"]:
+                if not abs(rise - earlier) <= self.config["thermal_settle_k"]:
                     raise MeasureError(f"{unit.name.upper()} still moves by {rise - earlier:+.3f} K over the last "
                                        f"{self.config['thermal_check_cycles']} cycles of the hold")
             records.append({

@@ -340,6 +340,97 @@ def test_read_config_of_no_file_fails(tmp_path):
         read_config(tmp_path / "loadpull.toml")
 
 
+# LIMITS OF THE CONFIGURATION
+# Each numeric setting replaced in a copy, its comment kept. A nan would compare false with every
+# figure and switch its check off.
+
+def setting_copy(tmp_path: Path, key: str, value: str, table: str = "") -> Path:
+    pattern = rf"^(\[{re.escape(table)}\]\n(?:[^\[\n][^\n]*\n|\n)*?){key} = [^#\n]*" if table else rf"^(){key} = [^#\n]*"
+    return changed_copy(tmp_path, loadpull.CONFIG, pattern, rf"\g<1>{key} = {value} ")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "0", "-1", "true", '"1"'])
+@pytest.mark.parametrize("key", loadpull.POSITIVE)
+def test_limit_that_is_no_finite_positive_number_fails(tmp_path, key, value):
+    with pytest.raises(BenchError, match=rf"{key} .* is no finite positive number"):
+        read_config(setting_copy(tmp_path, key, value))
+
+
+@pytest.mark.parametrize("value", ["nan", "0", "-2", "2.5", "true"])
+@pytest.mark.parametrize("key", loadpull.COUNTS)
+def test_count_that_is_no_positive_whole_number_fails(tmp_path, key, value):
+    with pytest.raises(BenchError, match=rf"{key} .* is no positive whole count"):
+        read_config(setting_copy(tmp_path, key, value))
+
+
+@pytest.mark.parametrize("value, passes", [("0", True), ("3", True), ("-1", False), ("1.5", False), ("nan", False)])
+def test_grid_moves_is_a_whole_count_from_zero(tmp_path, value, passes):
+    path = setting_copy(tmp_path, "grid_moves", value)
+    if passes:
+        assert read_config(path)["grid_moves"] == int(value)
+    else:
+        with pytest.raises(BenchError, match="grid_moves .* is no whole count"):
+            read_config(path)
+
+
+@pytest.mark.parametrize("sweep, passes", [
+    ("[0.6, 1.0, 0.4]", True), ("[0.6, 1.0, 0.41]", False),  # one step across the whole range at most
+    ("[0.6, 0.6, 0.001]", False), ("[1.0, 0.6, 0.001]", False), ("[0.6, 1.0, 0]", False), ("[0.6, 1.0, -0.001]", False),
+    ("[0.6, nan, 0.001]", False), ("[0.6, 1.0, nan]", False), ("[0.6, 1.0]", False), ('"0.6 to 1.0"', False),
+])
+def test_bias_sweep_rises_in_finite_steps(tmp_path, sweep, passes):
+    path = setting_copy(tmp_path, "bias_sweep", sweep)
+    if passes:
+        assert read_config(path)["bias_sweep"] == [0.6, 1.0, 0.4]
+    else:
+        with pytest.raises(BenchError, match="bias_sweep .* is no rising Vref from, to and step"):
+            read_config(path)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "0", "-3.8"])
+@pytest.mark.parametrize("key", loadpull.RATINGS)
+def test_rating_that_is_no_finite_positive_number_fails(tmp_path, key, value):
+    with pytest.raises(BenchError, match=rf"rating\.{key} .* is no finite positive number"):
+        read_config(setting_copy(tmp_path, key, value, "rating"))
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pre_driver_below_db", "nan", "no finite positive number"),
+    ("pre_driver_below_db", "0", "no finite positive number"),
+    ("driver_db", "nan", "no finite number"),
+    ("combiner_db", "-inf", "no finite number"),
+    ("detuning_db", "[nan, -0.5]", "no pair of finite numbers"),
+    ("detuning_db", "[-1.0]", "no pair of finite numbers"),
+])
+def test_gain_chain_of_no_finite_figures_fails(tmp_path, key, value, message):
+    with pytest.raises(BenchError, match=rf"gain_chain\.{key} .* is {message}"):
+        read_config(setting_copy(tmp_path, key, value, "gain_chain"))
+
+
+def test_gain_chain_block_may_be_a_loss():
+    assert read_config()["gain_chain"]["combiner_db"] < 0
+
+
+@pytest.mark.parametrize("stage", loadpull.STAGES)
+@pytest.mark.parametrize("key, value", [("quiescent_ma", "nan"), ("quiescent_ma", "0"), ("first_source_ohm", "inf"),
+                                        ("first_source_ohm", "-4.0"), ("compression_db", "nan")])
+def test_stage_figure_that_is_no_finite_positive_number_fails(tmp_path, stage, key, value):
+    with pytest.raises(BenchError, match=f"stage {stage}"):
+        read_config(setting_copy(tmp_path, key, value, f"stage.{stage}"))
+
+
+@pytest.mark.parametrize("stage", loadpull.STAGES)
+@pytest.mark.parametrize("levels", ["[-10, nan, 0]", "[-10, 0, 0]", "[0, -10]", "[]", "[-10, inf]"])
+def test_drive_list_that_does_not_rise_in_finite_levels_fails(tmp_path, stage, levels):
+    with pytest.raises(BenchError, match=f"stage {stage} states available_dbm .* no rising list"):
+        read_config(setting_copy(tmp_path, "available_dbm", levels, f"stage.{stage}"))
+
+
+def test_conduction_offset_that_is_no_finite_number_fails(tmp_path):
+    with pytest.raises(BenchError, match="conduction_offsets_v"):
+        read_config(setting_copy(tmp_path, "conduction_offsets_v", "[0.0, nan]", "stage.aux"))
+
+
 def test_read_corners_of_the_limits():
     corners = read_corners()
     assert set(loadpull.CORNERS) <= set(corners)

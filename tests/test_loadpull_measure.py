@@ -350,6 +350,21 @@ def test_step_just_under_the_settling_limit_passes(bench, tmp_path):
     assert record["steps"][3]["settle_db"] == pytest.approx(bench.config["settle_db"] - 0.02, abs=0.005)
 
 
+@pytest.mark.parametrize("moved", [0.993, 0.0])
+def test_nan_settling_limit_fails_rather_than_passing_every_step(tmp_path, moved):
+    config = bench_config()
+    config["settle_db"] = math.nan
+    with pytest.raises(MeasureError, match="Pout moves"):
+        measure(Bench(config, tmp_path, ()), tmp_path, unsettled(3, moved))
+
+
+def test_nan_temperature_limit_fails_the_held_run(tmp_path):
+    config = bench_config()
+    config["thermal_settle_k"] = math.nan
+    with pytest.raises(MeasureError, match="XQ1 still moves"):
+        measure(Bench(config, tmp_path, ()), tmp_path, held_record(), held=HELD_DBM)
+
+
 def test_step_after_saturation_need_not_settle(bench, tmp_path):
     vectors = unsettled(5, 0.5)
     assert measure(bench, tmp_path, vectors, "aux")["saturation"] == 4
