@@ -293,19 +293,37 @@ def gain_chain(chain: dict, cb_gain_db: float, limit_db: float) -> dict:
 # ARRAY UNITS
 
 def array_units(netlist: str, cell: str) -> list[Unit]:
-    """The npn13G2 instances of a cell's subcircuit with the nodes of their pins."""
+    """The npn13G2 instances of a cell's subcircuit with the nodes of their pins. A line that names
+    npn13G2 and does not read as one instance fails, since a unit left out would drop out of every
+    worst-unit maximum."""
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BenchError(f"the netlist holds no subcircuit {cell}")
     units = []
     for line in match.group(0).splitlines():
         fields = line.split()
-        if len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5].lower() == "npn13g2":
-            nx = re.search(r"\bNx=(\d+)", line, re.IGNORECASE)
-            if not nx:
-                raise BenchError(f"{fields[0]} states no Nx")
-            units.append(Unit(fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower(),
-                              int(nx.group(1))))
+        if not fields or fields[0].startswith("*") or "npn13g2" not in (field.lower() for field in fields):
+            continue
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5].lower() != "npn13g2":
+            raise BenchError(f"{cell}: unparsed npn13G2 line {line.strip()!r}, not X name c b e sub npn13G2 Nx=n")
+        parameters = {}
+        for field in fields[6:]:
+            key, equals, value = field.partition("=")
+            if not key or not equals or key.lower() in parameters:
+                raise BenchError(f"{cell}: unparsed parameter {field!r} in {line.strip()!r}")
+            parameters[key.lower()] = value
+        if "nx" not in parameters:
+            raise BenchError(f"{fields[0]} states no Nx")
+        if not re.fullmatch(r"[1-9]\d*", parameters["nx"]):
+            raise BenchError(f"{fields[0]} states Nx={parameters['nx']}, no whole count of emitters")
+        try:
+            multiplier = float(parameters.get("m", "1"))
+        except ValueError:
+            multiplier = None
+        if multiplier != 1:
+            raise BenchError(f"{fields[0]} states m={parameters['m']}, and the bench counts one device an instance")
+        units.append(Unit(fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower(),
+                          int(parameters["nx"])))
     if not units:
         raise BenchError(f"{cell} holds no npn13G2")
     return units
@@ -401,7 +419,12 @@ class Bench:
         shutil.copy(init, case.folder / ".spiceinit")
         for path in includes:
             shutil.copy(path, case.folder / path.name)
-        return array_units(text, case.cell)
+        units = array_units(text, case.cell)
+        emitters = sum(unit.emitters for unit in units)
+        if emitters != case.emitters:
+            raise BenchError(f"{netlist.name} holds {emitters} emitters in {len(units)} units, "
+                             f"and {case.cell} has {case.emitters}")
+        return units
 
     def step_ends(self, count: int, held: bool = False) -> list[float]:
         """End time of each drive step: the first levels for their own counts of cycles, the rest for

@@ -302,6 +302,65 @@ def test_array_units_take_a_lower_case_model_name():
     assert len(array_units(text, "array_case")) == 2
 
 
+UNIT_LINE = "XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=2"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XQ2 c_3 b_4 n6_2 gnd sub2 npn13G2 Nx=2", "unparsed npn13G2 line 'XQ2 c_3 b_4 n6_2 gnd sub2 npn13G2 Nx=2'"),
+    ("XQ2 c_3 b_4 gnd npn13G2 Nx=2", "unparsed npn13G2 line"),
+    ("Q2 c_3 b_4 n6_2 gnd npn13G2 Nx=2", "unparsed npn13G2 line"),
+    ("XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=2.5", "XQ2 states Nx=2.5, no whole count of emitters"),
+    ("XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=0", "XQ2 states Nx=0, no whole count of emitters"),
+    ("XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=two", "XQ2 states Nx=two"),
+    ("XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx 2", "unparsed parameter 'Nx'"),
+    ("XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=2 Nx=3", "unparsed parameter 'Nx=3'"),
+    ("XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=2 m=2", "XQ2 states m=2"),
+])
+def test_npn13g2_line_that_does_not_parse_fails(line, message):
+    text = (CASES / "route_units.spice").read_text()
+    assert UNIT_LINE in text
+    with pytest.raises(BenchError, match=re.escape(message)):
+        array_units(text.replace(UNIT_LINE, line), "array_case")
+
+
+@pytest.mark.parametrize("line", ["XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=2 m=1", "XQ2 c_3 b_4 n6_2 gnd npn13G2 nx=2",
+                                  "XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx=2\n* XQ3 c_3 b_4 n6_2 gnd npn13G2 Nx=2.5"])
+def test_npn13g2_lines_that_parse_give_both_units(line):
+    text = (CASES / "route_units.spice").read_text().replace(UNIT_LINE, line)
+    units = array_units(text, "array_case")
+    assert [(unit.name, unit.emitters) for unit in units] == [("xq1", 2), ("xq2", 2)]
+
+
+def units_bench(tmp_path: Path, netlist: str) -> loadpull.Bench:
+    folder = tmp_path / "netlists"
+    folder.mkdir(exist_ok=True)
+    (folder / "array_case.spice").write_text(netlist)
+    init = tmp_path / "spiceinit"
+    init.write_text("")
+    return loadpull.Bench(read_config(), folder, (init,))
+
+
+def units_case(tmp_path: Path, emitters: int) -> loadpull.Case:
+    return loadpull.Case("main", "array_case", TYPICAL, emitters, 0.9, 4 + 0j, 35 + 0j, tmp_path / "case")
+
+
+@pytest.mark.parametrize("emitters, passes", [(3, False), (4, True), (5, False)])
+def test_units_hold_the_cases_emitters(tmp_path, emitters, passes):
+    bench = units_bench(tmp_path, (CASES / "route_units.spice").read_text())
+    if passes:
+        assert sum(unit.emitters for unit in bench.prepare(units_case(tmp_path, emitters))) == emitters
+    else:
+        with pytest.raises(BenchError, match=f"array_case.spice holds 4 emitters in 2 units, and array_case has {emitters}"):
+            bench.prepare(units_case(tmp_path, emitters))
+
+
+@pytest.mark.parametrize("nx", [1, 3])
+def test_unit_of_another_emitter_count_fails_against_the_case(tmp_path, nx):
+    text = (CASES / "route_units.spice").read_text().replace(UNIT_LINE, f"XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx={nx}")
+    with pytest.raises(BenchError, match=f"holds {2 + nx} emitters in 2 units, and array_case has 4"):
+        units_bench(tmp_path, text).prepare(units_case(tmp_path, 4))
+
+
 # CONFIGURATION
 
 def test_read_config_of_the_bench():
