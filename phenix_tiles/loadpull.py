@@ -372,9 +372,12 @@ def printed(text: str, name: str, label: str) -> float:
     if len(found) != 1:
         raise BenchError(f"{label}: ngspice printed {name} {len(found)} times")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise BenchError(f"{label}: {name} = {found[0]} is no number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{label}: {name} = {found[0]} is no finite number")
+    return value
 
 
 # BENCH
@@ -477,8 +480,10 @@ class Bench:
             raise BenchError(f"{case.stage} {case.corner.name}: bias sweep unreadable ({error})") from None
         if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2:
             raise BenchError(f"{case.stage} {case.corner.name}: bias sweep of shape {table.shape}")
+        if not np.all(np.isfinite(table)):
+            raise BenchError(f"{case.stage} {case.corner.name}: bias sweep holds nan or inf")
         volts, current = table[:, 0], table[:, 1] * 1e3
-        if np.any(np.diff(current) <= 0):
+        if not np.all(np.diff(current) > 0):
             raise BenchError(f"{case.stage} {case.corner.name}: collector current does not rise with Vref")
         if not current[0] <= target_ma <= current[-1]:
             raise BenchError(f"{case.stage} {case.corner.name}: {target_ma:g} mA lies outside "
@@ -492,6 +497,8 @@ class Bench:
         text, _ = ngspice(case.folder, "ac.sp", f"{case.stage} {case.corner.name} output admittance")
         label = f"{case.stage} {case.corner.name}"
         total = complex(printed(text, "z_real", label), printed(text, "z_imag", label))
+        if total == 0:
+            raise BenchError(f"{label}: the collector shows no impedance at f0")
         network = load_network(case.load, self.frequency, self.config["trap_pf"] * 1e-12,
                                self.config["block_pf"] * 1e-12)
         device = 1 / total - 1 / network.impedance(self.frequency)
@@ -655,6 +662,9 @@ def settle_stage(bench: Bench, stage: str, corner: Corner, folder: Path) -> dict
     for number in range(rounds):
         record = bench.sweep(replace(case, folder=folder / f"search_{number}"))
         wanted = complex_of(record["input_ohm"]).conjugate()
+        if not (math.isfinite(abs(wanted)) and wanted.real > 0):
+            raise BenchError(f"{stage} {corner.name}: Zin at saturation {wanted.conjugate():.3f} ohm in round {number} "
+                             "gives no source")
         moved = abs(wanted - case.source) / abs(case.source)
         log.append(f"round {number}: source {case.source.real:.3f}{case.source.imag:+.3f}j ohm, Zin at saturation "
                    f"{wanted.real:.3f}{-wanted.imag:+.3f}j ohm, conduction {record['conduction_deg']:.1f} deg, "

@@ -816,3 +816,187 @@ def test_first_grid_past_the_chart_fails_its_pair_alone(tmp_path, monkeypatch):
     for stage in ("main", "aux"):
         result = json.loads((tmp_path / stage / "typical" / "result.json").read_text())
         assert result["failed"].startswith("first grid:") and "0.95" in result["failed"]
+
+
+# BIAS, CDEV AND SOURCE SEARCH
+# A stand-in for ngspice answers the bias deck with a wrdata table and the AC deck with printed
+# values, in the forms ngspice 45 writes them. The sweeps of the source search are stand-ins too,
+# records that give a chosen Zin at saturation round by round.
+
+SEARCH_VOLTS = [0.80, 0.82, 0.84, 0.86, 0.88, 0.90]
+SEARCH_MA = [1.0, 2.0, 4.0, 6.4, 8.0, 9.6]  # main's quiescent current at the sweep's top
+DEVICE_G = 1 / 500  # S, the stand-in's output conductance
+DEVICE_C = 70e-15
+
+
+def bias_table(volts=SEARCH_VOLTS, milliamps=SEARCH_MA) -> str:
+    rows = [" v-sweep         collector_current"]
+    rows += [f" {volt:.8e} {1e-3 * current:.8e} " for volt, current in zip(volts, milliamps)]
+    return "\n".join(rows) + "\n"
+
+
+def collector_print(capacitance: float = DEVICE_C, quiescent: float = 9.6, load: complex = 35 + 0j) -> str:
+    """The AC deck's printout for a device of DEVICE_G and capacitance behind the bench's load network."""
+    network = load_network(load, F0, TRAP_C, BLOCK_C)
+    total = 1 / (complex(DEVICE_G, OMEGA * capacitance) + 1 / network.impedance(F0))
+    return (f"No. of Data Rows : 1\nquiescent_ma = {quiescent:.6e}\n"
+            f"No. of Data Rows : 1\nz_real = {total.real:.6e}\nz_imag = {total.imag:.6e}\n")
+
+
+def stand_in_ngspice(tmp_path: Path, monkeypatch, table: str | None = None, printout: str | None = None) -> None:
+    answers = tmp_path / "answers"
+    answers.mkdir(exist_ok=True)
+    (answers / "bias.txt").write_text(bias_table() if table is None else table)
+    (answers / "ac.out").write_text(collector_print() if printout is None else printout)
+    script = answers / "ngspice"
+    script.write_text(f'#!/bin/sh\ncase "$2" in\n  bias.sp) cp {answers}/bias.txt bias.txt ;;\n'
+                      f'  ac.sp) cat {answers}/ac.out ;;\n  *) exit 1 ;;\nesac\n')
+    script.chmod(0o755)
+    monkeypatch.setattr(loadpull, "NGSPICE", (str(script), "-b"))
+
+
+def array_netlist() -> str:
+    units = [f"XQ{number} c b e{number} gnd npn13G2 Nx=2" for number in range(1, 13)]
+    return "\n".join([".subckt hbt_array_24 c b erf edc gnd", *units, ".ends hbt_array_24", ""])
+
+
+def search_bench(tmp_path: Path, config: dict | None = None) -> loadpull.Bench:
+    folder = tmp_path / "netlists"
+    folder.mkdir(exist_ok=True)
+    (folder / "hbt_array_24.spice").write_text(array_netlist())
+    init = tmp_path / "spiceinit"
+    init.write_text("")
+    return loadpull.Bench(config or read_config(), folder, (init,))
+
+
+def search_case(tmp_path: Path, vref: float = 0.0) -> loadpull.Case:
+    return loadpull.Case("main", "hbt_array_24", TYPICAL, 24, vref, 4 + 0j, 35 + 0j, tmp_path / "case")
+
+
+# The table's ends are 1.0 and 9.6 mA. 1.001 mA lies 0.001 of the first interval up, 0.80002 V;
+# 9.599 mA lies 1.599 / 1.6 of the last, 0.8999875 V.
+@pytest.mark.parametrize("target, vref", [(1.001, 0.80002), (0.999, None), (9.599, 0.8999875), (9.601, None),
+                                          (5.2, 0.85)])
+def test_bias_search_inside_and_just_past_the_sweep(tmp_path, monkeypatch, target, vref):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    bench = search_bench(tmp_path)
+    if vref is None:
+        with pytest.raises(BenchError, match=f"main typical: {target:g} mA lies outside 1 to 9.6 mA of the bias sweep"):
+            bench.quiescent_vref(search_case(tmp_path), target)
+    else:
+        assert bench.quiescent_vref(search_case(tmp_path), target) == pytest.approx(vref, abs=1e-9)
+
+
+@pytest.mark.parametrize("milliamps", [[1.0, 2.0, 4.0, 3.9, 8.0, 9.6], [1.0, 2.0, 4.0, 4.0, 8.0, 9.6],
+                                       [9.6, 8.0, 6.4, 4.0, 2.0, 1.0]], ids=["dip", "flat", "falling"])
+def test_bias_sweep_whose_current_does_not_rise_fails(tmp_path, monkeypatch, milliamps):
+    stand_in_ngspice(tmp_path, monkeypatch, table=bias_table(milliamps=milliamps))
+    with pytest.raises(BenchError, match="collector current does not rise with Vref"):
+        search_bench(tmp_path).quiescent_vref(search_case(tmp_path), 5.0)
+
+
+@pytest.mark.parametrize("table, message", [
+    (bias_table(milliamps=[1.0, 2.0, math.nan, 6.4, 8.0, 9.6]), "holds nan or inf"),
+    (bias_table(volts=[0.80, 0.82, math.inf, 0.86, 0.88, 0.90]), "holds nan or inf"),
+    (bias_table()[:-30], "unreadable"),
+    (bias_table().splitlines()[0] + "\n 8.0e-01 1.0e-03 \n", "of shape"),
+    pytest.param(" v-sweep         collector_current\n", "of shape",
+                 marks=pytest.mark.filterwarnings("ignore:loadtxt:UserWarning")),
+])
+def test_bias_sweep_garbled_or_short_fails(tmp_path, monkeypatch, table, message):
+    stand_in_ngspice(tmp_path, monkeypatch, table=table)
+    with pytest.raises(BenchError, match=message):
+        search_bench(tmp_path).quiescent_vref(search_case(tmp_path), 5.0)
+
+
+def test_bias_sweep_that_ngspice_did_not_write_fails(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    (tmp_path / "answers" / "ngspice").write_text("#!/bin/sh\nexit 0\n")
+    with pytest.raises(BenchError, match="bias sweep unreadable"):
+        search_bench(tmp_path).quiescent_vref(search_case(tmp_path), 5.0)
+
+
+# An output capacitance of either sign: a capacitive collector and one that looks inductive at f0.
+@pytest.mark.parametrize("capacitance", [DEVICE_C, -20e-15, 1e-15, -1e-15])
+def test_small_signal_cdev_of_the_stand_in(tmp_path, monkeypatch, capacitance):
+    stand_in_ngspice(tmp_path, monkeypatch, printout=collector_print(capacitance, 9.61))
+    cdev, quiescent = search_bench(tmp_path).output_capacitance(search_case(tmp_path, 0.85))
+    assert cdev == pytest.approx(capacitance, abs=1e-4 * DEVICE_C)
+    assert quiescent == 9.61
+
+
+@pytest.mark.parametrize("printout, message", [
+    ("z_real = 1.0e+01\nz_imag = 1.0e+00\n", "printed quiescent_ma 0 times"),
+    ("quiescent_ma = 9.6\nz_real = 1.0e+01\nz_real = 1.1e+01\nz_imag = 1.0e+00\n", "printed z_real 2 times"),
+    ("quiescent_ma = 9.6\nz_real = nan\nz_imag = 1.0e+00\n", "z_real = nan is no finite number"),
+    ("quiescent_ma = 9.6\nz_real = 1.0e+01\nz_imag = inf\n", "z_imag = inf is no finite number"),
+    ("quiescent_ma = 9.6\nz_real = 1.0e+01\nz_imag = 1.0e+00j\n", "z_imag = 1.0e\\+00j is no number"),
+    ("quiescent_ma = 9.6\nz_real = 0.000000e+00\nz_imag = 0.000000e+00\n", "no impedance at f0"),
+])
+def test_cdev_of_a_garbled_printout_fails(tmp_path, monkeypatch, printout, message):
+    stand_in_ngspice(tmp_path, monkeypatch, printout=printout)
+    with pytest.raises(BenchError, match=message):
+        search_bench(tmp_path).output_capacitance(search_case(tmp_path, 0.85))
+
+
+def stand_in_sweeps(wanted: list[complex]):
+    """Sweeps whose Zin at saturation is the conjugate of wanted[n] in round n; the cases they ran with."""
+    cases = []
+
+    def sweep(case, held=None):
+        number = int(case.folder.name.removeprefix("search_"))
+        cases.append(case)
+        zin = wanted[number].conjugate()
+        return {"input_ohm": [zin.real, zin.imag], "conduction_deg": 180.0, "pout_dbm": 14.0, "pae_pct": 40.0,
+                "quiescent_ma": 9.6, "steps": [{"input_ohm": [3.0, -1.0]}]}
+    return sweep, cases
+
+
+def run_search(tmp_path, monkeypatch, wanted: list[complex], config: dict | None = None) -> tuple[dict, list]:
+    stand_in_ngspice(tmp_path, monkeypatch)
+    bench = search_bench(tmp_path, config)
+    bench.sweep, cases = stand_in_sweeps(wanted)
+    return loadpull.settle_stage(bench, "main", TYPICAL, tmp_path / "search"), cases
+
+
+def test_search_takes_the_bias_and_cdev_into_every_sweep(tmp_path, monkeypatch):
+    # 9.6 mA is the top of the bias table, 0.90 V. The centre's admittance cancels the stand-in's
+    # 70 fF: Y = 1 / 35 - j omega 70 fF.
+    setting, cases = run_search(tmp_path, monkeypatch, [5 - 2j, 5 - 2j])
+    centre = 1 / complex(1 / 35, -OMEGA * DEVICE_C)
+    assert setting["vref"] == pytest.approx(0.90, abs=1e-9)
+    assert setting["cdev_small_f"] == pytest.approx(DEVICE_C, rel=1e-4)
+    assert setting["centre"] == pytest.approx(centre, rel=1e-4) and setting["centre"].imag > 0
+    assert all(case.vref == setting["vref"] and case.load == setting["centre"] for case in cases)
+    assert setting["source"] == 5 - 2j and setting["rounds"] == 2
+    assert [case.source for case in cases] == [4 + 0j, 5 - 2j]
+
+
+# The tolerance is 0.05. The first round moves the source from 4 ohm to 5 - 2j ohm; the second asks
+# for 5 - 2j ohm times 1 + moved, a relative change of moved.
+@pytest.mark.parametrize("moved, rounds", [(0.049, 2), (0.051, 3)])
+def test_source_search_just_inside_and_past_its_tolerance(tmp_path, monkeypatch, moved, rounds):
+    assert read_config()["source_tolerance"] == 0.05
+    first = 5 - 2j
+    setting, cases = run_search(tmp_path, monkeypatch, [first, first * (1 + moved), first * (1 + moved)])
+    assert setting["rounds"] == rounds == len(cases)
+    assert setting["source"] == (first if rounds == 2 else first * (1 + moved))
+
+
+@pytest.mark.parametrize("needed, settles", [(6, True), (7, False)])
+def test_source_search_settles_within_its_rounds(tmp_path, monkeypatch, needed, settles):
+    # Each round moves the source by half until the last needed round, which keeps it.
+    assert read_config()["source_rounds"] == 6
+    wanted = [4 * 1.5 ** (number + 1) + 0j for number in range(needed - 1)] + [4 * 1.5 ** (needed - 1) + 0j] * 2
+    if settles:
+        setting, cases = run_search(tmp_path, monkeypatch, wanted)
+        assert setting["rounds"] == needed and setting["source"] == wanted[needed - 1]
+    else:
+        with pytest.raises(BenchError, match="main typical: source not settled after 6 rounds"):
+            run_search(tmp_path, monkeypatch, wanted)
+
+
+@pytest.mark.parametrize("zin", [complex(math.nan, 1.0), -0.5 + 1j, 0 + 1j])
+def test_source_search_on_a_zin_that_gives_no_source_fails(tmp_path, monkeypatch, zin):
+    with pytest.raises(BenchError, match="in round 1 gives no source"):
+        run_search(tmp_path, monkeypatch, [5 - 2j, zin.conjugate()])
