@@ -331,10 +331,10 @@ def test_npn13g2_lines_that_parse_give_both_units(line):
     assert [(unit.name, unit.emitters) for unit in units] == [("xq1", 2), ("xq2", 2)]
 
 
-def units_bench(tmp_path: Path, netlist: str) -> loadpull.Bench:
+def netlist_bench(tmp_path: Path, cell: str, netlist: str) -> loadpull.Bench:
     folder = tmp_path / "netlists"
     folder.mkdir(exist_ok=True)
-    (folder / "array_case.spice").write_text(netlist)
+    (folder / f"{cell}.spice").write_text(netlist)
     init = tmp_path / "spiceinit"
     init.write_text("")
     return loadpull.Bench(read_config(), folder, (init,))
@@ -346,7 +346,7 @@ def units_case(tmp_path: Path, emitters: int) -> loadpull.Case:
 
 @pytest.mark.parametrize("emitters, passes", [(3, False), (4, True), (5, False)])
 def test_units_hold_the_cases_emitters(tmp_path, emitters, passes):
-    bench = units_bench(tmp_path, (CASES / "route_units.spice").read_text())
+    bench = netlist_bench(tmp_path, "array_case", (CASES / "route_units.spice").read_text())
     if passes:
         assert sum(unit.emitters for unit in bench.prepare(units_case(tmp_path, emitters))) == emitters
     else:
@@ -358,7 +358,7 @@ def test_units_hold_the_cases_emitters(tmp_path, emitters, passes):
 def test_unit_of_another_emitter_count_fails_against_the_case(tmp_path, nx):
     text = (CASES / "route_units.spice").read_text().replace(UNIT_LINE, f"XQ2 c_3 b_4 n6_2 gnd npn13G2 Nx={nx}")
     with pytest.raises(BenchError, match=f"holds {2 + nx} emitters in 2 units, and array_case has 4"):
-        units_bench(tmp_path, text).prepare(units_case(tmp_path, 4))
+        netlist_bench(tmp_path, "array_case", text).prepare(units_case(tmp_path, 4))
 
 
 # CONFIGURATION
@@ -466,8 +466,8 @@ def test_gain_chain_of_no_finite_figures_fails(tmp_path, key, value, message):
         read_config(setting_copy(tmp_path, key, value, "gain_chain"))
 
 
-def test_gain_chain_block_may_be_a_loss():
-    assert read_config()["gain_chain"]["combiner_db"] < 0
+def test_gain_chain_block_may_be_a_loss(tmp_path):
+    assert read_config(setting_copy(tmp_path, "driver_db", "-0.5", "gain_chain"))["gain_chain"]["driver_db"] == -0.5
 
 
 @pytest.mark.parametrize("stage", loadpull.STAGES)
@@ -860,13 +860,8 @@ def array_netlist() -> str:
     return "\n".join([".subckt hbt_array_24 c b erf edc gnd", *units, ".ends hbt_array_24", ""])
 
 
-def search_bench(tmp_path: Path, config: dict | None = None) -> loadpull.Bench:
-    folder = tmp_path / "netlists"
-    folder.mkdir(exist_ok=True)
-    (folder / "hbt_array_24.spice").write_text(array_netlist())
-    init = tmp_path / "spiceinit"
-    init.write_text("")
-    return loadpull.Bench(config or read_config(), folder, (init,))
+def search_bench(tmp_path: Path) -> loadpull.Bench:
+    return netlist_bench(tmp_path, "hbt_array_24", array_netlist())
 
 
 def search_case(tmp_path: Path, vref: float = 0.0) -> loadpull.Case:
@@ -952,9 +947,9 @@ def stand_in_sweeps(wanted: list[complex]):
     return sweep, cases
 
 
-def run_search(tmp_path, monkeypatch, wanted: list[complex], config: dict | None = None) -> tuple[dict, list]:
+def run_search(tmp_path, monkeypatch, wanted: list[complex]) -> tuple[dict, list]:
     stand_in_ngspice(tmp_path, monkeypatch)
-    bench = search_bench(tmp_path, config)
+    bench = search_bench(tmp_path)
     bench.sweep, cases = stand_in_sweeps(wanted)
     return loadpull.settle_stage(bench, "main", TYPICAL, tmp_path / "search"), cases
 
