@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -143,7 +144,10 @@ def load_currents(path) -> dict:
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: key terminal.{name} is not a table")
         _check(path, entry, CURRENT_KEYS, f"terminal.{name}.")
-        if min(entry["dc_ma"], entry["rms_ma"], entry["peak_ma"]) < 0:
+        values = (entry["dc_ma"], entry["rms_ma"], entry["peak_ma"])
+        if not all(math.isfinite(value) for value in values):
+            raise DesignError(f"{path}: key terminal.{name} has a current that is no finite number")
+        if min(values) < 0:
             raise DesignError(f"{path}: key terminal.{name} has a negative current")
         if not entry["pins"] or not all(isinstance(pin, str) and pin.count(".") == 1 for pin in entry["pins"]):
             raise DesignError(f"{path}: key terminal.{name}.pins must list DEVICE.PIN names")
