@@ -103,18 +103,25 @@ def check(gds_path, design_path, cell: str | None = None, ground: str = "gnd") -
     except RouteError as error:
         report.errors.append(str(error))
         return report
-    report.units = _units(routes, ground)
+
+    # The ground label must mark one net, as a port label does for the route extractor, since
+    # bypasses to gnd stubs that do not connect would otherwise each count as grounded.
+    grounds = [net for net in routes.nets if ground in net.labels]
+    if not grounds:
+        report.errors.append(f"no net labelled {ground}")
+    elif len(grounds) > 1:
+        report.errors.append(f"label {ground} marks {len(grounds)} nets that do not connect")
+    report.units = _units(routes, grounds, ground)
     return report
 
 
-def _units(routes, ground: str) -> list[Unit]:
+def _units(routes, grounds: list, ground: str) -> list[Unit]:
     traced = routes.traced
     dbu = traced.dbu
     net_of, node_of = {}, {}
     for net in routes.nets:
         for number, node in net.pins:
             net_of[number], node_of[number] = net, node
-    grounds = [net for net in routes.nets if ground in net.labels]
     number_of = {id(pin): number for number, pin in enumerate(traced.pins)}
 
     def um(point) -> tuple[float, float]:

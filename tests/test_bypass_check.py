@@ -85,6 +85,16 @@ def bypass_at(top, x: float, y: float, ground: str) -> None:
     label(top, "TopMetal1", ground, x, y - 8.0)
 
 
+def join_grounds(top, bypasses, rail: float) -> None:
+    """TopMetal1 from the ground stub of each bypass at (x, y) to a rail at y = rail below them all. Each
+    stub turns right under its own MIM and drops 6 um to the right of it, clear of the others."""
+    for x, y in bypasses:
+        draw(top, "TopMetal1", x - 1.0, y - 8.0, x + 8.0, y - 6.0)
+        draw(top, "TopMetal1", x + 6.0, rail, x + 8.0, y - 6.0)
+    left, right = min(x for x, _ in bypasses), max(x for x, _ in bypasses)
+    draw(top, "TopMetal1", left + 6.0, rail, right + 8.0, rail + 2.0)
+
+
 def write(top, tmp_path) -> Path:
     path = tmp_path / "bypass_case.gds"
     top.layout().write(str(path))
@@ -119,7 +129,9 @@ def test_straight_bar_at_its_limit(top, tmp_path, scale, passed, capsys):
 def test_worst_of_two_in_either_order(top, tmp_path, order):
     for place, bar in enumerate(order):
         unit(top, 15.0 * place, bar)
+    join_grounds(top, [(15.0 * place, -1.14 - bar) for place, bar in enumerate(order)], -45.0)
     report = bypass_check.check(write(top, tmp_path), limit(tmp_path, 100.0))
+    assert not report.errors
     assert [found.inductance for found in report.units] == pytest.approx([hand(bar) for bar in order], rel=1e-3)
     assert report.worst.position == (15.0 * order.index(30.0), 0.0)
     assert report.passed
@@ -133,7 +145,9 @@ def test_nearest_of_two_bypasses_counts(top, tmp_path, order):
     unit(top, 0.0, 30.0, bypass=False)
     for bar in order:
         bypass_at(top, 0.0, -1.14 - bar, "gnd")
+    join_grounds(top, [(0.0, -1.14 - bar) for bar in order], -45.0)
     report = bypass_check.check(write(top, tmp_path), limit(tmp_path, 100.0))
+    assert not report.errors
     [found] = report.units
     assert found.inductance == pytest.approx(hand(15.0), rel=1e-3)
     assert found.bypass == pytest.approx((-5.0, -21.14))
@@ -143,9 +157,47 @@ def test_nearest_of_two_bypasses_counts(top, tmp_path, order):
 
 def test_missing_bypass_fails(top, tmp_path):
     unit(top, 0.0, 20.0, bypass=False)
+    draw(top, "TopMetal1", 10.0, 0.0, 20.0, 2.0)
+    label(top, "TopMetal1", "gnd", 10.0, 1.0)
     report = bypass_check.check(write(top, tmp_path), limit(tmp_path, 100.0))
+    assert not report.errors
     assert report.lines()[0] == "bypass: npn13G2 at (0, 0): no bypass"
     assert not report.passed
+
+
+@pytest.mark.parametrize("joined", [True, False])
+def test_bypasses_to_ground_stubs_that_do_not_connect_fail(top, tmp_path, joined, capsys):
+    unit(top, 0.0, 20.0)
+    unit(top, 15.0, 20.0)
+    if joined:
+        join_grounds(top, [(0.0, -21.14), (15.0, -21.14)], -35.0)
+    path = write(top, tmp_path)
+    report = bypass_check.check(path, limit(tmp_path, 100.0))
+    assert [found.inductance for found in report.units] == pytest.approx([hand(20.0)] * 2, rel=1e-3)
+    assert report.errors == ([] if joined else ["label gnd marks 2 nets that do not connect"])
+    assert report.passed is joined
+
+    assert bypass_check.main([str(path), str(limit(tmp_path, 100.0))]) == (0 if joined else 1)
+    lines = capsys.readouterr().out.splitlines()
+    if joined:
+        assert lines[-1] == "bypass: bypass_case PASS"
+    else:
+        assert "bypass: label gnd marks 2 nets that do not connect" in lines
+        assert lines[-1] == "bypass: bypass_case FAIL (1 error)"
+
+
+@pytest.mark.parametrize("ground, passed", [("agnd", True), ("gnd", False)])
+def test_ground_named_on_the_command_line(top, tmp_path, ground, passed, capsys):
+    unit(top, 0.0, 20.0, ground="agnd")
+    path = write(top, tmp_path)
+    report = bypass_check.check(path, limit(tmp_path, 100.0), ground=ground)
+    assert report.errors == ([] if passed else ["no net labelled gnd"])
+    assert report.passed is passed
+
+    assert bypass_check.main([str(path), str(limit(tmp_path, 100.0)), "--ground", ground]) == (0 if passed else 1)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == ("bypass: bypass_case PASS" if passed else "bypass: bypass_case FAIL (1 npn13G2 without a "
+                         "bypass to ground, 1 error)")
 
 
 def test_bypass_not_returning_to_ground_fails(top, tmp_path):
