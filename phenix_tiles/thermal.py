@@ -11,7 +11,7 @@ from . import kit, tech
 DEVICE = "npn13G2"
 MODEL = "npn13G2_NX_vbic"
 MODEL_CARD = ("libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib")
-UNIT_PREFIX = "XQ"  # the schematic's name of the n-th unit
+UNIT_PREFIX = "XQ"  # the route netlist's name of the n-th unit
 
 # SILICON
 # k = 148 W/m/K x (300 K / T)^1.3, a power law through the bulk measurements of Glassbrenner
@@ -151,7 +151,8 @@ def _basic_name(cell: db.Cell) -> str:
 
 
 def unit_centres(gds: Path, cell: str | None = None) -> list[Unit]:
-    """The npn13G2 instances of an array, named in the generator's order: rows from the bottom, left to right."""
+    """The npn13G2 instances of an array, named as the route netlist names them: by origin, rows from the top
+    and left to right along each."""
     gds = Path(gds)
     if not gds.is_file():
         raise ThermalError(f"no layout {gds.name}")
@@ -181,11 +182,14 @@ def unit_centres(gds: Path, cell: str | None = None) -> list[Unit]:
             raise ThermalError(f"{gds.name}: {device.name} has no emitter window")
         for trans in instance.cell_inst.each_cplx_trans():
             centre = trans * window.center()
-            centres.append((round(centre.y * layout.dbu, 4), round(centre.x * layout.dbu, 4)))
+            centres.append(((-trans.disp.y, trans.disp.x), round(centre.x * layout.dbu, 4),
+                            round(centre.y * layout.dbu, 4)))
     if not centres:
         raise ThermalError(f"{gds.name} holds no {DEVICE}")
-    centres.sort()
-    return [Unit(f"{UNIT_PREFIX}{index + 1}", x, y) for index, (y, x) in enumerate(centres)]
+    # Number by origin with the top row first, as the route extractor numbers its netlist's units,
+    # whose names the load-pull results carry.
+    centres.sort(key=lambda item: item[0])
+    return [Unit(f"{UNIT_PREFIX}{index + 1}", x, y) for index, (_, x, y) in enumerate(centres)]
 
 
 # LOOP GAIN

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from helpers import ROOT, build_cells
-from phenix_tiles import thermal
+from phenix_tiles import kit, route, thermal
 
 CASES = ROOT / "tests" / "cases"
 CARD = CASES / "self_heating_card.lib"
@@ -98,17 +98,47 @@ def array_24(tmp_path_factory):
 def test_unit_centres_of_hbt_array_24(array_24):
     layout = db.Layout()
     layout.read(str(array_24))
-    origins = sorted((round(instance.dcplx_trans.disp.y, 4), round(instance.dcplx_trans.disp.x, 4))
+    origins = sorted((-round(instance.dcplx_trans.disp.y, 4), round(instance.dcplx_trans.disp.x, 4))
                      for instance in layout.top_cell().each_inst()
                      if layout.cell(instance.cell_index).basic_name() == "npn13G2")
     units = thermal.unit_centres(array_24)
 
-    # the middle of two emitter windows 1.85 um apart, named along the rows from the bottom
+    # the middle of two emitter windows 1.85 um apart, named along the rows from the top
     assert [unit.name for unit in units] == [f"XQ{n}" for n in range(1, 13)]
-    assert [(unit.y, unit.x) for unit in units] == [pytest.approx((y, x + 0.925)) for y, x in origins]
+    assert [(unit.y, unit.x) for unit in units] == [pytest.approx((-y, x + 0.925)) for y, x in origins]
     assert len({unit.y for unit in units}) == 2
-    assert units[0].y == units[5].y < units[6].y
+    assert units[0].y == units[5].y > units[6].y
     assert units[0].x < units[1].x
+
+
+def test_route_netlist_names_the_same_units(array_24):
+    extraction = route.extract(array_24, array_24.parent.parent / "schematic" / "hbt_array_24.spice")
+    placed = [(nodes, origin) for model, nodes, _, origin in extraction.devices if model == "npn13G2"]
+    lines = [line.split() for line in route.netlist(extraction).splitlines() if line.startswith("XQ")]
+    assert [words[0] for words in lines] == [f"XQ{n}" for n in range(1, 13)]
+    assert [words[1:5] for words in lines] == [nodes for nodes, _ in placed]
+
+    # XQn of the netlist has its origin half the 1.85 um emitter pitch left of XQn's centre here
+    dbu = extraction.routes.traced.dbu
+    units = thermal.unit_centres(array_24)
+    assert [(unit.x, unit.y) for unit in units] == [pytest.approx((x * dbu + 0.925, y * dbu)) for _, (x, y) in placed]
+    assert len({origin for _, origin in placed}) == 12
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)], ids=["top_first", "bottom_first"])
+def test_units_named_from_the_top_row_in_any_placing_order(tmp_path, order):
+    # an upper unit mirrored about its row as the arrays place it, and two lower units
+    layout = kit.new_layout()
+    top = layout.create_cell("hbt_array_3")
+    transistor = kit.device(layout, "npn13G2", Nx=2)
+    places = [db.DTrans(db.DTrans.M0, db.DVector(30.0, 12.3)), db.DTrans(db.DVector(0.0, -12.3)),
+              db.DTrans(db.DVector(30.0, -12.3))]
+    for index in order:
+        top.insert(db.DCellInstArray(transistor.cell_index(), places[index]))
+    layout.write(str(tmp_path / "hbt_array_3.gds"))
+    units = thermal.unit_centres(tmp_path / "hbt_array_3.gds")
+    assert units == [thermal.Unit("XQ1", 30.925, 12.3), thermal.Unit("XQ2", 0.925, -12.3),
+                     thermal.Unit("XQ3", 30.925, -12.3)]
 
 
 def test_missing_layout_fails(tmp_path):
