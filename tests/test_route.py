@@ -108,11 +108,26 @@ def test_via_branch_has_no_ladder_and_no_coefficient(top, tmp_path):
     assert branch.rule == "negligible" and branch.skin is None
 
 
+def bar_piece(ac: tuple[float, float]) -> route.Piece:
+    """Metal2 10 um long and 1 um wide at 1 ohm DC, with the given resistance at the carrier and twice it."""
+    return route.Piece("Metal2", np.zeros(3), np.array([10e-6, 0, 0]), 1e-6, 0.49e-6, 1.0, 3500e-6, ac, 0,
+                       (0, 0, 10e-6, 1e-6))
+
+
+@pytest.mark.parametrize("rise, rule", [(0.0099, "negligible"), (0.0101, "ladder")])
+def test_ladder_starts_at_a_rise_of_one_percent(rise, rule):
+    # The rise at twice the carrier is 2.5 times the one at the carrier, which the ladder follows.
+    branch = route.Branch("1", "n", "a", "b", [bar_piece((1 + rise, 1 + 2.5 * rise))])
+    route.branch_values(branch)
+    assert branch.rule == rule
+    assert (branch.skin is None) == (rule == "negligible")
+    assert branch.series_resistance == 1.0
+    assert branch.impedance(28e9).real == pytest.approx(1 + rise if branch.skin else 1.0, rel=1e-9)
+
+
 def test_rise_the_ladder_cannot_follow_takes_the_carrier_resistance():
     # A rise four times as large at twice the carrier is more than one pole gives.
-    piece = route.Piece("Metal2", np.zeros(3), np.array([10e-6, 0, 0]), 1e-6, 0.49e-6, 1.0, 3500e-6, (1.1, 1.4), 0,
-                        (0, 0, 10e-6, 1e-6))
-    branch = route.Branch("1", "n", "a", "b", [piece])
+    branch = route.Branch("1", "n", "a", "b", [bar_piece((1.1, 1.4))])
     route.branch_values(branch)
     assert branch.rule == "unfitted"
     assert branch.series_resistance == pytest.approx(1.1)
@@ -121,18 +136,24 @@ def test_rise_the_ladder_cannot_follow_takes_the_carrier_resistance():
 
 # LARGEST BRANCHES
 
-@pytest.mark.parametrize("order", [(40.0, 80.0), (80.0, 40.0)])
-def test_largest_branch_in_either_order(top, tmp_path, order):
-    for row, length in enumerate(order):
+@pytest.mark.parametrize("long_first", [True, False])
+def test_largest_l_and_largest_r_in_either_order(top, tmp_path, long_first):
+    # TopMetal1 bars, 2 um thick:
+    #   80 x 4 um: L = 2e-7 x 80e-6 x (ln(160 / 6) + 0.5 + 6 / 240) = 60.93 pH, R = 0.018 x 80 / 4 = 0.36 ohm
+    #   60 x 2 um: L = 2e-7 x 60e-6 x (ln(120 / 4) + 0.5 + 4 / 180) = 47.08 pH, R = 0.018 x 60 / 2 = 0.54 ohm
+    bars = [("long", 80.0, 4.0), ("narrow", 60.0, 2.0)]
+    for row, (name, length, width) in enumerate(bars if long_first else bars[::-1]):
         y = 20.0 * row
-        draw(top, "TopMetal1", 0.0, y - 2.0, length, y + 2.0)
-        label(top, "TopMetal1", f"a{row}", 0.0, y)
-        label(top, "TopMetal1", f"b{row}", length, y)
-    largest_l, largest_r = route.largest(routes_of(top, tmp_path).branches)
-    longer = f"a{order.index(80.0)}"
-    assert longer in (largest_l.start, largest_l.end)
-    assert largest_l is largest_r
-    assert largest_r.resistance == pytest.approx(0.018 * 80.0 / 4)
+        draw(top, "TopMetal1", 0.0, y - width / 2, length, y + width / 2)
+        label(top, "TopMetal1", f"{name}_a", 0.0, y)
+        label(top, "TopMetal1", f"{name}_b", length, y)
+    branches = routes_of(top, tmp_path).branches
+    for listed in (branches, branches[::-1]):
+        largest_l, largest_r = route.largest(listed)
+        assert largest_l.net == "long_a, long_b"
+        assert (largest_l.inductance, largest_l.resistance) == pytest.approx((60.93e-12, 0.36), rel=1e-3)
+        assert largest_r.net == "narrow_a, narrow_b"
+        assert (largest_r.inductance, largest_r.resistance) == pytest.approx((47.08e-12, 0.54), rel=1e-3)
 
 
 # MUTUAL RULE
@@ -187,6 +208,33 @@ def test_matrix_not_positive_definite_fails():
         route.check_positive_definite(np.array([[1.0, 2.0], [2.0, 1.0]]) * 1e-12, ["1", "2"])
     assert route.check_positive_definite(np.array([[2.0, 1.0], [1.0, 2.0]]) * 1e-12, ["1", "2"]) == \
         pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("mutual, least", [(1.0 - 1e-6, 1e-6), (1.0 + 1e-6, -1e-6)])
+def test_positive_definite_limit_at_zero(mutual, least):
+    # 1 pH on the diagonal and the mutual term beside it: the least eigenvalue is 1 pH less the mutual term.
+    matrix = np.array([[1.0, mutual], [mutual, 1.0]]) * 1e-12
+    if least > 0:
+        assert route.check_positive_definite(matrix, ["1", "2"]) == pytest.approx(least * 1e-12, rel=1e-6)
+    else:
+        with pytest.raises(route.RouteError, match=r"least eigenvalue -1e-06 pH, mostly on branches"):
+            route.check_positive_definite(matrix, ["1", "2"])
+
+
+def test_singular_matrix_fails_and_names_its_branch():
+    with pytest.raises(route.RouteError, match=r"least eigenvalue 0 pH, mostly on branches 2, "):
+        route.check_positive_definite(np.diag([1.0, 0.0, 2.0]) * 1e-12, ["1", "2", "3"])
+
+
+@pytest.mark.parametrize("matrix, message", [
+    (np.array([[1.0, np.nan], [np.nan, 1.0]]) * 1e-12, "not a finite square matrix"),
+    (np.array([[1.0, np.inf], [np.inf, 1.0]]) * 1e-12, "not a finite square matrix"),
+    (np.ones((2, 3)) * 1e-12, "not a finite square matrix"),
+    (np.array([[1.0, 0.5], [0.4, 1.0]]) * 1e-12, "not symmetric"),
+])
+def test_garbled_matrix_fails(matrix, message):
+    with pytest.raises(route.RouteError, match=message):
+        route.check_positive_definite(matrix, ["1", "2"])
 
 
 # NETLIST OF A DRAWN CELL
