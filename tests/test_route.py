@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -151,9 +152,69 @@ def test_largest_l_and_largest_r_in_either_order(top, tmp_path, long_first):
     for listed in (branches, branches[::-1]):
         largest_l, largest_r = route.largest(listed)
         assert largest_l.net == "long_a, long_b"
-        assert (largest_l.inductance, largest_l.resistance) == pytest.approx((60.93e-12, 0.36), rel=1e-3)
+        assert (largest_l.inductance * 1e12, largest_l.resistance) == pytest.approx((60.93, 0.36), rel=1e-3)
         assert largest_r.net == "narrow_a, narrow_b"
-        assert (largest_r.inductance, largest_r.resistance) == pytest.approx((47.08e-12, 0.54), rel=1e-3)
+        assert (largest_r.inductance * 1e12, largest_r.resistance) == pytest.approx((47.08, 0.54), rel=1e-3)
+
+
+# CLOSE PARALLEL PIECES
+
+def grover_mutual(length: float, distance: float) -> float:
+    """Grover's mutual inductance of two parallel filaments of equal length side by side."""
+    ratio = length / distance
+    return MU0_OVER_2PI * length * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2)
+                                    + 1 / ratio)
+
+
+def mean_distance(width: float, thickness: float, apart: float) -> float:
+    """Geometric mean distance of two equal rectangular sections side by side, by Gauss-Legendre quadrature."""
+    points, weights = np.polynomial.legendre.leggauss(24)
+    x, z = points * width / 2, points * thickness / 2
+    x1, z1, x2, z2 = np.meshgrid(x, z, x + apart, z, indexing="ij")
+    weight = np.einsum("i,j,k,l->ijkl", weights, weights, weights, weights) / 16
+    return math.exp(float(np.sum(weight * np.log(np.hypot(x2 - x1, z2 - z1)))))
+
+
+def parallel_pair(top, tmp_path, width: float, apart: float, length: float) -> tuple[float, float]:
+    """Mutual term in pH the extractor gives two TopMetal1 bars this far apart centre to centre, and the one
+    of their centrelines, both with the bars' currents in one direction."""
+    for row, y in enumerate((0.0, apart)):
+        draw(top, "TopMetal1", 0.0, y - width / 2, length, y + width / 2)
+        label(top, "TopMetal1", f"a{row}", 0.0, y)
+        label(top, "TopMetal1", f"b{row}", length, y)
+    branches = routes_of(top, tmp_path).branches
+    first, second = (branch.pieces[0] for branch in branches)
+    sense = np.sign(np.dot(first.end - first.start, second.end - second.start))
+    centreline = filament_mutual(first.start, first.end, second.start, second.end)[0]
+    return sense * route.inductance_matrix(branches)[0, 1] * 1e12, sense * centreline * 1e12
+
+
+def test_wide_bars_against_grover_with_the_geometric_mean_distance(top, tmp_path):
+    # TopMetal1 bars 10 um wide, 2 um thick and 100 um long, 2 um apart edge to edge, so 12 um
+    # between centrelines, within the filament grid's 3 x 10 um. The sections' geometric mean
+    # distance is 11.243 um, and Grover's formula at that distance gives
+    #   M = 2e-7 x 100e-6 x (ln(8.894 + 8.950) - 1.0063 + 0.1124) = 39.76 pH
+    # One filament on each centreline gives 38.60 pH, 2.9 % low.
+    grid, centreline = parallel_pair(top, tmp_path, 10.0, 12.0, 100.0)
+    distance = mean_distance(10e-6, 2e-6, 12e-6)
+    assert distance == pytest.approx(11.243e-6, rel=1e-4)
+    assert grover_mutual(100e-6, distance) * 1e12 == pytest.approx(39.76, rel=1e-3)
+    assert grid == pytest.approx(grover_mutual(100e-6, distance) * 1e12, rel=0.01)
+    assert centreline == pytest.approx(38.60, rel=1e-3)
+
+
+@pytest.mark.parametrize("apart, inside", [(11.96, True), (12.04, False)])
+def test_filament_grid_ends_at_three_section_sizes(top, tmp_path, apart, inside):
+    # TopMetal1 bars 4 um wide and 100 um long, just either side of 3 x 4 um between centrelines.
+    # The grid follows Grover's formula at the geometric mean distance, which lies 0.3 % above
+    # the centrelines' value here, and past the limit the centrelines alone are taken.
+    grid, centreline = parallel_pair(top, tmp_path, 4.0, apart, 100.0)
+    if inside:
+        distance = mean_distance(4e-6, 2e-6, apart * 1e-6)
+        assert grid == pytest.approx(grover_mutual(100e-6, distance) * 1e12, rel=1e-3)
+        assert grid > centreline * 1.003
+    else:
+        assert grid == pytest.approx(centreline, rel=1e-12)
 
 
 # MUTUAL RULE
@@ -215,7 +276,7 @@ def test_positive_definite_limit_at_zero(mutual, least):
     # 1 pH on the diagonal and the mutual term beside it: the least eigenvalue is 1 pH less the mutual term.
     matrix = np.array([[1.0, mutual], [mutual, 1.0]]) * 1e-12
     if least > 0:
-        assert route.check_positive_definite(matrix, ["1", "2"]) == pytest.approx(least * 1e-12, rel=1e-6)
+        assert route.check_positive_definite(matrix, ["1", "2"]) * 1e12 == pytest.approx(least, rel=1e-6, abs=0)
     else:
         with pytest.raises(route.RouteError, match=r"least eigenvalue -1e-06 pH, mostly on branches"):
             route.check_positive_definite(matrix, ["1", "2"])
@@ -263,20 +324,28 @@ def test_drawn_cell_netlist_against_a_hand_value(top, tmp_path, capsys):
 
 
 def test_mutual_sign_follows_the_branch_directions(top, tmp_path):
-    # The upper stubs of two rppd 3 um apart run side by side, 1 um wide and 1 um apart.
+    # The upper stubs of two rppd 3.5 um apart run side by side, 1 um wide and 2.5 um apart edge to
+    # edge, so their centrelines lie 3.5 um apart, past the filament grid's 3 x 1 um. Each runs
+    # 4.72 um, and Grover's formula for two filaments gives
+    #   M = 2e-7 x 4.72e-6 x (ln(1.3486 + 1.6789) - 1.2449 + 0.7415) = 0.5705 pH
+    # The netlist writes it as K times the root of the two series L.
     resistor(top, 0.0, "p1", "n1")
-    resistor(top, 3.0, "p2", "n2")
+    resistor(top, 3.5, "p2", "n2")
     extraction = extract(top, tmp_path, "route_pair")
     netlist = route.netlist(extraction)
     couplings = {tuple(line.split()[1:3]): float(line.split()[3]) for line in netlist.splitlines()
                  if line.startswith("K")}
+    inductances = {line.split()[0]: float(line.split()[3]) for line in netlist.splitlines()
+                   if re.match(r"^L\d+ ", line)}
     upper = [branch for branch in extraction.branches if {"p1", "p2"} & {branch.start, branch.end}]
     assert len(upper) == 2
     first, second = upper
     value = couplings[(f"L{first.name}", f"L{second.name}")]
     directions = [-1.0 if branch.start.startswith("p") else 1.0 for branch in upper]  # label above the pin
     assert np.sign(value) == directions[0] * directions[1]
-    assert 0.05 < abs(value) < 1
+    mutual = abs(value) * math.sqrt(inductances[f"L{first.name}"] * inductances[f"L{second.name}"]) * 1e12
+    assert mutual == pytest.approx(0.5705, rel=1e-3)
+    assert mutual == pytest.approx(grover_mutual(4.72e-6, 3.5e-6) * 1e12, rel=1e-5)
 
 
 def test_every_mutual_term_on_request(top, tmp_path):
