@@ -69,11 +69,11 @@ def test_straight_bar_against_the_bar_formula(top, tmp_path):
     #   ln(200 / 6) = 3.50656, (w + t) / (3 l) = 0.02
     #   L = 2e-7 x 100e-6 x (3.50656 + 0.5 + 0.02) = 80.53 pH
     # DC resistance at 18 mohm a square: 0.018 x 100 / 4 = 0.450 ohm, 3700 ppm/K.
-    assert branch.inductance == pytest.approx(80.53e-12, rel=1e-4)
+    assert branch.inductance * 1e12 == pytest.approx(80.53, rel=1e-4)
     assert branch.resistance == pytest.approx(0.450, rel=1e-9)
     assert branch.tc == pytest.approx(3700e-6)
     assert branch.rule == "ladder"
-    assert branch.series_inductance + branch.skin[1] == pytest.approx(branch.inductance)
+    assert branch.series_inductance + branch.skin[1] == pytest.approx(branch.inductance, rel=1e-9, abs=0)
 
 
 def test_bend_is_two_bars_without_a_mutual_term(top, tmp_path):
@@ -90,7 +90,7 @@ def test_bend_is_two_bars_without_a_mutual_term(top, tmp_path):
     #   48 um: 2e-7 x 48e-6 x (ln(96 / 6) + 0.5 + 6 / 144) = 2e-7 x 48e-6 x 3.31425 = 31.817 pH
     first, second = branch.pieces
     assert filament_mutual(first.start, first.end, second.start, second.end)[0] == 0.0
-    assert branch.inductance == pytest.approx(33.534e-12 + 31.817e-12, rel=1e-4)
+    assert branch.inductance * 1e12 == pytest.approx(33.534 + 31.817, rel=1e-4)
     assert branch.resistance == pytest.approx(0.018 * 98 / 4)
 
 
@@ -267,8 +267,8 @@ def test_rule_needs_overlap_along_the_axis(top, tmp_path):
 def test_matrix_not_positive_definite_fails():
     with pytest.raises(route.RouteError, match="not positive definite: least eigenvalue -1 pH, mostly on branches"):
         route.check_positive_definite(np.array([[1.0, 2.0], [2.0, 1.0]]) * 1e-12, ["1", "2"])
-    assert route.check_positive_definite(np.array([[2.0, 1.0], [1.0, 2.0]]) * 1e-12, ["1", "2"]) == \
-        pytest.approx(1e-12)
+    assert route.check_positive_definite(np.array([[2.0, 1.0], [1.0, 2.0]]) * 1e-12, ["1", "2"]) * 1e12 == \
+        pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("mutual, least", [(1.0 - 1e-6, 1e-6), (1.0 + 1e-6, -1e-6)])
@@ -319,7 +319,7 @@ def test_drawn_cell_netlist_against_a_hand_value(top, tmp_path, capsys):
         assert float(resistance[3]) == pytest.approx(0.5192, rel=1e-5)
         assert resistance[4] == "tc1=0.0034"
         inductance = float(lines[f"L{branch}"][3]) + float(lines.get(f"LS{branch}", [0, 0, 0, 0])[3])
-        assert inductance == pytest.approx(2.355e-12, rel=1e-3)
+        assert inductance * 1e12 == pytest.approx(2.355, rel=1e-3)
     assert "route_case 2 branches" in capsys.readouterr().out
 
 
@@ -499,7 +499,7 @@ def test_real_cell_netlist_runs_in_ngspice(tmp_path):
     lines = {line.split()[0]: line.split() for line in netlist.splitlines()}
     written_l = float(lines[f"L{branch.name}"][3]) + float(lines.get(f"LS{branch.name}", [0, 0, 0, 0])[3])
     assert float(lines[f"R{branch.name}"][3]) == pytest.approx(hand_r, rel=1e-5)
-    assert written_l == pytest.approx(hand_l, rel=1e-5)
+    assert written_l == pytest.approx(hand_l, rel=1e-5, abs=0)
 
     # The report's impedance from erf to its device pins, against ngspice on the erf net's own
     # lines of the netlist with those pins grounded.
