@@ -448,12 +448,19 @@ def run_ngspice(folder: Path, deck: str) -> str:
     return text
 
 
-def test_real_cell_netlist_runs_in_ngspice(tmp_path):
+@pytest.fixture(scope="module")
+def small_array(tmp_path_factory) -> tuple[Path, Path, Path]:
+    """hbt_array_4's GDS and schematic, and the folder its route netlist and report are written to."""
     from helpers import build_cells
-    built = build_cells(tmp_path / "build", CASES / "hbt_array_4.toml")
+    folder = tmp_path_factory.mktemp("array")
+    built = build_cells(folder / "build", CASES / "hbt_array_4.toml")
     gds, schematic = built / "gds" / "hbt_array_4.gds", built / "schematic" / "hbt_array_4.spice"
-    out = tmp_path / "route"
-    assert route.main([str(gds), str(schematic), "--out", str(out)]) == 0
+    assert route.main([str(gds), str(schematic), "--out", str(folder / "route")]) == 0
+    return gds, schematic, folder / "route"
+
+
+def test_real_cell_netlist_runs_in_ngspice(small_array, tmp_path):
+    gds, schematic, out = small_array
     netlist = (out / "hbt_array_4.spice").read_text()
     ports = re.search(r"^\.subckt hbt_array_4 (.*)$", schematic.read_text(), re.MULTILINE).group(1).split()
     assert re.search(r"^\.subckt hbt_array_4 (.*)$", netlist, re.MULTILINE).group(1).split() == ports
@@ -518,3 +525,70 @@ def test_real_cell_netlist_runs_in_ngspice(tmp_path):
                         float(re.search(r"^imag\(z\) = (\S+)", text, re.MULTILINE).group(1)))
     solved = route.port_impedance(extraction, erf, extraction.matrix)
     assert abs(simulated - solved) < 1e-4 * abs(solved)
+
+
+FEED = re.compile(r"^emitter feed series resistance at 28 GHz: (\S+) ohm \(erf to (\d+) feed MIMs (\S+), emitter nets "
+                  r"in parallel (\S+)\), (\S+) to (\S+) % of the 3 to 4 ohm CB input$", re.MULTILINE)
+
+
+def test_emitter_feed_resistance_against_ngspice(small_array, tmp_path):
+    # The report ties the feed MIMs' top plates together at the end of the erf net and puts the
+    # emitter nets behind them in parallel, each from its MIM's bottom plate to its npn13G2 emitter.
+    # The deck builds the same path from the netlist's own lines, with the MIMs shorted and every
+    # emitter grounded, and drives the whole feed, the erf net alone and the emitter nets alone.
+    # The report takes each net on its own, so the deck keeps only the mutual terms within one net.
+    _, _, out = small_array
+    netlist = (out / "hbt_array_4.spice").read_text().splitlines()
+
+    # route lines by net
+    sections, current = {}, None
+    for line in netlist:
+        if line.startswith("* net "):
+            current = sections.setdefault(line[len("* net "):], [])
+        elif line.startswith(("*", ".")):
+            current = None
+        elif current is not None:
+            current.append(line)
+    net_of = {re.match(r"^[A-Z]+(\d+) ", line).group(1): name for name, lines in sections.items() for line in lines}
+    nodes = {name: {node for line in lines for node in line.split()[1:3]} for name, lines in sections.items()}
+
+    # feed MIMs and emitters
+    feeds = [line.split()[1:3] for line in netlist if line.startswith("XC") and line.split()[1] in nodes["erf"]]
+    emitter_nets = [name for name in sections if any(bottom in nodes[name] for _, bottom in feeds)]
+    emitters = [line.split()[3] for line in netlist if line.startswith("XQ")]
+    assert len(feeds) == len(emitter_nets) == len(emitters) == 4
+    assert all(any(node in nodes[name] for name in emitter_nets) for node in emitters)
+
+    path = ["erf"] + emitter_nets
+    lines = [line for name in path for line in sections[name]]
+    for line in netlist:
+        if line.startswith("K"):
+            first, second = (net_of[word[1:]] for word in line.split()[1:3])
+            if first == second and first in path:
+                lines.append(line)
+    ties = ([f"Vtop{number} {top} top 0" for number, (top, _) in enumerate(feeds)]
+            + [f"Vbottom{number} {bottom} bottom 0" for number, (_, bottom) in enumerate(feeds)]
+            + [f"Vemitter{number} {node} 0 0" for number, node in enumerate(emitters)])
+    deck = "\n".join(["emitter feed of hbt_array_4", ".subckt feed erf top bottom", *lines, *ties, ".ends feed"]) + (
+        "\n* the whole feed, the erf net alone and the emitter nets alone\n"
+        "Xtotal total joined joined feed\nItotal 0 total dc 0 ac 1\n"
+        "Xtrunk trunk 0 trunk_bottom feed\nItrunk 0 trunk dc 0 ac 1\n"
+        "Xemitters 0 0 emitters feed\nIemitters 0 emitters dc 0 ac 1\n"
+        ".control\nset num_threads=1\nac lin 1 28e9 28e9\n"
+        "let total_ohm = real(v(total))\nlet trunk_ohm = real(v(trunk))\nlet emitters_ohm = real(v(emitters))\n"
+        "print total_ohm trunk_ohm emitters_ohm\n.endc\n.end\n")
+    text = run_ngspice(tmp_path, deck)
+    simulated = {name: float(re.search(rf"^{name}_ohm = (\S+)", text, re.MULTILINE).group(1))
+                 for name in ("total", "trunk", "emitters")}
+
+    # The report gives ohms to the milliohm and shares of the CB input to a tenth of a percent.
+    report = (out / "hbt_array_4.txt").read_text()
+    match = FEED.search(report)
+    assert match, report
+    total, count, trunk, parallel, of_four, of_three = match.groups()
+    assert int(count) == 4
+    assert float(total) == pytest.approx(simulated["total"], abs=6e-4)
+    assert float(trunk) == pytest.approx(simulated["trunk"], abs=6e-4)
+    assert float(parallel) == pytest.approx(simulated["emitters"], abs=6e-4)
+    assert float(of_four) == pytest.approx(100 * simulated["total"] / 4, abs=0.06)
+    assert float(of_three) == pytest.approx(100 * simulated["total"] / 3, abs=0.06)
