@@ -42,9 +42,9 @@ def hand(bar_um: float) -> float:
 
 
 def test_hand_values():
-    assert COLUMN == pytest.approx(2.296e-12, rel=1e-3)
-    assert hand(20.0) == pytest.approx(17.743e-12, rel=1e-4)
-    assert hand(30.0) == pytest.approx(27.852e-12, rel=1e-4)
+    assert COLUMN == pytest.approx(2.296e-12, rel=1e-3, abs=0)
+    assert hand(20.0) == pytest.approx(17.743e-12, rel=1e-4, abs=0)
+    assert hand(30.0) == pytest.approx(27.852e-12, rel=1e-4, abs=0)
 
 
 # LAYOUTS
@@ -105,7 +105,7 @@ def test_straight_bar_at_its_limit(top, tmp_path, scale, passed, capsys):
     value = hand(20.0) * 1e12
     report = bypass_check.check(write(top, tmp_path), limit(tmp_path, value * scale))
     [found] = report.units
-    assert found.inductance == pytest.approx(value * 1e-12, rel=1e-3)
+    assert found.inductance == pytest.approx(value * 1e-12, rel=1e-3, abs=0)
     assert found.bypass == pytest.approx((-5.0, -26.14))
     assert report.passed is passed
 
@@ -120,7 +120,7 @@ def test_worst_of_two_in_either_order(top, tmp_path, order):
     for place, bar in enumerate(order):
         unit(top, 15.0 * place, bar)
     report = bypass_check.check(write(top, tmp_path), limit(tmp_path, 100.0))
-    assert [found.inductance for found in report.units] == pytest.approx([hand(bar) for bar in order], rel=1e-3)
+    assert [found.inductance for found in report.units] == pytest.approx([hand(bar) for bar in order], rel=1e-3, abs=0)
     assert report.worst.position == (15.0 * order.index(30.0), 0.0)
     assert report.passed
     assert report.lines()[-2] == (f"bypass: worst {hand(30.0) * 1e12:.2f} pH at npn13G2 "
@@ -135,7 +135,7 @@ def test_nearest_of_two_bypasses_counts(top, tmp_path, order):
         bypass_at(top, 0.0, -1.14 - bar, "gnd")
     report = bypass_check.check(write(top, tmp_path), limit(tmp_path, 100.0))
     [found] = report.units
-    assert found.inductance == pytest.approx(hand(15.0), rel=1e-3)
+    assert found.inductance == pytest.approx(hand(15.0), rel=1e-3, abs=0)
     assert found.bypass == pytest.approx((-5.0, -21.14))
 
 

@@ -54,7 +54,7 @@ def test_mutual_is_the_same_either_way_round(tmp_path):
     _, there = coupling.pairs(path)
     swapped = spirals(tmp_path, "swapped", {"right": 50.0, "left": 0.0})
     _, back = coupling.pairs(swapped)
-    assert back[0].mutual == pytest.approx(there[0].mutual, rel=1e-9)
+    assert back[0].mutual == pytest.approx(there[0].mutual, rel=1e-9, abs=0)
     assert there[0].mutual < 0  # side by side, the near sides carry opposite currents
 
 

@@ -150,7 +150,7 @@ def test_current_sheet_of_the_kit_default_against_a_hand_calculation():
     #   rho = (19.48 - 15.48) / (19.48 + 15.48) = 4 / 34.96 = 0.114416
     #   ln(2.29 / 0.114416) = ln(20.0146) = 2.996462, c4 rho^2 = 0.19 x 0.013091 = 0.002487
     #   L = 4 pi 1e-7 x 1 x 17.48e-6 x 1.07 / 2 x 2.998949 = 35.243 pH
-    assert inductor_model.current_sheet_inductance(2 * UM, 2.1 * UM, 15.48 * UM, 1) == pytest.approx(35.243 * PH, rel=1e-4)
+    assert inductor_model.current_sheet_inductance(2 * UM, 2.1 * UM, 15.48 * UM, 1) == pytest.approx(35.243 * PH, rel=1e-4, abs=0)
 
 
 def test_current_sheet_of_two_turns_against_a_hand_calculation():
@@ -158,7 +158,7 @@ def test_current_sheet_of_two_turns_against_a_hand_calculation():
     #   dout = 71.5 + 28 + 4 = 103.5 um, davg = 87.5 um, rho = 32 / 175 = 0.182857
     #   ln(2.29 / 0.182857) = ln(12.5234) = 2.527602, c4 rho^2 = 0.19 x 0.033437 = 0.006353
     #   L = 4 pi 1e-7 x 4 x 87.5e-6 x 0.535 x 2.533955 = 596.25 pH
-    assert inductor_model.current_sheet_inductance(7 * UM, 2 * UM, 71.5 * UM, 2) == pytest.approx(596.25 * PH, rel=1e-4)
+    assert inductor_model.current_sheet_inductance(7 * UM, 2 * UM, 71.5 * UM, 2) == pytest.approx(596.25 * PH, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("turns, diameter", [(1, 15.48), (2, 30.0)])
@@ -182,7 +182,7 @@ def test_straight_bar_against_grover(tmp_path):
     #   L = 0.2 l (ln(2 l / (w + t)) + 1/2 + (w + t) / (3 l)) nH with l in mm
     #     = 0.2 x 0.1 x (ln 40 + 0.5 + 5 / 300) = 0.02 x (3.688879 + 0.5 + 0.016667) = 84.111 pH
     path = paths_gds(tmp_path, "bar", [[(0, 0), (100, 0)]], (0, 0), (100, 0), (-5, -5, 105, 5))
-    assert inductor_model.partial_inductance(path) == pytest.approx(84.111 * PH, rel=1e-4)
+    assert inductor_model.partial_inductance(path) == pytest.approx(84.111 * PH, rel=1e-4, abs=0)
 
 
 def test_square_loop_against_a_hand_calculation_and_grover(tmp_path):
@@ -197,8 +197,8 @@ def test_square_loop_against_a_hand_calculation_and_grover(tmp_path):
     sides = [[(100, 100), (0, 100)], [(0, 0), (100, 0)], [(100, 100), (100, 0)], [(0, 100), (0, 0)]]
     path = paths_gds(tmp_path, "square", sides, (0, 0), (0, 0), (-5, -5, 105, 105))
     inductance = inductor_model.partial_inductance(path)
-    assert inductance == pytest.approx(299.07 * PH, rel=2e-4)
-    assert inductance == pytest.approx(298.63 * PH, rel=5e-3)
+    assert inductance == pytest.approx(299.07 * PH, rel=2e-4, abs=0)
+    assert inductance == pytest.approx(298.63 * PH, rel=5e-3, abs=0)
 
 
 def test_a_bar_in_pieces_is_the_bar(tmp_path):
@@ -364,7 +364,7 @@ def test_winding_that_does_not_run_from_la_to_lb_fails(tmp_path, how, message):
 def test_path_order_in_the_file_does_not_matter(tmp_path):
     ordered = inductor_model.partial_inductance(spiral_gds(tmp_path, "ordered", 4, 2, 40, 3, 5.0))
     shuffled = inductor_model.partial_inductance(spiral_gds(tmp_path, "shuffled", 4, 2, 40, 3, 5.0, shuffle=7))
-    assert shuffled == pytest.approx(ordered, rel=1e-12)
+    assert shuffled == pytest.approx(ordered, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("w, s, d, turns", [
@@ -465,7 +465,7 @@ def test_ladder_follows_the_shell_curve_at_the_carrier_and_its_harmonic():
                 inductor_model.ac_resistance(*geometry, hz), rel=1e-9)
         assert inductor_model.series_impedance(values, 1e3).real == pytest.approx(values.dc_resistance, rel=1e-9)
         low = inductor_model.series_impedance(values, 1e6)
-        assert low.imag / (2 * math.pi * 1e6) == pytest.approx(inductor_model.current_sheet_inductance(*geometry), rel=1e-6)
+        assert low.imag / (2 * math.pi * 1e6) == pytest.approx(inductor_model.current_sheet_inductance(*geometry), rel=1e-6, abs=0)
         assert values.dc_resistance < inductor_model.series_impedance(values, 14e9).real < inductor_model.ac_resistance(
             *geometry, 28e9)
 

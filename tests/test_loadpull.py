@@ -69,11 +69,11 @@ def test_load_network_presents_the_load_at_f0_and_shorts_the_harmonics(load):
 
 def test_load_network_takes_the_series_branch_that_fits_the_reactance():
     inductive = load_network(30 - 0.1j, F0, TRAP_C, BLOCK_C)
-    assert inductive.series_l == pytest.approx((-0.1 + 1 / (OMEGA * BLOCK_C)) / OMEGA)
+    assert inductive.series_l == pytest.approx((-0.1 + 1 / (OMEGA * BLOCK_C)) / OMEGA, abs=0)
     assert inductive.block_c == BLOCK_C
     capacitive = load_network(20 - 10j, F0, TRAP_C, BLOCK_C)
     assert capacitive.series_l == 0.0
-    assert capacitive.block_c == pytest.approx(1 / (OMEGA * 10))
+    assert capacitive.block_c == pytest.approx(1 / (OMEGA * 10), abs=0)
 
 
 def test_load_network_choke_resonates_the_traps_at_f0():
@@ -81,8 +81,8 @@ def test_load_network_choke_resonates_the_traps_at_f0():
     traps = sum(1 / (1j * OMEGA * inductance + 1 / (1j * OMEGA * TRAP_C))
                 for inductance in (network.trap2_l, network.trap3_l))
     assert abs(1 / (1j * OMEGA * network.choke) + traps) <= 1e-12
-    assert network.trap2_l == pytest.approx(1 / ((2 * OMEGA) ** 2 * TRAP_C))
-    assert network.trap3_l == pytest.approx(1 / ((3 * OMEGA) ** 2 * TRAP_C))
+    assert network.trap2_l == pytest.approx(1 / ((2 * OMEGA) ** 2 * TRAP_C), abs=0)
+    assert network.trap3_l == pytest.approx(1 / ((3 * OMEGA) ** 2 * TRAP_C), abs=0)
 
 
 @pytest.mark.parametrize("load", [0 + 10j, -5 + 0j, complex(math.nan, 0)])
