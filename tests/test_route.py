@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -68,11 +69,11 @@ def test_straight_bar_against_the_bar_formula(top, tmp_path):
     #   ln(200 / 6) = 3.50656, (w + t) / (3 l) = 0.02
     #   L = 2e-7 x 100e-6 x (3.50656 + 0.5 + 0.02) = 80.53 pH
     # DC resistance at 18 mohm a square: 0.018 x 100 / 4 = 0.450 ohm, 3700 ppm/K.
-    assert branch.inductance == pytest.approx(80.53e-12, rel=1e-4)
+    assert branch.inductance * 1e12 == pytest.approx(80.53, rel=1e-4)
     assert branch.resistance == pytest.approx(0.450, rel=1e-9)
     assert branch.tc == pytest.approx(3700e-6)
     assert branch.rule == "ladder"
-    assert branch.series_inductance + branch.skin[1] == pytest.approx(branch.inductance)
+    assert branch.series_inductance + branch.skin[1] == pytest.approx(branch.inductance, rel=1e-9, abs=0)
 
 
 def test_bend_is_two_bars_without_a_mutual_term(top, tmp_path):
@@ -89,7 +90,7 @@ def test_bend_is_two_bars_without_a_mutual_term(top, tmp_path):
     #   48 um: 2e-7 x 48e-6 x (ln(96 / 6) + 0.5 + 6 / 144) = 2e-7 x 48e-6 x 3.31425 = 31.817 pH
     first, second = branch.pieces
     assert filament_mutual(first.start, first.end, second.start, second.end)[0] == 0.0
-    assert branch.inductance == pytest.approx(33.534e-12 + 31.817e-12, rel=1e-4)
+    assert branch.inductance * 1e12 == pytest.approx(33.534 + 31.817, rel=1e-4)
     assert branch.resistance == pytest.approx(0.018 * 98 / 4)
 
 
@@ -108,11 +109,26 @@ def test_via_branch_has_no_ladder_and_no_coefficient(top, tmp_path):
     assert branch.rule == "negligible" and branch.skin is None
 
 
+def bar_piece(ac: tuple[float, float]) -> route.Piece:
+    """Metal2 10 um long and 1 um wide at 1 ohm DC, with the given resistance at the carrier and twice it."""
+    return route.Piece("Metal2", np.zeros(3), np.array([10e-6, 0, 0]), 1e-6, 0.49e-6, 1.0, 3500e-6, ac, 0,
+                       (0, 0, 10e-6, 1e-6))
+
+
+@pytest.mark.parametrize("rise, rule", [(0.0099, "negligible"), (0.0101, "ladder")])
+def test_ladder_starts_at_a_rise_of_one_percent(rise, rule):
+    # The rise at twice the carrier is 2.5 times the one at the carrier, which the ladder follows.
+    branch = route.Branch("1", "n", "a", "b", [bar_piece((1 + rise, 1 + 2.5 * rise))])
+    route.branch_values(branch)
+    assert branch.rule == rule
+    assert (branch.skin is None) == (rule == "negligible")
+    assert branch.series_resistance == 1.0
+    assert branch.impedance(28e9).real == pytest.approx(1 + rise if branch.skin else 1.0, rel=1e-9)
+
+
 def test_rise_the_ladder_cannot_follow_takes_the_carrier_resistance():
     # A rise four times as large at twice the carrier is more than one pole gives.
-    piece = route.Piece("Metal2", np.zeros(3), np.array([10e-6, 0, 0]), 1e-6, 0.49e-6, 1.0, 3500e-6, (1.1, 1.4), 0,
-                        (0, 0, 10e-6, 1e-6))
-    branch = route.Branch("1", "n", "a", "b", [piece])
+    branch = route.Branch("1", "n", "a", "b", [bar_piece((1.1, 1.4))])
     route.branch_values(branch)
     assert branch.rule == "unfitted"
     assert branch.series_resistance == pytest.approx(1.1)
@@ -121,18 +137,84 @@ def test_rise_the_ladder_cannot_follow_takes_the_carrier_resistance():
 
 # LARGEST BRANCHES
 
-@pytest.mark.parametrize("order", [(40.0, 80.0), (80.0, 40.0)])
-def test_largest_branch_in_either_order(top, tmp_path, order):
-    for row, length in enumerate(order):
+@pytest.mark.parametrize("long_first", [True, False])
+def test_largest_l_and_largest_r_in_either_order(top, tmp_path, long_first):
+    # TopMetal1 bars, 2 um thick:
+    #   80 x 4 um: L = 2e-7 x 80e-6 x (ln(160 / 6) + 0.5 + 6 / 240) = 60.93 pH, R = 0.018 x 80 / 4 = 0.36 ohm
+    #   60 x 2 um: L = 2e-7 x 60e-6 x (ln(120 / 4) + 0.5 + 4 / 180) = 47.08 pH, R = 0.018 x 60 / 2 = 0.54 ohm
+    bars = [("long", 80.0, 4.0), ("narrow", 60.0, 2.0)]
+    for row, (name, length, width) in enumerate(bars if long_first else bars[::-1]):
         y = 20.0 * row
-        draw(top, "TopMetal1", 0.0, y - 2.0, length, y + 2.0)
+        draw(top, "TopMetal1", 0.0, y - width / 2, length, y + width / 2)
+        label(top, "TopMetal1", f"{name}_a", 0.0, y)
+        label(top, "TopMetal1", f"{name}_b", length, y)
+    branches = routes_of(top, tmp_path).branches
+    for listed in (branches, branches[::-1]):
+        largest_l, largest_r = route.largest(listed)
+        assert largest_l.net == "long_a, long_b"
+        assert (largest_l.inductance * 1e12, largest_l.resistance) == pytest.approx((60.93, 0.36), rel=1e-3)
+        assert largest_r.net == "narrow_a, narrow_b"
+        assert (largest_r.inductance * 1e12, largest_r.resistance) == pytest.approx((47.08, 0.54), rel=1e-3)
+
+
+# CLOSE PARALLEL PIECES
+
+def grover_mutual(length: float, distance: float) -> float:
+    """Grover's mutual inductance of two parallel filaments of equal length side by side."""
+    ratio = length / distance
+    return MU0_OVER_2PI * length * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2)
+                                    + 1 / ratio)
+
+
+def mean_distance(width: float, thickness: float, apart: float) -> float:
+    """Geometric mean distance of two equal rectangular sections side by side, by Gauss-Legendre quadrature."""
+    points, weights = np.polynomial.legendre.leggauss(24)
+    x, z = points * width / 2, points * thickness / 2
+    x1, z1, x2, z2 = np.meshgrid(x, z, x + apart, z, indexing="ij")
+    weight = np.einsum("i,j,k,l->ijkl", weights, weights, weights, weights) / 16
+    return math.exp(float(np.sum(weight * np.log(np.hypot(x2 - x1, z2 - z1)))))
+
+
+def parallel_pair(top, tmp_path, width: float, apart: float, length: float) -> tuple[float, float]:
+    """Mutual term in pH the extractor gives two TopMetal1 bars this far apart centre to centre, and the one
+    of their centrelines, both with the bars' currents in one direction."""
+    for row, y in enumerate((0.0, apart)):
+        draw(top, "TopMetal1", 0.0, y - width / 2, length, y + width / 2)
         label(top, "TopMetal1", f"a{row}", 0.0, y)
         label(top, "TopMetal1", f"b{row}", length, y)
-    largest_l, largest_r = route.largest(routes_of(top, tmp_path).branches)
-    longer = f"a{order.index(80.0)}"
-    assert longer in (largest_l.start, largest_l.end)
-    assert largest_l is largest_r
-    assert largest_r.resistance == pytest.approx(0.018 * 80.0 / 4)
+    branches = routes_of(top, tmp_path).branches
+    first, second = (branch.pieces[0] for branch in branches)
+    sense = np.sign(np.dot(first.end - first.start, second.end - second.start))
+    centreline = filament_mutual(first.start, first.end, second.start, second.end)[0]
+    return sense * route.inductance_matrix(branches)[0, 1] * 1e12, sense * centreline * 1e12
+
+
+def test_wide_bars_against_grover_with_the_geometric_mean_distance(top, tmp_path):
+    # TopMetal1 bars 10 um wide, 2 um thick and 100 um long, 2 um apart edge to edge, so 12 um
+    # between centrelines, within the filament grid's 3 x 10 um. The sections' geometric mean
+    # distance is 11.243 um, and Grover's formula at that distance gives
+    #   M = 2e-7 x 100e-6 x (ln(8.894 + 8.950) - 1.0063 + 0.1124) = 39.76 pH
+    # One filament on each centreline gives 38.60 pH, 2.9 % low.
+    grid, centreline = parallel_pair(top, tmp_path, 10.0, 12.0, 100.0)
+    distance = mean_distance(10e-6, 2e-6, 12e-6)
+    assert distance == pytest.approx(11.243e-6, rel=1e-4)
+    assert grover_mutual(100e-6, distance) * 1e12 == pytest.approx(39.76, rel=1e-3)
+    assert grid == pytest.approx(grover_mutual(100e-6, distance) * 1e12, rel=0.01)
+    assert centreline == pytest.approx(38.60, rel=1e-3)
+
+
+@pytest.mark.parametrize("apart, inside", [(11.96, True), (12.04, False)])
+def test_filament_grid_ends_at_three_section_sizes(top, tmp_path, apart, inside):
+    # TopMetal1 bars 4 um wide and 100 um long, just either side of 3 x 4 um between centrelines.
+    # The grid follows Grover's formula at the geometric mean distance, which lies 0.3 % above
+    # the centrelines' value here, and past the limit the centrelines alone are taken.
+    grid, centreline = parallel_pair(top, tmp_path, 4.0, apart, 100.0)
+    if inside:
+        distance = mean_distance(4e-6, 2e-6, apart * 1e-6)
+        assert grid == pytest.approx(grover_mutual(100e-6, distance) * 1e12, rel=1e-3)
+        assert grid > centreline * 1.003
+    else:
+        assert grid == pytest.approx(centreline, rel=1e-12)
 
 
 # MUTUAL RULE
@@ -185,8 +267,35 @@ def test_rule_needs_overlap_along_the_axis(top, tmp_path):
 def test_matrix_not_positive_definite_fails():
     with pytest.raises(route.RouteError, match="not positive definite: least eigenvalue -1 pH, mostly on branches"):
         route.check_positive_definite(np.array([[1.0, 2.0], [2.0, 1.0]]) * 1e-12, ["1", "2"])
-    assert route.check_positive_definite(np.array([[2.0, 1.0], [1.0, 2.0]]) * 1e-12, ["1", "2"]) == \
-        pytest.approx(1e-12)
+    assert route.check_positive_definite(np.array([[2.0, 1.0], [1.0, 2.0]]) * 1e-12, ["1", "2"]) * 1e12 == \
+        pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("mutual, least", [(1.0 - 1e-6, 1e-6), (1.0 + 1e-6, -1e-6)])
+def test_positive_definite_limit_at_zero(mutual, least):
+    # 1 pH on the diagonal and the mutual term beside it: the least eigenvalue is 1 pH less the mutual term.
+    matrix = np.array([[1.0, mutual], [mutual, 1.0]]) * 1e-12
+    if least > 0:
+        assert route.check_positive_definite(matrix, ["1", "2"]) * 1e12 == pytest.approx(least, rel=1e-6, abs=0)
+    else:
+        with pytest.raises(route.RouteError, match=r"least eigenvalue -1e-06 pH, mostly on branches"):
+            route.check_positive_definite(matrix, ["1", "2"])
+
+
+def test_singular_matrix_fails_and_names_its_branch():
+    with pytest.raises(route.RouteError, match=r"least eigenvalue 0 pH, mostly on branches 2, "):
+        route.check_positive_definite(np.diag([1.0, 0.0, 2.0]) * 1e-12, ["1", "2", "3"])
+
+
+@pytest.mark.parametrize("matrix, message", [
+    (np.array([[1.0, np.nan], [np.nan, 1.0]]) * 1e-12, "not a finite square matrix"),
+    (np.array([[1.0, np.inf], [np.inf, 1.0]]) * 1e-12, "not a finite square matrix"),
+    (np.ones((2, 3)) * 1e-12, "not a finite square matrix"),
+    (np.array([[1.0, 0.5], [0.4, 1.0]]) * 1e-12, "not symmetric"),
+])
+def test_garbled_matrix_fails(matrix, message):
+    with pytest.raises(route.RouteError, match=message):
+        route.check_positive_definite(matrix, ["1", "2"])
 
 
 # NETLIST OF A DRAWN CELL
@@ -210,25 +319,33 @@ def test_drawn_cell_netlist_against_a_hand_value(top, tmp_path, capsys):
         assert float(resistance[3]) == pytest.approx(0.5192, rel=1e-5)
         assert resistance[4] == "tc1=0.0034"
         inductance = float(lines[f"L{branch}"][3]) + float(lines.get(f"LS{branch}", [0, 0, 0, 0])[3])
-        assert inductance == pytest.approx(2.355e-12, rel=1e-3)
+        assert inductance * 1e12 == pytest.approx(2.355, rel=1e-3)
     assert "route_case 2 branches" in capsys.readouterr().out
 
 
 def test_mutual_sign_follows_the_branch_directions(top, tmp_path):
-    # The upper stubs of two rppd 3 um apart run side by side, 1 um wide and 1 um apart.
+    # The upper stubs of two rppd 3.5 um apart run side by side, 1 um wide and 2.5 um apart edge to
+    # edge, so their centrelines lie 3.5 um apart, past the filament grid's 3 x 1 um. Each runs
+    # 4.72 um, and Grover's formula for two filaments gives
+    #   M = 2e-7 x 4.72e-6 x (ln(1.3486 + 1.6789) - 1.2449 + 0.7415) = 0.5705 pH
+    # The netlist writes it as K times the root of the two series L.
     resistor(top, 0.0, "p1", "n1")
-    resistor(top, 3.0, "p2", "n2")
+    resistor(top, 3.5, "p2", "n2")
     extraction = extract(top, tmp_path, "route_pair")
     netlist = route.netlist(extraction)
     couplings = {tuple(line.split()[1:3]): float(line.split()[3]) for line in netlist.splitlines()
                  if line.startswith("K")}
+    inductances = {line.split()[0]: float(line.split()[3]) for line in netlist.splitlines()
+                   if re.match(r"^L\d+ ", line)}
     upper = [branch for branch in extraction.branches if {"p1", "p2"} & {branch.start, branch.end}]
     assert len(upper) == 2
     first, second = upper
     value = couplings[(f"L{first.name}", f"L{second.name}")]
     directions = [-1.0 if branch.start.startswith("p") else 1.0 for branch in upper]  # label above the pin
     assert np.sign(value) == directions[0] * directions[1]
-    assert 0.05 < abs(value) < 1
+    mutual = abs(value) * math.sqrt(inductances[f"L{first.name}"] * inductances[f"L{second.name}"]) * 1e12
+    assert mutual == pytest.approx(0.5705, rel=1e-3)
+    assert mutual == pytest.approx(grover_mutual(4.72e-6, 3.5e-6) * 1e12, rel=1e-5)
 
 
 def test_every_mutual_term_on_request(top, tmp_path):
@@ -331,12 +448,19 @@ def run_ngspice(folder: Path, deck: str) -> str:
     return text
 
 
-def test_real_cell_netlist_runs_in_ngspice(tmp_path):
+@pytest.fixture(scope="module")
+def small_array(tmp_path_factory) -> tuple[Path, Path, Path]:
+    """hbt_array_4's GDS and schematic, and the folder its route netlist and report are written to."""
     from helpers import build_cells
-    built = build_cells(tmp_path / "build", CASES / "hbt_array_4.toml")
+    folder = tmp_path_factory.mktemp("array")
+    built = build_cells(folder / "build", CASES / "hbt_array_4.toml")
     gds, schematic = built / "gds" / "hbt_array_4.gds", built / "schematic" / "hbt_array_4.spice"
-    out = tmp_path / "route"
-    assert route.main([str(gds), str(schematic), "--out", str(out)]) == 0
+    assert route.main([str(gds), str(schematic), "--out", str(folder / "route")]) == 0
+    return gds, schematic, folder / "route"
+
+
+def test_real_cell_netlist_runs_in_ngspice(small_array, tmp_path):
+    gds, schematic, out = small_array
     netlist = (out / "hbt_array_4.spice").read_text()
     ports = re.search(r"^\.subckt hbt_array_4 (.*)$", schematic.read_text(), re.MULTILINE).group(1).split()
     assert re.search(r"^\.subckt hbt_array_4 (.*)$", netlist, re.MULTILINE).group(1).split() == ports
@@ -382,7 +506,7 @@ def test_real_cell_netlist_runs_in_ngspice(tmp_path):
     lines = {line.split()[0]: line.split() for line in netlist.splitlines()}
     written_l = float(lines[f"L{branch.name}"][3]) + float(lines.get(f"LS{branch.name}", [0, 0, 0, 0])[3])
     assert float(lines[f"R{branch.name}"][3]) == pytest.approx(hand_r, rel=1e-5)
-    assert written_l == pytest.approx(hand_l, rel=1e-5)
+    assert written_l == pytest.approx(hand_l, rel=1e-5, abs=0)
 
     # The report's impedance from erf to its device pins, against ngspice on the erf net's own
     # lines of the netlist with those pins grounded.
@@ -401,3 +525,70 @@ def test_real_cell_netlist_runs_in_ngspice(tmp_path):
                         float(re.search(r"^imag\(z\) = (\S+)", text, re.MULTILINE).group(1)))
     solved = route.port_impedance(extraction, erf, extraction.matrix)
     assert abs(simulated - solved) < 1e-4 * abs(solved)
+
+
+FEED = re.compile(r"^emitter feed series resistance at 28 GHz: (\S+) ohm \(erf to (\d+) feed MIMs (\S+), emitter nets "
+                  r"in parallel (\S+)\), (\S+) to (\S+) % of the 3 to 4 ohm CB input$", re.MULTILINE)
+
+
+def test_emitter_feed_resistance_against_ngspice(small_array, tmp_path):
+    # The report ties the feed MIMs' top plates together at the end of the erf net and puts the
+    # emitter nets behind them in parallel, each from its MIM's bottom plate to its npn13G2 emitter.
+    # The deck builds the same path from the netlist's own lines, with the MIMs shorted and every
+    # emitter grounded, and drives the whole feed, the erf net alone and the emitter nets alone.
+    # The report takes each net on its own, so the deck keeps only the mutual terms within one net.
+    _, _, out = small_array
+    netlist = (out / "hbt_array_4.spice").read_text().splitlines()
+
+    # route lines by net
+    sections, current = {}, None
+    for line in netlist:
+        if line.startswith("* net "):
+            current = sections.setdefault(line[len("* net "):], [])
+        elif line.startswith(("*", ".")):
+            current = None
+        elif current is not None:
+            current.append(line)
+    net_of = {re.match(r"^[A-Z]+(\d+) ", line).group(1): name for name, lines in sections.items() for line in lines}
+    nodes = {name: {node for line in lines for node in line.split()[1:3]} for name, lines in sections.items()}
+
+    # feed MIMs and emitters
+    feeds = [line.split()[1:3] for line in netlist if line.startswith("XC") and line.split()[1] in nodes["erf"]]
+    emitter_nets = [name for name in sections if any(bottom in nodes[name] for _, bottom in feeds)]
+    emitters = [line.split()[3] for line in netlist if line.startswith("XQ")]
+    assert len(feeds) == len(emitter_nets) == len(emitters) == 4
+    assert all(any(node in nodes[name] for name in emitter_nets) for node in emitters)
+
+    path = ["erf"] + emitter_nets
+    lines = [line for name in path for line in sections[name]]
+    for line in netlist:
+        if line.startswith("K"):
+            first, second = (net_of[word[1:]] for word in line.split()[1:3])
+            if first == second and first in path:
+                lines.append(line)
+    ties = ([f"Vtop{number} {top} top 0" for number, (top, _) in enumerate(feeds)]
+            + [f"Vbottom{number} {bottom} bottom 0" for number, (_, bottom) in enumerate(feeds)]
+            + [f"Vemitter{number} {node} 0 0" for number, node in enumerate(emitters)])
+    deck = "\n".join(["emitter feed of hbt_array_4", ".subckt feed erf top bottom", *lines, *ties, ".ends feed"]) + (
+        "\n* the whole feed, the erf net alone and the emitter nets alone\n"
+        "Xtotal total joined joined feed\nItotal 0 total dc 0 ac 1\n"
+        "Xtrunk trunk 0 trunk_bottom feed\nItrunk 0 trunk dc 0 ac 1\n"
+        "Xemitters 0 0 emitters feed\nIemitters 0 emitters dc 0 ac 1\n"
+        ".control\nset num_threads=1\nac lin 1 28e9 28e9\n"
+        "let total_ohm = real(v(total))\nlet trunk_ohm = real(v(trunk))\nlet emitters_ohm = real(v(emitters))\n"
+        "print total_ohm trunk_ohm emitters_ohm\n.endc\n.end\n")
+    text = run_ngspice(tmp_path, deck)
+    simulated = {name: float(re.search(rf"^{name}_ohm = (\S+)", text, re.MULTILINE).group(1))
+                 for name in ("total", "trunk", "emitters")}
+
+    # The report gives ohms to the milliohm and shares of the CB input to a tenth of a percent.
+    report = (out / "hbt_array_4.txt").read_text()
+    match = FEED.search(report)
+    assert match, report
+    total, count, trunk, parallel, of_four, of_three = match.groups()
+    assert int(count) == 4
+    assert float(total) == pytest.approx(simulated["total"], abs=6e-4)
+    assert float(trunk) == pytest.approx(simulated["trunk"], abs=6e-4)
+    assert float(parallel) == pytest.approx(simulated["emitters"], abs=6e-4)
+    assert float(of_four) == pytest.approx(100 * simulated["total"] / 4, abs=0.06)
+    assert float(of_three) == pytest.approx(100 * simulated["total"] / 3, abs=0.06)
