@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import hbt_array, mim_array, mirror, rppd_bias, spiral
+from . import hbt_array, kit, mim_array, mirror, rppd_bias, spiral
 from .router import RouteError
 
 GENERATORS = {"hbt_array": hbt_array, "mim_array": mim_array, "mirror": mirror, "rppd_bias": rppd_bias,
@@ -35,7 +35,7 @@ def main(argv=None) -> int:
         try:
             design = design_file.load(path)
             layout, cell, report = GENERATORS[design["generator"]].build(design)
-        except (design_file.DesignError, RouteError) as error:
+        except (design_file.DesignError, RouteError, kit.KitError) as error:
             print(f"build: {error}", file=sys.stderr)
             return 1
         box = cell.dbbox()

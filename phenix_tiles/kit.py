@@ -19,7 +19,7 @@ class KitError(RuntimeError):
 def kit_root(kit: str = KIT) -> str:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError(f"PDK_ROOT is not set to the folder that holds {kit}")
     path = os.path.join(root, kit)
     if not os.path.isdir(path):
         raise KitError(f"kit {kit} not found under {root}")

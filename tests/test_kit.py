@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +17,27 @@ def test_unknown_kit_is_refused():
 
 def test_missing_kit_root_is_refused(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set to the folder that holds ihp-sg13g2"):
         kit.kit_root()
+
+
+def test_build_without_kit_root_ends_in_one_line(tmp_path):
+    design = ROOT / "cells" / "hbt_array" / "hbt_array_8.toml"
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    run = subprocess.run([sys.executable, "-m", "phenix_tiles.build", str(design), "--out", str(tmp_path / "out")],
+                         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 1
+    assert run.stderr == "build: PDK_ROOT is not set to the folder that holds ihp-sg13g2\n"
+    assert not (tmp_path / "out").exists()
+
+
+def test_build_with_kit_root_missing_the_kit_ends_in_one_line(tmp_path):
+    design = ROOT / "cells" / "hbt_array" / "hbt_array_8.toml"
+    run = subprocess.run([sys.executable, "-m", "phenix_tiles.build", str(design), "--out", str(tmp_path / "out")],
+                         cwd=ROOT, env=dict(os.environ, PDK_ROOT=str(tmp_path)), capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 1
+    assert run.stderr == f"build: kit ihp-sg13g2 not found under {tmp_path}\n"
 
 
 def test_unknown_device_is_refused():
