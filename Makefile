@@ -23,7 +23,6 @@ $(SETUP):
 
 # BUILD
 build: $(SETUP)
-	@for design in $(DESIGNS); do echo "make: building $$(basename $$design .toml)"; done
 	$(PYTHON) -m phenix_tiles.build $(DESIGNS) --out build
 
 # OWN EXTRACTION

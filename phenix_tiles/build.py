@@ -34,6 +34,7 @@ def main(argv=None) -> int:
     for path in args.designs:
         try:
             design = design_file.load(path)
+            print(f"build: building {design['cell']}", flush=True)
             layout, cell, report = GENERATORS[design["generator"]].build(design)
         except (design_file.DesignError, RouteError, kit.KitError) as error:
             print(f"build: {error}", file=sys.stderr)
