@@ -40,6 +40,15 @@ def test_build_with_kit_root_missing_the_kit_ends_in_one_line(tmp_path):
     assert run.stderr == f"build: kit ihp-sg13g2 not found under {tmp_path}\n"
 
 
+def test_kit_library_loads_without_warnings():
+    # The kit's library warns once for each module with a KLAYOUT branch when psutil is missing,
+    # which make setup installs.
+    run = subprocess.run([sys.executable, "-c", "from phenix_tiles import kit; kit.load_pcells()"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    assert (run.stdout, run.stderr) == ("", "")
+
+
 def test_unknown_device_is_refused():
     layout = kit.new_layout()
     with pytest.raises(kit.KitError, match="SG13_dev has no PCell npn99"):
