@@ -37,18 +37,35 @@ The studies run in the project's Python environment, so their commands, such as 
 
 The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The Python packages are klayout, numpy, scipy, scikit-rf, jinja2, pytest and matplotlib, all from PyPI. gdstk is not used yet. The kit's PCell library imports KLayout's application module pya and logs through pya.Logger when psutil is absent. The device loader therefore gives it a stand-in pya built from klayout.db and klayout.tl.
+The versions below are those on our build machine, each read with the command beside it.
+
+| tool | version | read with | installed in |
+|---|---|---|---|
+| Python | 3.11.7 | `python3.11 --version` | pyenv |
+| KLayout | 0.30.8 | `klayout -v` | /usr/local/bin |
+| Magic | 8.3.629 | `magic --version` | /usr/local/bin |
+| Netgen | 1.5.321 | `netgen -batch quit`, first line | /usr/local/bin |
+| ngspice | 45 | `ngspice --version` | /usr/local/bin |
+| signoff | 1.6c | `signoff --version` | /opt/signoff, linked from /usr/local/bin |
+| ihp-sg13g2 kit | no release number, newest change log entry Unreleased, 2024-10-14 | `head -8 $PDK_ROOT/ihp-sg13g2/CHANGELOG.md` | /opt/pdk |
+| klayout Python module | 0.30.12 | `.venv/bin/python -c "import klayout; print(klayout.__version__)"` | `.venv`, by `make setup` |
+
+On our machines the tools and the kit come installed with the machine, so the only install step of ours is `make setup`, which `make` and `make test` run first. It makes the virtual environment and installs the project with its test and plot extras and psutil. `.ci/run` also installs make and patch with apt-get where they are missing, and stops when signoff, klayout, magic, netgen or ngspice is not on PATH. We have not run on a machine without them. There, put the same versions on PATH and the kit in a folder of its own, and check each with its command above. `signoff help` is the manual of the sign-off command. The kit's own list of tested tools, `$PDK_ROOT/ihp-sg13g2/versions.txt`, names older releases (KLayout 0.30.3, Magic 8.3.589, ngspice 43) than ours.
+
+`PDK_ROOT` names the folder that holds ihp-sg13g2, which is /opt/pdk on our machines. Without it the build stops at once with `build: PDK_ROOT is not set to the folder that holds ihp-sg13g2`, and on a folder without the kit with `build: kit ihp-sg13g2 not found under FOLDER`. The machine's own `PDK` names another kit, so the Makefile exports `PDK=ihp-sg13g2` to every target, and a command run by hand outside make needs the same.
+
+The Python packages are klayout, numpy, scipy, scikit-rf, jinja2, pytest, matplotlib and psutil, all from PyPI. gdstk is not used yet. The kit's PCell library imports KLayout's application module pya, so the device loader gives it a stand-in pya built from klayout.db and klayout.tl. At import the library also reads the names of its parent processes through psutil to choose its KLAYOUT branches, and without psutil it prints `Warning: Python package 'psutil' not found!` once for each of the twelve modules that have one. No process of ours has klayout in its name, so no such branch is taken, and the npn13G2, rppd and cmim PCells that we place have none.
 
 ## Use
 
-On a fresh machine two commands do all the set-up and work.
+With the tools above on PATH, `PDK_ROOT` set and the shared folder in place (see Sign-off), two commands do all the set-up and work.
 
 ```
 make        # Python environment, every layout and netlist from source, own checks, signoff on every configuration
 make test   # the tests
 ```
 
-`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. It prints the cell and the signoff configuration it is working on. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the full and reduced route netlists of every array, into build/route and build/route/reduced), `make route-check` (the reduced route netlists against the full ones, whole, into build/route_check) and `make route-check-small` (its small-signal part), `make bypass` (the base bypass check of every array), `make feed` (the feed check of every array on its route netlist, into build/feed), `make loadpull` (the load-pull of both CB stages at three corners, into build/loadpull, with the contour plot doc/studies/loadpull_contours.png), `make loadpull-short` (a 3 by 3 load grid of the main stage at the typical corner), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. The build prints `build: building NAME` as it starts each cell, and make prints each check and signoff configuration as it starts it. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the full and reduced route netlists of every array, into build/route and build/route/reduced), `make route-check` (the reduced route netlists against the full ones, whole, into build/route_check) and `make route-check-small` (its small-signal part), `make bypass` (the base bypass check of every array), `make feed` (the feed check of every array on its route netlist, into build/feed), `make loadpull` (the load-pull of both CB stages at three corners, into build/loadpull, with the contour plot doc/studies/loadpull_contours.png), `make loadpull-short` (a 3 by 3 load grid of the main stage at the typical corner), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
 
 CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs our own checks and the route extractor, runs the feed check on every array, runs the small-signal part of the route check, runs the short load-pull, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
 
@@ -61,6 +78,24 @@ CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs ou
 | signoff/cbdpa.toml | none yet | every row of the specification |
 
 The specification is in the locked files signoff/*.limits.toml, copied unchanged from the project's lock.
+
+The lock lives in the team's shared folder, which must sit beside the checkout under the name shared, so that the checkout and shared/lock have the same parent folder. Every signoff run compares the project with it first, and `make lock` compares it alone. With the folder in place `make lock` ends as below.
+
+```
+pass files: 0 of 3 locked files are missing or changed
+pass pending: 0 pending rows are not on the locked list
+LOCK PASS
+```
+
+Without the folder, `make lock` prints `LOCK N/A: there is no ../shared, so nothing was compared` and exits 0. The signoff runs then leave the lock out too, tiles still ends in SIGNOFF PASS and `make` exits 0, so a verdict counts only beside LOCK PASS.
+
+`make` exits 0 on SIGNOFF OPEN as on PASS, so the last line of each run is the verdict to read, and build/signoff/NAME/report.json holds the run's checks. While the rows of output_stage and cbdpa stand in signoff/pending, a whole `make` ends its runs as below (the three runs on commit 14b0972).
+
+| configuration | last line |
+|---|---|
+| signoff/tiles.toml | SIGNOFF PASS |
+| signoff/output_stage.toml | SIGNOFF OPEN |
+| signoff/cbdpa.toml | SIGNOFF OPEN |
 
 ## Reading signoff/pending
 
