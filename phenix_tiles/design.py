@@ -124,6 +124,12 @@ def load(path) -> dict:
     return table
 
 
+def _finite_currents(path: Path, name: str, entry: dict) -> None:
+    for key in ("dc_ma", "rms_ma", "peak_ma"):
+        if not math.isfinite(entry[key]):
+            raise DesignError(f"{path}: key terminal.{name}.{key} is {entry[key]}, no finite current")
+
+
 def load_currents(path) -> dict:
     """Current table: a source note, the DC, rms and peak current of each terminal with the device pins it
     flows in, and the ports that carry DC only."""
@@ -144,10 +150,8 @@ def load_currents(path) -> dict:
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: key terminal.{name} is not a table")
         _check(path, entry, CURRENT_KEYS, f"terminal.{name}.")
-        values = (entry["dc_ma"], entry["rms_ma"], entry["peak_ma"])
-        if not all(math.isfinite(value) for value in values):
-            raise DesignError(f"{path}: key terminal.{name} has a current that is no finite number")
-        if min(values) < 0:
+        _finite_currents(path, name, entry)
+        if min(entry["dc_ma"], entry["rms_ma"], entry["peak_ma"]) < 0:
             raise DesignError(f"{path}: key terminal.{name} has a negative current")
         if not entry["pins"] or not all(isinstance(pin, str) and pin.count(".") == 1 for pin in entry["pins"]):
             raise DesignError(f"{path}: key terminal.{name}.pins must list DEVICE.PIN names")

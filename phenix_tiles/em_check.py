@@ -18,7 +18,6 @@ from .trace import Network, Pin, Rect, TraceError, centre, net_network, plural, 
 EmError = TraceError
 
 SLACK = 1e-6  # solved currents carry rounding of about 1e-8, so a utilisation this close to 1 is at the limit
-CURRENT_KEYS = ("dc_ma", "rms_ma", "peak_ma")
 
 PASS_THROUGH = ("rppd.ends", "cmim.plates", "inductor2.ends")  # pins whose current leaves again at the other end
 PLATES = "cmim.plates"
@@ -162,23 +161,11 @@ def _pin_summary(pins: list[Pin]) -> str:
     return " and ".join(f"{count} {name} pin" + ("s" if count > 1 else "") for name, count in sorted(counts.items()))
 
 
-def _unmeasured(currents: dict) -> list[str]:
-    """The table's currents that are no finite figure, such as nan or inf, which no comparison may pass."""
-    found = []
-    for terminal, current in currents["terminal"].items():
-        values = (current.dc_ma, current.rms_ma, currents["peak"][terminal])
-        for key, value in zip(CURRENT_KEYS, values):
-            if not math.isfinite(value):
-                found.append(f"{currents['path']}: key terminal.{terminal}.{key} is {value}, no finite current")
-    return found
-
-
 def check(gds_path, table_path, cell: str | None = None) -> Report:
     """EM check of one cell of a GDS against its current table."""
     report = Report(cell or os.path.splitext(os.path.basename(str(gds_path)))[0])
     try:
         currents = load_currents(table_path)
-        report.errors.extend(_unmeasured(currents))
     except DesignError as error:
         report.errors.append(str(error))
     try:

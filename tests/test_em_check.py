@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from phenix_tiles import em_check, kit, tech
+from phenix_tiles import design, em_check, kit, tech
 
 CASES = Path(__file__).parent / "cases"
 LENGTH = 1.0  # rppd body in um: its top end spans y 1.13 to 1.43, its bottom end y -0.43 to -0.13
@@ -256,8 +256,8 @@ def test_current_that_is_no_finite_figure_fails(array_gds, tmp_path, capsys, key
 
 
 def test_nan_peak_fails_on_the_comparison_alone(array_gds, tmp_path, monkeypatch):
-    # With the table's own check stood aside, the collector rating's nan must still fail.
-    monkeypatch.setattr(em_check, "_unmeasured", lambda currents: [])
+    # With the loader's check stood aside, the collector rating's nan must still fail.
+    monkeypatch.setattr(design, "_finite_currents", lambda path, name, entry: None)
     report = em_check.check(array_gds, collector_table(tmp_path, "peak_ma", "nan"))
     assert not report.errors
     failing = [net for net in report.nets.values() if not net.passed]
