@@ -15,12 +15,10 @@ all: build extract guard em coupling route bypass feed route-check signoff
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
 
-# The kit's PCell library reads the chain of parent processes through psutil, and without it
-# warns once for each of its modules that has a KLAYOUT branch.
-$(SETUP):
+$(SETUP): pyproject.toml
 	python3.11 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q -e ".[test,plot]" psutil
+	$(PYTHON) -m pip install -q -e ".[test,plot]"
 	touch $@
 
 # BUILD

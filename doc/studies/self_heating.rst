@@ -26,10 +26,23 @@ hbt_array_24  main            12     3     26.05 um along a row, 51.55 um betwee
 hbt_array_28  auxiliary       14     2     26.05 um along a row, 51.55 um between rows
 ============  ==============  =====  ====  ===========================================
 
+The table gives the corner-fed arrays of commit 8ce3426, on which the study ran. The centre-fed
+arrays that replaced them have two rows of units on each side of the collector bus, and the study
+has not run on them.
+
 The unit centres are the midpoints of the two emitter windows of each npn13G2 instance in the
-array's GDS. ``phenix_tiles.thermal`` reads them and names them XQ1, XQ2 and so on along the rows
-from the bottom left, the order in which the generator places the units. The schematic's units are
-all alike, so the names matter only where the load-pull result gives units unequal currents.
+array's GDS. ``phenix_tiles.thermal`` reads them and names them XQ1, XQ2 and so on by origin, rows
+from the top and left to right along each, as the route extractor names the units of its netlist.
+The load-pull's unit records carry those names, so each unit's current and voltage land on the
+instance they were simulated at.
+
+At commit 8ce3426 the study named the units from the bottom row instead. In the corner-fed
+hbt_array_24 the route netlist's XQ1 to XQ4 were then the study's XQ9 to XQ12 and the other way
+round, and only the middle row, XQ5 to XQ8, matched. In the tables of the main array below, XQ9
+and XQ10 were therefore placed in the top row while their currents came from the bottom row, so
+their neighbour sums, G and hand rises saw the neighbours' powers in mirrored places. The closed
+runs take each unit on its own and do not depend on its place. We have not rerun the study with the
+mended naming.
 
 Method
 ------

@@ -50,7 +50,7 @@ The versions below are those on our build machine, each read with the command be
 | ihp-sg13g2 kit | no release number, newest change log entry Unreleased, 2024-10-14 | `head -8 $PDK_ROOT/ihp-sg13g2/CHANGELOG.md` | /opt/pdk |
 | klayout Python module | 0.30.12 | `.venv/bin/python -c "import klayout; print(klayout.__version__)"` | `.venv`, by `make setup` |
 
-On our machines the tools and the kit come installed with the machine, so the only install step of ours is `make setup`, which `make` and `make test` run first. It makes the virtual environment and installs the project with its test and plot extras and psutil. `.ci/run` also installs make and patch with apt-get where they are missing, and stops when signoff, klayout, magic, netgen or ngspice is not on PATH. We have not run on a machine without them. There, put the same versions on PATH and the kit in a folder of its own, and check each with its command above. `signoff help` is the manual of the sign-off command. The kit's own list of tested tools, `$PDK_ROOT/ihp-sg13g2/versions.txt`, names older releases (KLayout 0.30.3, Magic 8.3.589, ngspice 43) than ours.
+On our machines the tools and the kit come installed with the machine, so the only install step of ours is `make setup`, which `make` and `make test` run first. It makes the virtual environment and installs the project with its test and plot extras, and runs again when pyproject.toml changes. `.ci/run` also installs make and patch with apt-get where they are missing, and stops when signoff, klayout, magic, netgen or ngspice is not on PATH. We have not run on a machine without them. There, put the same versions on PATH and the kit in a folder of its own, and check each with its command above. `signoff help` is the manual of the sign-off command. The kit's own list of tested tools, `$PDK_ROOT/ihp-sg13g2/versions.txt`, names older releases (KLayout 0.30.3, Magic 8.3.589, ngspice 43) than ours.
 
 `PDK_ROOT` names the folder that holds ihp-sg13g2, which is /opt/pdk on our machines. Without it the build stops at once with `build: PDK_ROOT is not set to the folder that holds ihp-sg13g2`, and on a folder without the kit with `build: kit ihp-sg13g2 not found under FOLDER`. The machine's own `PDK` names another kit, so the Makefile exports `PDK=ihp-sg13g2` to every target, and a command run by hand outside make needs the same.
 
