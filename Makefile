@@ -66,11 +66,11 @@ bypass: build
 # The reduced route netlists against the full ones: small signal alone, or with the load-pull points.
 route-check: route extract
 	@echo "make: reduced route netlists against the full ones, whole"
-	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part whole
+	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part whole --pending signoff/pending
 
 route-check-small: route extract
 	@echo "make: reduced route netlists against the full ones, small signal"
-	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part small
+	$(PYTHON) -m phenix_tiles.route_check --full build/route --reduced build/route/reduced --out build/route_check --part small --pending signoff/pending
 
 # Each array's feed check runs ngspice in its own folder under build/feed.
 feed: route

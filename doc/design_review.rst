@@ -258,8 +258,8 @@ Release 2 review
 Release 2 review, second part
 -----------------------------
 
-The findings of this review that the route netlists for transients and the re-sizing of the stages
-cover (R18, R20 to R25) join the table when those parts are built.
+The findings of this review that the re-sizing of the stages covers (R20, R23 to R25) join the
+table when that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +300,45 @@ cover (R18, R20 to R25) join the table when those parts are built.
        each array to its mirror image, and the feed check holds the emitter-side spread to 1.25:
        1.134 on hbt_array_24 and 1.178 on hbt_array_28 at commit a20786c, against 1.309 and 1.329
        on the corner-fed arrays. A feed into one row would show as the two rows' units apart.
+   * - R18
+     - The full route netlist costs 204 ms a transient point on hbt_array_24 (15 ms under KLU)
+       against 0.35 ms for the schematic, and without its K lines K falls under 1 near 60 GHz and
+       Pout moves by 0.43 dB, so neither serves the power benches.
+     - high
+     - The route extractor derives a reduced netlist for transients from the full one. Each
+       branch keeps its DC resistance with a shunt across its inductor for the skin loss, and only
+       the collector and emitter feed nets keep their mutual terms, with the ground branches that
+       couple to them, a principal block of the full matrix. The full netlist serves op and
+       sparam.
+     - ``tests/test_route_reduced.py`` holds one branch to the full one at 28 GHz, the operating
+       point to the full netlist's and the kept terms to the named nets. The route check compares
+       the two netlists (Route extractor, Reduced netlist), and the load-pull bench now runs on
+       the reduced netlist under KLU. The reduced netlist misses its cost limits and part of its
+       accuracy limits, each in signoff/pending with its figure.
+   * - R21
+     - A reduction checked on K to 60 GHz, S21 at 28 GHz and one main-stage point can misplace
+       the collector rows' resonance near 84 GHz and misread the far units' Vcb by up to a volt.
+     - high
+     - The route check also holds each unit's driving-point impedance at two to four times 24 to
+       30 GHz within 10 %, and at the auxiliary stage's fast_cold load each unit's Vcb within
+       0.1 V and peak transport current within 3 %, with Pout and PAE of both stages at three
+       corners.
+     - ``python3 -m phenix_tiles.route_check`` and ``tests/test_route_check.py``; CI runs its small
+       signal part on both power arrays, ``make`` the whole. At commit 9d7016f the whole check
+       found Pout and PAE within their limits at all six points, and K min 0.069 high on
+       hbt_array_28 at fast_cold, the far units' impedance up to 25.8 % high at 4f0 and their Vcb
+       up to 0.230 V low, all listed in signoff/pending (Route extractor, Route check).
+   * - R22
+     - A limit on the cost per point ignores rejected points, and five times the schematic on
+       each array fills the whole CI hour with the transients of output_stage and cbdpa.
+     - medium
+     - The cost limit is a whole-run analysis time, at most three times the schematic's on each
+       array, and the transients of output_stage and cbdpa projected within 40 minutes on two
+       cores, both in the extractor's design file.
+     - ``python3 studies/route_cost/run.py`` measures the reduced netlist of hbt_array_24 whole
+       under KLU against the schematic whole and projects the transients (Cost of the route
+       netlist in a power transient). At commit 9d7016f it found 6.93 times the schematic and
+       113.1 minutes, both listed in signoff/pending.
 
 Findings from the work
 ----------------------

@@ -183,7 +183,11 @@ feed_emitter_spread_limit           1.25     the weakest unit driven at least fo
 
 These are design targets for the floor plan, set before the stages are sized on it. The re-sizing
 on the new arrays measures every unit's peak current, fundamental swing and largest Vcb under drive,
-and those figures, not these, decide whether the arrays hold their ratings.
+and those figures, not these, decide whether the arrays hold their ratings. One such figure exists
+already: the route check runs the auxiliary stage on the full route netlist of hbt_array_28 at the
+corner-fed sizing's best fast_cold load, 31.83+36.87j ohm, and its far units reach 3.48 V
+collector-base at saturation, where the corner-fed array's reached 4.00 V (Route extractor, Route
+check).
 
 The table compares the centre-fed arrays, from ``make feed`` at commit a20786c, with the corner-fed
 arrays of commit 930846d, whose route netlists we built with ``make build route`` at that commit and

@@ -3,13 +3,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import jinja2
@@ -25,6 +25,7 @@ from .loadpull import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "route.toml"
+PENDING = ROOT / "signoff" / "pending"
 STAGE_DECK = ROOT / "benches" / "route_stage.sp"
 INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
 PARTS = ("small", "whole")
@@ -194,6 +195,11 @@ def relative(reduced: float, full: float) -> float:
     return (reduced - full) / abs(full)
 
 
+FIGURE_KEYS = {K_MIN: "k_min", S21: "s21_db", IMPEDANCE: "impedance", POUT: "pout_db", PAE: "pae_points",
+               VCB: "vcb_v", TRANSPORT: "transport"}
+PART_KEYS = {"small": ("k_min", "s21_db", "impedance"), "whole": LIMIT_KEYS}
+
+
 def worst(rows: list[Row]) -> Row:
     """The row furthest past its limit, or nearest to it; a row without a figure is worst."""
     if not rows:
@@ -311,20 +317,6 @@ def printed(text: str, name: str, log: Path) -> float:
     return value
 
 
-def ngspice(folder: Path, deck: str) -> str:
-    log = folder / f"{Path(deck).stem}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "PDK": kit.KIT})
-    except FileNotFoundError:
-        raise CheckError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise CheckError(f"ngspice failed on {folder / deck} (exit {result.returncode}), see {log}")
-    return result.stdout
-
-
 def render_stage(template: str, cell: str, corner: Corner, netlist: str, vref: float, analysis: str) -> str:
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.from_string(template).render(
@@ -369,14 +361,14 @@ def run_stage(netlists: Path, cell: str, corner: Corner, netlist: str, files: tu
 
     def collector_ma(volts: float) -> float:
         (folder / "bias.sp").write_text(render_stage(template, cell, corner, netlist, volts, "op"))
-        return printed(ngspice(folder, "bias.sp"), "collector_ma", folder / "bias.log")
+        return printed(feed_check.ngspice(folder, "bias.sp"), "collector_ma", folder / "bias.log")
 
     target = None
     if vref is None:
         target = EMITTER_MA * sum(unit.emitters for unit in read_array(netlists, cell))
         vref = search_bias(collector_ma, target, *VREF_BRACKET)
     (folder / "route_stage.sp").write_text(render_stage(template, cell, corner, netlist, vref, "sp"))
-    current = printed(ngspice(folder, "route_stage.sp"), "collector_ma", folder / "route_stage.log")
+    current = printed(feed_check.ngspice(folder, "route_stage.sp"), "collector_ma", folder / "route_stage.log")
     if target is not None and not abs(current - target) <= BIAS_TOLERANCE * target:
         raise CheckError(f"{folder}: the sp run draws {current:g} mA, not the {target:g} mA searched for")
     return {"vref": vref, "collector_ma": current, **stage_figures(folder / "route_stage.s2p")}
@@ -596,9 +588,63 @@ def large_part(points: list[Point], full: Path, reduced: Path, out: Path, files:
     return Outcome(rows, notes, failures, time.monotonic() - start)
 
 
+# PENDING
+# A figure not met yet stands in the project's pending list under the reduced netlist's row, as
+# plan:route_netlist:FIGURE/CASE, FIGURE a key of the limits and CASE the row's case with / for
+# each space, * allowed. Its rows are still run and printed, and a row under which nothing is past
+# its limit fails the check, so that a figure once met cannot be missed again unseen.
+
+PENDING_ROW = "plan:route_netlist"
+
+
+def read_pending(path: Path = PENDING) -> dict[str, str]:
+    """The check's rows of the pending list, each key with its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no pending list {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CheckError(f"{path.name} is not text") from None
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(f"{PENDING_ROW}:"):
+            continue
+        figure, _, pattern = words[0].removeprefix(f"{PENDING_ROW}:").partition("/")
+        if figure not in LIMIT_KEYS or not pattern:
+            raise CheckError(f"{path.name} line {number}: {words[0]} is not {PENDING_ROW}:FIGURE/CASE with FIGURE "
+                             f"one of {', '.join(LIMIT_KEYS)}")
+        if len(words) < 2:
+            raise CheckError(f"{path.name} line {number}: {words[0]} gives no reason")
+        if words[0] in rows:
+            raise CheckError(f"{path.name} line {number}: {words[0]} stands twice")
+        rows[words[0]] = words[1].strip()
+    return rows
+
+
+def held(row: Row, key: str) -> bool:
+    figure, _, pattern = key.removeprefix(f"{PENDING_ROW}:").partition("/")
+    return figure == FIGURE_KEYS[row.figure] and fnmatchcase(row.case.replace(" ", "/"), pattern)
+
+
+def listed(row: Row, pending: dict[str, str]) -> str | None:
+    """The pending row that holds a figure past its limit; a row without a figure is held by none."""
+    if row.passed or not all(math.isfinite(value) for value in (row.full, row.reduced, row.difference)):
+        return None
+    return next((key for key in pending if held(row, key)), None)
+
+
 # REPORT
 
-def table(rows: list[Row]) -> list[str]:
+def state(row: Row, pending: dict[str, str]) -> str:
+    if row.passed:
+        return "pass"
+    return "listed" if listed(row, pending) else "FAIL"
+
+
+def table(rows: list[Row], pending: dict[str, str] | None = None) -> list[str]:
+    pending = pending or {}
     lines = [f"{'figure':<11} {'case':<28} {'full':>9} {'reduced':>9} {'difference':>11} {'limit':>8}  "
              f"{'verdict':<7} {'at, full / reduced'}"]
     for row in rows:
@@ -607,11 +653,12 @@ def table(rows: list[Row]) -> list[str]:
         shown = difference.format(scale * row.difference) if math.isfinite(row.difference) else "none"
         lines.append(f"{row.figure:<11} {row.case:<28} {value.format(row.full):>9} {value.format(row.reduced):>9} "
                      f"{shown + suffix:>11} {f'{scale * row.limit:g}' + suffix:>8}  "
-                     f"{'pass' if row.passed else 'FAIL':<7} {row.where}".rstrip())
+                     f"{state(row, pending):<7} {row.where}".rstrip())
     return lines
 
 
-def summary(rows: list[Row]) -> list[str]:
+def summary(rows: list[Row], pending: dict[str, str] | None = None) -> list[str]:
+    pending = pending or {}
     lines = []
     for figure in FIGURES:
         chosen = [row for row in rows if row.figure == figure]
@@ -620,22 +667,45 @@ def summary(rows: list[Row]) -> list[str]:
             scale, suffix = (100, " %") if FIGURES[figure][2] else (1, "")
             lines.append(f"worst {figure}: {row.case}{', ' + row.where if row.where else ''}, difference "
                          f"{FIGURES[figure][1].format(scale * row.difference)}{suffix} against "
-                         f"{scale * row.limit:g}{suffix}, {'pass' if row.passed else 'FAIL'}")
+                         f"{scale * row.limit:g}{suffix}, {state(row, pending)}")
     return lines
 
 
-def verdict(rows: list[Row], failures: dict[str, str]) -> str:
-    past = [row for row in rows if not row.passed]
+def stale(rows: list[Row], pending: dict[str, str], checked: tuple[str, ...] = LIMIT_KEYS,
+          every: bool = True) -> list[str]:
+    """Pending rows of the figures compared here under which no figure is past its limit. A row that
+    matches no case at all counts only when every case was run, since a check of some arrays leaves
+    out the others' rows."""
+    holding = {listed(row, pending) for row in rows}
+    return [key for key in pending
+            if key.removeprefix(f"{PENDING_ROW}:").partition("/")[0] in checked and key not in holding
+            and (every or any(held(row, key) for row in rows))]
+
+
+def verdict(rows: list[Row], failures: dict[str, str], pending: dict[str, str] | None = None,
+            checked: tuple[str, ...] = LIMIT_KEYS, every: bool = True) -> str:
+    pending = pending or {}
     if not rows and not failures:
         return "route_check: FAIL (nothing was compared)"
-    if not past and not failures:
-        return "route_check: PASS"
+    past = [row for row in rows if not row.passed]
+    unlisted = [row for row in past if not listed(row, pending)]
+    left = stale(rows, pending, checked, every)
     reasons = []
-    if past:
-        reasons.append(f"{len(past)} of {len(rows)} figures past their limits")
+    if unlisted:
+        reasons.append(f"{len(unlisted)} of {len(rows)} figures past their limits")
     if failures:
         reasons.append(f"{len(failures)} {'case' if len(failures) == 1 else 'cases'} could not run")
-    return f"route_check: FAIL ({', '.join(reasons)})"
+    if left:
+        reasons.append(f"{len(left)} pending {'row has' if len(left) == 1 else 'rows have'} no figure past its limit")
+    if reasons:
+        return f"route_check: FAIL ({', '.join(reasons)})"
+    if past:
+        return f"route_check: OPEN ({len(past)} of {len(rows)} figures past their limits, each in the pending list)"
+    return "route_check: PASS"
+
+
+def passed(line: str) -> bool:
+    return line == "route_check: PASS" or line.startswith("route_check: OPEN (")
 
 
 # COMMAND LINE
@@ -648,11 +718,14 @@ class Report:
 
 
 def check(full: Path, reduced: Path, out: Path, part: str = "whole", jobs: int = 1, cells: list[str] | None = None,
-          build: Path = ROOT / "build") -> Report:
+          build: Path = ROOT / "build", pending: Path = PENDING) -> Report:
     full, reduced, out, build = (Path(path).resolve() for path in (full, reduced, out, build))
     limits = read_limits()
+    listing = read_pending(pending)
     config = loadpull.read_config()
-    cells = cells or [config["stage"][stage]["cell"] for stage in loadpull.STAGES]
+    power_arrays = [config["stage"][stage]["cell"] for stage in loadpull.STAGES]
+    cells = cells or power_arrays
+    every = set(power_arrays) <= set(cells)
     stage_files = support(build, STAGE_FILES)
     points, loadpull_files = [], ()
     if part == "whole":
@@ -679,15 +752,21 @@ def check(full: Path, reduced: Path, out: Path, part: str = "whole", jobs: int =
         failures.update(outcome.failures)
 
     lines = [f"route_check: {part} check of {', '.join(cells)}, full netlists in {full}, reduced ones in {reduced}",
-             *table(rows), ""]
+             *table(rows, listing), ""]
     lines += [note for outcome in outcomes for note in outcome.notes]
-    lines += summary(rows)
+    lines += summary(rows, listing)
     for name, outcome in zip(("small-signal", "large-signal"), outcomes):
         lines.append(f"{name} part: {len(outcome.rows)} figures in {outcome.seconds:.0f} s, {jobs} ngspice "
                      f"{'run' if jobs == 1 else 'runs'} at once")
-    lines += [f"route_check: {row.figure} {row.case} past its limit" for row in rows if not row.passed]
+    for row in rows:
+        if not row.passed:
+            key = listed(row, listing)
+            lines.append(f"route_check: {row.figure} {row.case} past its limit"
+                         f"{f', pending as {key}' if key else ''}")
+    lines += [f"route_check: pending row {key} has no figure past its limit, remove it"
+              for key in stale(rows, listing, PART_KEYS[part], every)]
     lines += [f"route_check: {label}: {message}" for label, message in failures.items()]
-    lines.append(verdict(rows, failures))
+    lines.append(verdict(rows, failures, listing, PART_KEYS[part], every))
     return Report(rows, failures, lines)
 
 
@@ -705,12 +784,15 @@ def main(argv: list[str] | None = None) -> int:
                         help="arrays to check, both power arrays of the load-pull stages by default")
     parser.add_argument("--build", type=Path, default=ROOT / "build",
                         help="build folder with the bias feed's schematic and the spirals' extracted netlists")
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help="the project's pending list, whose route_check rows hold figures not met yet")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
     try:
-        lines = check(args.full, args.reduced, args.out, args.part, args.jobs, args.cell, args.build).lines
+        lines = check(args.full, args.reduced, args.out, args.part, args.jobs, args.cell, args.build,
+                      args.pending).lines
     except ERRORS as error:
         lines = [f"route_check: {error}", "route_check: FAIL (the check could not start)"]
     except Exception as error:  # a crash must fail the check, never pass it
@@ -718,7 +800,7 @@ def main(argv: list[str] | None = None) -> int:
     print("\n".join(lines), flush=True)
     if args.out.is_dir():
         (args.out / "route_check.txt").write_text("\n".join(lines) + "\n")
-    return 0 if lines[-1] == "route_check: PASS" else 1
+    return 0 if passed(lines[-1]) else 1
 
 
 if __name__ == "__main__":

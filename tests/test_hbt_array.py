@@ -44,16 +44,20 @@ def test_short_ballast_is_refused():
         hbt_array.ballast_width(table)
 
 
+def checked(table: dict, refused: bool, message: str) -> None:
+    if refused:
+        with pytest.raises(design.DesignError, match=message):
+            hbt_array.check(table)
+    else:
+        hbt_array.check(table)
+
+
 @pytest.mark.parametrize("peak_ma, refused", [(5.6, False), (5.62, True)])
 def test_emitter_peak_held_to_the_knee(peak_ma, refused):
     # Two emitters at 2.8 mA each is 5.6 mA for the unit.
     table = design.load(ROOT / "cells/hbt_array/hbt_array_8.toml")
     table = dict(table, currents=dict(table["currents"], peak=dict(table["currents"]["peak"], collector=peak_ma)))
-    if refused:
-        with pytest.raises(design.DesignError, match="over the 2.8 mA that the knee allows"):
-            hbt_array.check(table)
-    else:
-        hbt_array.check(table)
+    checked(table, refused, "over the 2.8 mA that the knee allows")
 
 
 @pytest.mark.parametrize("key, value", [("bypass_width", 1.1), ("bypass_length", 810.0), ("feed_width", 1.1)])
@@ -68,32 +72,20 @@ def test_mim_outside_the_kit_limits_is_refused(key, value):
 def test_base_stack_held_to_the_base_width(base_width, refused):
     # The stack from the base into the bypass is 1.3 um wide, from x = -2.6 to the plate edge at -1.3.
     table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), base_width=base_width)
-    if refused:
-        with pytest.raises(design.DesignError, match="narrower than key base_width"):
-            hbt_array.check(table)
-    else:
-        hbt_array.check(table)
+    checked(table, refused, "narrower than key base_width")
 
 
 @pytest.mark.parametrize("units, refused", [(4, False), (3, True), (2, True), (13, True)])
 def test_units_fill_two_rows(units, refused):
     table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), units=units)
-    if refused:
-        with pytest.raises(design.DesignError, match="two rows of at least two units"):
-            hbt_array.check(table)
-    else:
-        hbt_array.check(table)
+    checked(table, refused, "two rows of at least two units")
 
 
 @pytest.mark.parametrize("offset, refused", [(11.0, False), (10.99, True)])
 def test_arm_drop_kept_clear_of_the_collector_exit(offset, refused):
     # 4 um of half exit, 2 um of clearance and 5 um of half arm on hbt_array_8
     table = dict(design.load(ROOT / "cells/hbt_array/hbt_array_8.toml"), feed_arm_offset=offset)
-    if refused:
-        with pytest.raises(design.DesignError, match="needs at least 11 um"):
-            hbt_array.check(table)
-    else:
-        hbt_array.check(table)
+    checked(table, refused, "needs at least 11 um")
 
 
 def test_missing_terminal_is_refused():

@@ -444,6 +444,114 @@ def test_table_gives_both_values_the_difference_and_the_limit():
     assert line.split()[6:] == ["2.500", "2.600", "+4.00", "%", f"{100 * LIMITS['transport']:g}", "%", "FAIL"]
 
 
+# PENDING LIST
+# A figure past its limit that a route_check row of the pending list holds leaves the check open,
+# and a row that holds nothing fails it.
+
+PENDING_TEXT = """\
+output_stage:spec:psat                             the output stage is not built yet
+plan:route_netlist                                 the reduced netlist misses its cost limits
+plan:route_netlist:k_min/hbt_array_28/fast_cold    K min of the reduced netlist falls
+plan:route_netlist:impedance/cell/XQ1/*            the far units' impedance rises
+"""
+
+
+def k_rows(case_corner="fast_cold", k_min=1.0):
+    return route_check.stage_rows("hbt_array_28", case_corner, stage(), stage(k_min=k_min), LIMITS)
+
+
+def test_pending_rows_of_the_check_are_read_with_their_reasons(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    assert pending == {"plan:route_netlist:k_min/hbt_array_28/fast_cold": "K min of the reduced netlist falls",
+                       "plan:route_netlist:impedance/cell/XQ1/*": "the far units' impedance rises"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("plan:route_netlist:kmin/hbt_array_28/typical  a reason\n", "is not plan:route_netlist:FIGURE/CASE"),
+    ("plan:route_netlist:k_min  a reason\n", "is not plan:route_netlist:FIGURE/CASE"),
+    ("plan:route_netlist:k_min/  a reason\n", "is not plan:route_netlist:FIGURE/CASE"),
+    ("plan:route_netlist:  a reason\n", "is not plan:route_netlist:FIGURE/CASE"),
+    ("plan:route_netlist:k_min/hbt_array_28/typical\n", "gives no reason"),
+    ("plan:route_netlist:k_min/x  one\nplan:route_netlist:k_min/x  two\n", "stands twice"),
+])
+def test_garbled_pending_rows_fail(tmp_path, text, message):
+    with pytest.raises(CheckError, match=message):
+        route_check.read_pending(write(tmp_path, text, "pending"))
+
+
+def test_missing_or_unreadable_pending_list_fails(tmp_path):
+    with pytest.raises(CheckError, match="no pending list"):
+        route_check.read_pending(tmp_path / "pending")
+    (tmp_path / "pending").write_bytes(b"plan:route_netlist:k_min/x \xff\xfe\n")
+    with pytest.raises(CheckError, match="is not text"):
+        route_check.read_pending(tmp_path / "pending")
+
+
+def test_listed_figure_past_its_limit_leaves_the_check_open(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    past = k_rows(k_min=1.2 - (1 + JUST) * LIMITS["k_min"])
+    line = route_check.verdict(past, {}, pending, ("k_min", "s21_db"))
+    assert line == "route_check: OPEN (1 of 2 figures past their limits, each in the pending list)"
+    assert route_check.passed(line)
+    assert route_check.table(past, pending)[1].split()[8] == "listed"
+
+
+def test_unlisted_figure_past_its_limit_fails(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    past = k_rows("typical", k_min=1.2 - (1 + JUST) * LIMITS["k_min"])
+    assert route_check.verdict(past + k_rows(k_min=1.0), {}, pending, ("k_min",)) == \
+        "route_check: FAIL (1 of 4 figures past their limits)"
+
+
+def test_pending_row_with_nothing_past_its_limit_fails(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    met = k_rows(k_min=1.2 - (1 - JUST) * LIMITS["k_min"])
+    line = route_check.verdict(met, {}, pending, ("k_min", "s21_db"))
+    assert line == "route_check: FAIL (1 pending row has no figure past its limit)"
+    assert not route_check.passed(line)
+    assert route_check.stale(met, pending, ("k_min",)) == ["plan:route_netlist:k_min/hbt_array_28/fast_cold"]
+
+
+def test_pending_row_of_a_figure_not_compared_is_left(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    past = k_rows(k_min=1.2 - (1 + JUST) * LIMITS["k_min"])
+    assert route_check.verdict(past, {}, pending, ("k_min", "s21_db")).startswith("route_check: OPEN")
+    assert route_check.verdict(past, {}, pending, ("k_min", "impedance")) == \
+        "route_check: FAIL (1 pending row has no figure past its limit)"
+
+
+def test_pending_row_of_an_array_not_checked_is_left_only_when_some_were(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    other = route_check.stage_rows("hbt_array_24", "fast_cold", stage(), stage(), LIMITS)
+    assert route_check.verdict(other, {}, pending, ("k_min",), every=False) == "route_check: PASS"
+    assert route_check.verdict(other, {}, pending, ("k_min",)) == \
+        "route_check: FAIL (1 pending row has no figure past its limit)"
+
+
+def test_wildcard_row_holds_every_case_it_matches(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    reduced = IMPEDANCE * (1 + 2 * LIMITS["impedance"])
+    rows = route_check.impedance_rows("cell", "XQ1", IMPEDANCE, reduced, LIMITS["impedance"])
+    assert [route_check.listed(row, pending) for row in rows] == ["plan:route_netlist:impedance/cell/XQ1/*"] * 3
+    other = route_check.impedance_rows("cell", "XQ2", IMPEDANCE, reduced, LIMITS["impedance"])
+    assert route_check.verdict(rows + other, {}, pending, ("impedance",)) == \
+        "route_check: FAIL (3 of 6 figures past their limits)"
+
+
+def test_pending_row_holds_no_figure_that_could_not_be_compared(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    rows = k_rows(k_min=math.nan)
+    assert route_check.listed(rows[0], pending) is None
+    assert route_check.verdict(rows, {}, pending, ("k_min",)).startswith("route_check: FAIL (1 of 2 figures past")
+
+
+def test_listed_miss_beside_a_failed_case_fails(tmp_path):
+    pending = route_check.read_pending(write(tmp_path, PENDING_TEXT, "pending"))
+    past = k_rows(k_min=0.5)
+    assert route_check.verdict(past, {"stage bench hbt_array_28 typical": "ngspice failed"}, pending,
+                               ("k_min",)) == "route_check: FAIL (1 case could not run)"
+
+
 # END TO END
 # hbt_array_8's route netlist against itself, on the small-signal part: both runs are one deck at
 # one reference, so every difference is zero.
@@ -462,7 +570,7 @@ def built(tmp_path_factory):
 
 def test_netlist_against_itself_passes_with_no_difference(built, tmp_path):
     report = route_check.check(built / "route", built / "route", tmp_path / "out", "small", 2, ["hbt_array_8"],
-                               built / "build")
+                               built / "build", write(tmp_path, "", "pending"))
     assert report.lines[-1] == "route_check: PASS", "\n".join(report.lines)
     assert len(report.rows) == 3 * 2 + 4 * len(feed_check.HARMONICS)
     assert all(row.difference == 0 for row in report.rows)
@@ -500,3 +608,12 @@ def test_missing_build_folder_fails_the_command(built, tmp_path, capsys):
     assert code == 1
     assert lines[-1] == "route_check: FAIL (the check could not start)"
     assert "rppd_bias_damp.spice" in lines[-2]
+
+
+def test_missing_pending_list_fails_the_command(tmp_path, capsys):
+    code = route_check.main(["--full", str(tmp_path), "--reduced", str(tmp_path), "--out", str(tmp_path / "out"),
+                             "--part", "small", "--pending", str(tmp_path / "pending")])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 1
+    assert lines[-2:] == [f"route_check: no pending list {tmp_path / 'pending'}",
+                          "route_check: FAIL (the check could not start)"]

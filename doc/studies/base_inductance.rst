@@ -102,11 +102,9 @@ Cost of the route netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The small-signal runs above take seconds, but the route netlist is far dearer in a power transient.
-On the corner-fed arrays, ``python3 studies/route_cost/run.py`` ran hbt_array_24 for 1,000 cycles at 28 GHz with a 1 ps
-maximum step on both netlists in one invocation. The route netlist cost 204 ms a time point
-against 0.353 ms for the schematic, a ratio of 577, nearly all of it in factoring the matrix that
-its 9,541 K lines fill. doc/studies/route_cost.rst gives the runs and what they mean for the CI
-budget of the output stage.
+Under KLU the full route netlist of hbt_array_24 costs 46 times the schematic a time point, and
+the transient benches run a reduced form of it instead. The note Cost of the route netlist in a
+power transient gives the runs and what they mean for the CI budget of the output stage.
 
 What follows for the design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -68,6 +68,7 @@ signoff/pending holds one row for each item that is not met or not built yet. A 
 
 - `NAME:spec:ROW` is a specification row of configuration NAME that fails, for example because its bench or cell does not exist yet.
 - `plan:PART` is a part of the plan or a planted fault not built yet, or a built part with a known gap that its reason names. signoff does not read these rows, and a row is dropped once its part is done.
+- `plan:route_netlist:FIGURE/CASE` is a figure of the route check that the reduced route netlist misses, with its value. The route check prints it as `listed` and ends OPEN while every miss has such a row, and fails on a row under which nothing misses any more.
 - A reason that starts with `tool:` marks an item that signoff itself cannot judge, and says what was seen.
 
 No release is cut while the list holds a row.
