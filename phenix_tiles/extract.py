@@ -271,7 +271,7 @@ def main(argv: list[str] | None = None) -> int:
         try:
             ports = schematic_ports(build / "schematic" / f"{cell}.spice", cell)
             netlist = extract(build / "gds" / f"{cell}.gds", cell, ports, build / "extract" / cell)
-        except (ExtractError, ValueError, OSError) as error:
+        except (ExtractError, kit.KitError, ValueError, OSError) as error:
             print(f"extract: {cell}: {error}", file=sys.stderr)
             status = 1
             continue

@@ -109,6 +109,12 @@ def test_command_line_fails_on_an_unknown_cell(tmp_path, capsys):
     assert "nokit_cell" in capsys.readouterr().err
 
 
+def test_command_line_without_kit_root_ends_in_one_line(built, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert extract.main(["spiral_600p", "--build", str(built)]) == 1
+    assert capsys.readouterr().err == "extract: spiral_600p: PDK_ROOT is not set to the folder that holds ihp-sg13g2\n"
+
+
 def test_pins_without_ports_get_nets_of_their_own(built, tmp_path):
     # Inside a larger cell a spiral's ends need not be ports; the multi-turn LB lead reaches its
     # pin on TopMetal1, so its label goes there.

@@ -42,7 +42,7 @@ def test_build_with_kit_root_missing_the_kit_ends_in_one_line(tmp_path):
 
 def test_kit_library_loads_without_warnings():
     # The kit's library warns once for each module with a KLAYOUT branch when psutil is missing,
-    # which make setup installs.
+    # which the project's dependencies bring.
     run = subprocess.run([sys.executable, "-c", "from phenix_tiles import kit; kit.load_pcells()"],
                          cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
