@@ -118,11 +118,11 @@ def combiner(main, aux, load=LOAD_OHM, f0=DESIGN_HZ) -> Combiner:
 
     # collector capacitors
     remainders = {}
-    for name, stage, section, key in (("main", main, s01, "01"), ("aux", aux, s02, "02")):
+    for name, stage, section, key, z0 in (("main", main, s01, "01", z01), ("aux", aux, s02, "02", z02)):
         if stage.cdev > section.capacitance:
             raise ValueError(f"{name} stage: Cdev of {stage.cdev / FEMTO:.1f} fF exceeds the "
-                             f"{section.capacitance / FEMTO:.1f} fF that section {key} "
-                             f"(Z0 {(z01 if key == '01' else z02):.1f} ohm) needs at its collector")
+                             f"{section.capacitance / FEMTO:.1f} fF that section {key} (Z0 {z0:.1f} ohm) "
+                             f"needs at its collector")
         remainders[name] = section.capacitance - stage.cdev
 
     elements = [
@@ -275,10 +275,10 @@ def interstage(driver, main, aux, drive_ratio, common=None, main_section=None, a
         if emitter.capacitance > needed + resonated:
             largest = 1 / (omega ** 2 * (emitter.capacitance - needed))
             raise ValueError(
-                f"{name} emitter: its {emitter.capacitance / FEMTO:.1f} fF exceeds the {needed / FEMTO:.1f} fF "
-                f"that section {key[1:]} needs there plus the {resonated / FEMTO:.1f} fF that the "
-                f"{emitter.return_inductance / PICO:.1f} pH return spiral resonates, so the spiral cannot be "
-                f"absorbed; a return spiral under {largest / PICO:.1f} pH can")
+                f"{name} emitter: {emitter.capacitance / FEMTO:.1f} fF of input capacitance exceeds the "
+                f"{needed / FEMTO:.1f} fF that section {key[1:]} needs there plus the {resonated / FEMTO:.1f} fF "
+                f"that the {emitter.return_inductance / PICO:.1f} pH return spiral resonates, so the return "
+                f"spiral cannot be absorbed; one under {largest / PICO:.1f} pH can")
         emitter_capacitors[name] = needed + resonated - emitter.capacitance
 
     # balun

@@ -1,0 +1,402 @@
+import cmath
+import math
+import re
+
+import numpy as np
+import pytest
+
+from phenix_tiles.synthesis import (CAPACITOR, GROUND, INDUCTOR, Element, Emitter, branch_voltages, collector_impedance,
+                                    combiner, driver_impedance, interstage)
+from test_paper_values import matches_printed
+
+DESIGN_HZ = 28e9
+OMEGA = 2 * math.pi * DESIGN_HZ
+PICO = 1e-12
+FEMTO = 1e-15
+MAIN_CDEV = 40 * FEMTO
+AUX_CDEV = 55 * FEMTO
+
+
+def values(network) -> dict[str, float]:
+    return {element.name: element.value for element in network.elements}
+
+
+def parallel(resistance: float, capacitance: float, omega: float = OMEGA) -> complex:
+    return 1 / (1 / resistance + 1j * omega * capacitance)
+
+
+# COMBINER, PARALLEL DOHERTY 3 WORKED BY HAND
+
+def test_thirty_five_ohm_case_worked_by_hand():
+    # Z01 = Z02 = sqrt(2 x 35 x 50) = 59.161 ohm and Z03 = 2 x 50 = 100 ohm; w0 = 2 pi 28 GHz = 1.7593e11 rad/s.
+    # L01 = L02 = 59.161 / w0 = 336.28 pH, L03 = 100 / w0 = 568.41 pH.
+    # Each end of 01 and 02 needs 1 / (w0 59.161) = 96.079 fF, each end of 03 needs 1 / (w0 100) = 56.841 fF.
+    # Collectors: 96.079 - 40 = 56.079 fF (main) and 96.079 - 55 = 41.079 fF (aux).
+    # Output node and junction: 96.079 + 56.841 = 152.920 fF each.
+    network = combiner((35, MAIN_CDEV), (35, AUX_CDEV))
+    z01 = math.sqrt(2 * 35 * 50)
+    expected = {
+        "L01": z01 / OMEGA, "L02": z01 / OMEGA, "L03": 100 / OMEGA,
+        "C_main": 1 / (OMEGA * z01) - MAIN_CDEV, "C_aux": 1 / (OMEGA * z01) - AUX_CDEV,
+        "C_out": 1 / (OMEGA * z01) + 1 / (OMEGA * 100), "C_junction": 1 / (OMEGA * z01) + 1 / (OMEGA * 100),
+    }
+    printed = {"L01": 336.28 * PICO, "L02": 336.28 * PICO, "L03": 568.41 * PICO, "C_main": 56.079 * FEMTO,
+               "C_aux": 41.079 * FEMTO, "C_out": 152.920 * FEMTO, "C_junction": 152.920 * FEMTO}
+    assert network.impedances == pytest.approx({"Z01": 59.161, "Z02": 59.161, "Z03": 100.0}, rel=1e-4, abs=0)
+    assert values(network) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert values(network) == pytest.approx(printed, rel=1e-4, abs=0)
+
+
+def test_combiner_nodes():
+    network = combiner((35, MAIN_CDEV), (35, AUX_CDEV))
+    nodes = {element.name: element.nodes for element in network.elements}
+    assert nodes == {
+        "C_main": ("collector_main", GROUND), "L01": ("collector_main", "out"), "C_out": ("out", GROUND),
+        "L03": ("junction", "out"), "C_junction": ("junction", GROUND), "L02": ("collector_aux", "junction"),
+        "C_aux": ("collector_aux", GROUND),
+    }
+    kinds = {element.name: element.kind for element in network.elements}
+    assert {name for name, kind in kinds.items() if kind == INDUCTOR} == {"L01", "L02", "L03"}
+    assert all(kind in (INDUCTOR, CAPACITOR) for kind in kinds.values())
+    assert all(isinstance(element, Element) and element.value > 0 for element in network.elements)
+
+
+# COMBINER, EACH STAGE'S OWN Ropt AND Cdev
+
+@pytest.mark.parametrize("main_cdev, aux_cdev", [(MAIN_CDEV, AUX_CDEV), (AUX_CDEV, MAIN_CDEV)])
+def test_each_collector_takes_off_its_own_cdev(main_cdev, aux_cdev):
+    network = combiner((35, main_cdev), (35, aux_cdev))
+    section = 1 / (OMEGA * math.sqrt(3500))
+    assert values(network)["C_main"] == pytest.approx(section - main_cdev, rel=1e-12, abs=0)
+    assert values(network)["C_aux"] == pytest.approx(section - aux_cdev, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("main, aux", [((60, MAIN_CDEV), (80, AUX_CDEV)), ((80, AUX_CDEV), (60, MAIN_CDEV))])
+def test_unequal_ropt_gives_each_stage_its_own(main, aux):
+    network = combiner(main, aux)
+    z01 = math.sqrt(50 * main[0] * (1 + main[0] / aux[0]))
+    assert network.impedances["Z01"] == pytest.approx(z01, rel=1e-12, abs=0)
+    assert network.impedances["Z02"] == pytest.approx(main[0] * 100 / z01, rel=1e-12, abs=0)
+    assert network.current_ratio == pytest.approx(main[0] / aux[0], rel=1e-12, abs=0)
+    for stage, (ropt, cdev) in (("main", main), ("aux", aux)):
+        assert collector_impedance(network, stage, 1, "on") == pytest.approx(parallel(ropt, -cdev), rel=1e-9, abs=0)
+
+
+def test_equal_ropt_reduces_to_the_paper():
+    # the CB Doherty paper, Section II, eqs. (1) and (2)
+    network = combiner((53, 50 * FEMTO), (53, 50 * FEMTO))
+    assert network.impedances["Z01"] == pytest.approx(math.sqrt(2 * 53 * 50), rel=1e-12, abs=0)
+    assert network.impedances["Z02"] == pytest.approx(math.sqrt(2 * 53 * 50), rel=1e-12, abs=0)
+    assert network.impedances["Z03"] == 100
+
+
+# COMBINER, DEVICE CAPACITANCE OVER THE SECTION'S
+
+@pytest.mark.parametrize("stage, section", [("main", "01"), ("aux", "02")])
+def test_cdev_just_past_the_section_fails(stage, section):
+    limit = 1 / (OMEGA * math.sqrt(3500))
+    over = {"main": (35, MAIN_CDEV), "aux": (35, AUX_CDEV), stage: (35, limit * 1.001)}
+    with pytest.raises(ValueError, match=rf"^{stage} stage: Cdev of 96\.2 fF exceeds the 96\.1 fF that section {section} "):
+        combiner(over["main"], over["aux"])
+
+    under = {"main": (35, MAIN_CDEV), "aux": (35, AUX_CDEV), stage: (35, limit * 0.999)}
+    network = combiner(under["main"], under["aux"])
+    assert values(network)[f"C_{stage}"] == pytest.approx(limit * 0.001, rel=1e-6, abs=0)
+
+
+def test_the_paper_combiner_without_transformers():
+    # The CB Doherty paper, Section IV: Zopt = 29.5 ohm || 159 fF. Its sections carry over (Z01 = Z02 =
+    # 54.3 ohm, Z03 = 100 ohm), and so does C5 = 56.8 fF, the output node's share of section 03. Its
+    # transformer sections hold 159.5 fF at each collector; a 54.3 ohm pi-section holds only 104.7 fF,
+    # so the device does not fit.
+    with pytest.raises(ValueError, match=r"^main stage: Cdev of 159\.0 fF exceeds the 104\.7 fF that section 01 \(Z0 54\.3 ohm\)"):
+        combiner((29.5, 159 * FEMTO), (29.5, 159 * FEMTO))
+
+    cdev = 100 * FEMTO
+    network = combiner((29.5, cdev), (29.5, cdev))
+    assert network.impedances["Z01"] == pytest.approx(54.3139, rel=1e-5, abs=0)
+    fifth = values(network)["C_out"] - (values(network)["C_main"] + cdev)
+    assert matches_printed(fifth / FEMTO, "56.8")
+    assert matches_printed(fifth / FEMTO, "56.84")  # Table I, PD3
+
+
+def test_the_paper_section_two_device_does_not_fit_either():
+    # Table I, PD3: 53 ohm and 125 fF against 78.1 fF for a 72.8 ohm pi-section.
+    with pytest.raises(ValueError, match=r"^main stage: Cdev of 125\.0 fF exceeds the 78\.1 fF that section 01"):
+        combiner((53, 125 * FEMTO), (53, 125 * FEMTO))
+
+
+# COMBINER, IMPEDANCE AT THE COLLECTORS
+
+def test_second_harmonic_at_the_main_collector_matches_a_hand_ladder():
+    # At 2 f0 each series arm is j 2 Z0 and each shunt arm j 2 / Z0. With the auxiliary stage off its
+    # collector holds its section's whole capacitance again; the main collector lacks its own Cdev.
+    z01 = z02 = math.sqrt(3500)
+    z03 = 100
+    aux = 1 / (2j / z02)
+    junction = 1 / (1 / (2j * z02 + aux) + 2j / z02 + 2j / z03)
+    out = 1 / (1 / 50 + 2j / z01 + 2j / z03 + 1 / (2j * z03 + junction))
+    collector = 1 / (1 / (2j * z01 + out) + 2j / z01 - 2j * OMEGA * MAIN_CDEV)
+    network = combiner((35, MAIN_CDEV), (35, AUX_CDEV))
+    assert collector_impedance(network, "main", 2, "off") == pytest.approx(collector, rel=1e-9, abs=0)
+    assert collector == pytest.approx(7.4220 - 101.0288j, abs=1e-3)
+
+
+@pytest.mark.parametrize("main, aux", [((35, MAIN_CDEV), (35, AUX_CDEV)), ((60, AUX_CDEV), (80, MAIN_CDEV))])
+def test_back_off_at_f0(main, aux):
+    # The main stage sees Z01^2 / RL (2 Ropt for equal stages); the off auxiliary stage, a short.
+    network = combiner(main, aux)
+    back_off = network.impedances["Z01"] ** 2 / 50
+    assert collector_impedance(network, "main", 1, "off") == pytest.approx(parallel(back_off, -main[1]), rel=1e-9, abs=0)
+    assert abs(collector_impedance(network, "aux", 1, "off")) < 1e-9
+
+
+def test_second_harmonic_with_both_stages_on_matches_a_hand_nodal_solve():
+    # Nodes main, out, junction, aux at 2 f0 with both Cdev in place, written from the section impedances.
+    # At 2 f0 the auxiliary current leads the main current by 180 degrees, 80 / 60 times its amplitude seen
+    # from the auxiliary stage and 60 / 80 from the main stage.
+    main, aux = (60, MAIN_CDEV), (80, AUX_CDEV)
+    z01 = math.sqrt(50 * 60 * (1 + 60 / 80))
+    z02 = 60 * 100 / z01
+    z03 = 100
+
+    def arm(z0):
+        return 1 / (2j * z0)
+
+    def ends(z0):
+        return 2j / z0
+
+    matrix = np.array([
+        [ends(z01) + arm(z01), -arm(z01), 0, 0],
+        [-arm(z01), 1 / 50 + ends(z01) + ends(z03) + arm(z01) + arm(z03), -arm(z03), 0],
+        [0, -arm(z03), ends(z02) + ends(z03) + arm(z02) + arm(z03), -arm(z02)],
+        [0, 0, -arm(z02), ends(z02) + arm(z02)],
+    ])
+    main_voltage = np.linalg.solve(matrix, [1, 0, 0, 60 / 80 * cmath.exp(1j * math.pi)])[0]
+    aux_voltage = np.linalg.solve(matrix, [80 / 60 * cmath.exp(-1j * math.pi), 0, 0, 1])[3]
+    expected = {"main": main_voltage / (1 - 2j * OMEGA * MAIN_CDEV * main_voltage),
+                "aux": aux_voltage / (1 - 2j * OMEGA * AUX_CDEV * aux_voltage)}
+
+    network = combiner(main, aux)
+    for stage in ("main", "aux"):
+        on = collector_impedance(network, stage, 2, "on")
+        assert on == pytest.approx(expected[stage], rel=1e-9, abs=0)
+        assert on != pytest.approx(collector_impedance(network, stage, 2, "off"), rel=1e-3, abs=0)
+
+
+# COMBINER, BAD INPUT
+
+@pytest.mark.parametrize("main, aux, message", [
+    (None, (35, AUX_CDEV), "the main stage needs its Ropt and Cdev"),
+    ((35, MAIN_CDEV), "garbled", "the aux stage needs its Ropt and Cdev"),
+    ((35,), (35, AUX_CDEV), "the main stage needs its Ropt and Cdev"),
+    ((0, MAIN_CDEV), (35, AUX_CDEV), "main Ropt must be a positive number"),
+    ((-35, MAIN_CDEV), (35, AUX_CDEV), "main Ropt must be a positive number"),
+    ((35, MAIN_CDEV), (float("nan"), AUX_CDEV), "aux Ropt must be a positive number"),
+    ((35, None), (35, AUX_CDEV), "main Cdev must be a positive number"),
+    ((35, MAIN_CDEV), (35, 0), "aux Cdev must be a positive number"),
+    ((35, MAIN_CDEV), (35, -AUX_CDEV), "aux Cdev must be a positive number"),
+    ((35, float("nan")), (35, AUX_CDEV), "main Cdev must be a positive number"),
+])
+def test_combiner_needs_both_stages(main, aux, message):
+    with pytest.raises(ValueError, match=message):
+        combiner(main, aux)
+
+
+@pytest.mark.parametrize("load, f0, message", [
+    (0, DESIGN_HZ, "load must be a positive number"),
+    (float("nan"), DESIGN_HZ, "load must be a positive number"),
+    (50, None, "f0 must be a positive number"),
+    (50, -DESIGN_HZ, "f0 must be a positive number"),
+])
+def test_combiner_needs_a_load_and_a_frequency(load, f0, message):
+    with pytest.raises(ValueError, match=message):
+        combiner((35, MAIN_CDEV), (35, AUX_CDEV), load=load, f0=f0)
+
+
+@pytest.mark.parametrize("stage, harmonic, other, message", [
+    ("driver", 1, "off", "stage must be one of main, aux"),
+    ("main", 0, "off", "harmonic must be a whole number"),
+    ("main", 1.5, "off", "harmonic must be a whole number"),
+    ("main", True, "off", "harmonic must be a whole number"),
+    ("main", 2, "idle", "other must be one of off, on"),
+])
+def test_collector_impedance_needs_a_stage_a_harmonic_and_a_state(stage, harmonic, other, message):
+    network = combiner((35, MAIN_CDEV), (35, AUX_CDEV))
+    with pytest.raises(ValueError, match=message):
+        collector_impedance(network, stage, harmonic, other)
+
+
+# INTERSTAGE, THE PAPER'S DESIGN EXAMPLE
+
+def test_table_three_through_the_interstage():
+    # The CB Doherty paper, Section IV-B: Rs = 60 ohm, Rm = Ra = 2 ohm, an equal split, Z01m = Z01a = 4 ohm.
+    # Its 31 ohm sections are transformers there and pi-sections here.
+    network = interstage(60, Emitter(2, 200 * PICO), Emitter(2, 200 * PICO), 1.0, main_section=4, aux_section=4)
+    assert network.common == 60
+    assert matches_printed(network.impedances["Z02m"], "31")
+    assert matches_printed(network.impedances["Z02a"], "31")
+    assert network.impedances["Z03m"] == pytest.approx(120, rel=1e-12, abs=0)
+
+    elements = values(network)
+    assert matches_printed(elements["L01m"] / PICO, "22.7")
+    assert matches_printed(elements["L01a"] / PICO, "22.7")
+    section_01 = elements["C_main_1"] - 1 / (OMEGA * network.impedances["Z02m"])
+    assert matches_printed(section_01 / PICO, "1.42")
+    section_03 = elements["C_common"] - 1 / (OMEGA * network.impedances["Z02a"])
+    assert matches_printed(section_03 / FEMTO, "47.4")
+
+
+def test_auxiliary_branch_is_maximally_flat_by_default():
+    # Section IV-B gives Z01a = 5.57 and Z02a = 43.12 ohm for the same case by the theory of small
+    # reflections. Its main-branch values (3.44, 15.5 and 69.83 ohm) do not carry over: here Z03m is
+    # held at the branch's level, 2 Rs, as in the paper's second method.
+    network = interstage(60, Emitter(2, 200 * PICO), Emitter(2, 200 * PICO), 1.0)
+    assert matches_printed(network.impedances["Z01a"], "5.57")
+    assert matches_printed(network.impedances["Z02a"], "43.12")
+    assert network.impedances["Z03m"] == pytest.approx(120, rel=1e-12, abs=0)
+
+
+# INTERSTAGE, SECOND METHOD, ABCD CASCADE
+
+MAIN_EMITTER = Emitter(2.5, 200 * PICO, 80 * FEMTO)
+AUX_EMITTER = Emitter(3.0, 150 * PICO)
+
+
+def series(impedance: complex) -> np.ndarray:
+    return np.array([[1, impedance], [0, 1]], dtype=complex)
+
+
+def shunt(admittance: complex) -> np.ndarray:
+    return np.array([[1, 0], [admittance, 1]], dtype=complex)
+
+
+def cascade(network, frequency: float) -> dict[str, complex]:
+    """Common-node and emitter voltages for 1 A into the common node, each branch an ABCD cascade."""
+    omega = 2 * math.pi * frequency
+    element = values(network)
+
+    def inductor(name):
+        return 1j * omega * element[name]
+
+    def capacitor(name):
+        return 1j * omega * element[name]
+
+    branches = {
+        "main": (series(inductor("L03m")) @ shunt(capacitor("C_main_2")) @ series(inductor("L02m"))
+                 @ shunt(capacitor("C_main_1")) @ series(inductor("L01m")),
+                 capacitor("C_emitter_main") + 1 / inductor("L_return_main") + 1 / network.main.resistance
+                 + 1j * omega * network.main.capacitance),
+        "aux": (series(inductor("L02a")) @ shunt(capacitor("C_aux_1")) @ series(inductor("L01a")),
+                capacitor("C_emitter_aux") + 1 / inductor("L_return_aux") + 1 / network.aux.resistance
+                + 1j * omega * network.aux.capacitance),
+    }
+    common = capacitor("C_common")
+    ratios = {}
+    for name, ((a, b), (c, d)), load in ((name, chain, load) for name, (chain, load) in branches.items()):
+        ratios[name] = a + b * load
+        common += (c + d * load) / (a + b * load)
+    voltage = 1 / common
+    return {"common": voltage, "main": voltage / ratios["main"], "aux": voltage / ratios["aux"]}
+
+
+@pytest.mark.parametrize("main, aux", [(MAIN_EMITTER, AUX_EMITTER), (AUX_EMITTER, MAIN_EMITTER)])
+@pytest.mark.parametrize("drive_ratio", [1.0, 1.5])
+def test_interstage_at_f0_by_nodal_solve_and_cascade(main, aux, drive_ratio):
+    network = interstage(100, main, aux, drive_ratio)
+    nodal = branch_voltages(network)
+    abcd = cascade(network, DESIGN_HZ)
+    for node in ("common", "main", "aux"):
+        assert nodal[node] == pytest.approx(abcd[node], rel=1e-9, abs=0)
+
+    assert nodal["common"] == pytest.approx(100, rel=1e-9, abs=0)
+    offset = nodal["main"] / nodal["aux"]
+    assert abs(offset) == pytest.approx(1 / drive_ratio, rel=1e-9, abs=0)
+    assert math.degrees(cmath.phase(offset)) == pytest.approx(-90, abs=1e-6)
+
+
+def test_interstage_off_f0_by_nodal_solve_and_cascade():
+    network = interstage(100, MAIN_EMITTER, AUX_EMITTER, 1.5)
+    for frequency in (24e9, 32e9):
+        nodal = branch_voltages(network, frequency)
+        abcd = cascade(network, frequency)
+        for node in ("common", "main", "aux"):
+            assert nodal[node] == pytest.approx(abcd[node], rel=1e-9, abs=0)
+        assert abs(nodal["common"] - 100) > 1
+
+
+def test_power_split_follows_the_drive_ratio():
+    # 1.5 times the amplitude on 3 ohm against 2.5 ohm: the auxiliary branch takes 1.5^2 x 2.5 / 3 = 1.875
+    # times the main branch's power, so the branches stand at 100 x 2.875 and 100 x 2.875 / 1.875 ohm.
+    network = interstage(100, MAIN_EMITTER, AUX_EMITTER, 1.5)
+    assert network.impedances["Z03m"] == pytest.approx(287.5, rel=1e-12, abs=0)
+    voltages = branch_voltages(network)
+    main_power = abs(voltages["main"]) ** 2 / MAIN_EMITTER.resistance
+    aux_power = abs(voltages["aux"]) ** 2 / AUX_EMITTER.resistance
+    assert aux_power / main_power == pytest.approx(1.875, rel=1e-9, abs=0)
+    assert (main_power + aux_power) / 2 == pytest.approx(100 / 2, rel=1e-9, abs=0)
+
+
+def test_driver_sees_its_resistance_and_the_blocks():
+    # Each drain's block is -j 0.1 x 50 ohm, so the drains see 100 - j10 ohm; a common node of 40 ohm
+    # changes the balun's arms only.
+    for common in (None, 40):
+        network = interstage(100, MAIN_EMITTER, AUX_EMITTER, 1.5, common=common)
+        assert driver_impedance(network) == pytest.approx(100 - 10j, rel=1e-9, abs=0)
+    assert values(network)["C_block_p"] == pytest.approx(1 / (OMEGA * 5), rel=1e-12, abs=0)
+    assert values(network)["L_balun_p"] == pytest.approx(math.sqrt(100 * 40) / OMEGA, rel=1e-12, abs=0)
+
+
+# INTERSTAGE, EMITTER RETURN
+
+def test_return_spiral_is_absorbed_by_a_larger_capacitor():
+    network = interstage(100, MAIN_EMITTER, AUX_EMITTER, 1.5)
+    for name, emitter, section in (("main", MAIN_EMITTER, "Z01m"), ("aux", AUX_EMITTER, "Z01a")):
+        expected = (1 / (OMEGA * network.impedances[section]) + 1 / (OMEGA ** 2 * emitter.return_inductance)
+                    - emitter.capacitance)
+        assert values(network)[f"C_emitter_{name}"] == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("stage", ["main", "aux"])
+def test_emitter_capacitance_just_past_the_return_fails(stage):
+    reference = interstage(100, MAIN_EMITTER, AUX_EMITTER, 1.5)
+    section = 1 / (OMEGA * reference.impedances["Z01m" if stage == "main" else "Z01a"])
+    spiral = 150 * PICO
+    limit = section + 1 / (OMEGA ** 2 * spiral)
+    emitters = {"main": MAIN_EMITTER, "aux": AUX_EMITTER}
+
+    emitters[stage] = Emitter(3.0 if stage == "aux" else 2.5, spiral, limit * 1.001)
+    with pytest.raises(ValueError, match=rf"^{stage} emitter: .* the return spiral cannot be absorbed") as failure:
+        interstage(100, emitters["main"], emitters["aux"], 1.5)
+    largest = float(re.search(r"under ([0-9.]+) pH", str(failure.value)).group(1)) * PICO
+    assert largest == pytest.approx(1 / (OMEGA ** 2 * (limit * 1.001 - section)), rel=1e-3, abs=0)
+
+    emitters[stage] = Emitter(emitters[stage].resistance, spiral, limit * 0.999)
+    network = interstage(100, emitters["main"], emitters["aux"], 1.5)
+    assert values(network)[f"C_emitter_{stage}"] == pytest.approx(limit * 0.001, rel=1e-6, abs=0)
+
+
+# INTERSTAGE, BAD INPUT
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"driver": None}, "driver resistance must be a positive number"),
+    ({"driver": 0}, "driver resistance must be a positive number"),
+    ({"main": None}, "the main emitter needs its resistance and return inductance"),
+    ({"aux": (3.0,)}, "the aux emitter needs its resistance and return inductance"),
+    ({"main": Emitter(-2.5, 200 * PICO)}, "main emitter resistance must be a positive number"),
+    ({"aux": Emitter(float("nan"), 150 * PICO)}, "aux emitter resistance must be a positive number"),
+    ({"main": Emitter(2.5, 0)}, "main return inductance must be a positive number"),
+    ({"aux": Emitter(3.0, None)}, "aux return inductance must be a positive number"),
+    ({"main": Emitter(2.5, 200 * PICO, -FEMTO)}, "main emitter capacitance must be a number of zero or more"),
+    ({"aux": Emitter(3.0, 150 * PICO, float("nan"))}, "aux emitter capacitance must be a number of zero or more"),
+    ({"drive_ratio": None}, "drive ratio must be a positive number"),
+    ({"drive_ratio": -1.5}, "drive ratio must be a positive number"),
+    ({"drive_ratio": float("nan")}, "drive ratio must be a positive number"),
+    ({"common": 0}, "common node resistance must be a positive number"),
+    ({"main_section": -4}, "main section must be a positive number"),
+    ({"block": 0}, "block must be a positive number"),
+])
+def test_interstage_needs_its_inputs(arguments, message):
+    given = {"driver": 100, "main": MAIN_EMITTER, "aux": AUX_EMITTER, "drive_ratio": 1.5} | arguments
+    with pytest.raises(ValueError, match=message):
+        interstage(**given)
