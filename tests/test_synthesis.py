@@ -347,6 +347,18 @@ def test_driver_sees_its_resistance_and_the_blocks():
     assert values(network)["L_balun_p"] == pytest.approx(math.sqrt(100 * 40) / OMEGA, rel=1e-12, abs=0)
 
 
+def test_an_off_auxiliary_emitter_opens_its_branch():
+    # An off auxiliary emitter is its junction capacitance alone; the two inversions of its branch
+    # take it to a high impedance at the common node, so at back-off the drive goes to the main branch.
+    network = interstage(100, MAIN_EMITTER, AUX_EMITTER, 1.5)
+    element = values(network)
+    emitter = 1j * OMEGA * (element["C_emitter_aux"] + 30 * FEMTO) + 1 / (1j * OMEGA * element["L_return_aux"])
+    (a, b), (c, d) = series(1j * OMEGA * element["L02a"]) @ shunt(1j * OMEGA * element["C_aux_1"]) \
+        @ series(1j * OMEGA * element["L01a"])
+    branch = 1 / ((c + d * emitter) / (a + b * emitter) + 1j / network.impedances["Z02a"])  # with its share of C_common
+    assert abs(branch) > 10 * network.impedances["Z03m"]
+
+
 # INTERSTAGE, EMITTER RETURN
 
 def test_return_spiral_is_absorbed_by_a_larger_capacitor():
