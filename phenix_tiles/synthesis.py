@@ -27,6 +27,7 @@ class Element:
 class Stage(NamedTuple):
     ropt: float  # ohm, at the collector pin
     cdev: float  # F, the stage's own output capacitance
+    feed: float | None = None  # H, the collector's DC feed spiral to vcc
 
 
 class Emitter(NamedTuple):
@@ -74,10 +75,11 @@ def _not_negative(name: str, value) -> float:
 
 def _stage(name: str, stage) -> Stage:
     try:
-        ropt, cdev = stage
-    except (TypeError, ValueError):
+        stage = Stage(*stage)
+    except TypeError:
         raise ValueError(f"the {name} stage needs its Ropt and Cdev, not {stage!r}") from None
-    return Stage(_positive(f"{name} Ropt", ropt), _positive(f"{name} Cdev", cdev))
+    feed = None if stage.feed is None else _positive(f"{name} collector feed", stage.feed)
+    return Stage(_positive(f"{name} Ropt", stage.ropt), _positive(f"{name} Cdev", stage.cdev), feed)
 
 
 def _emitter(name: str, emitter) -> Emitter:
@@ -96,6 +98,34 @@ def _capacitor(name: str, value: float, node: str, other: str = GROUND) -> list[
 
 # PARALLEL DOHERTY 3 COMBINER
 
+def _combiner_sections(main: Stage, aux: Stage, load: float) -> dict[str, float]:
+    z03 = 2 * load
+    z01 = math.sqrt(load * main.ropt * (1 + main.ropt / aux.ropt))
+    return {"01": z01, "02": main.ropt * z03 / z01, "03": z03}
+
+
+def _largest_feed(cdev: float, needed: float, omega: float) -> float:
+    return math.inf if cdev <= needed else 1 / (omega ** 2 * (cdev - needed))
+
+
+def largest_feed(stage: str, main, aux, load=LOAD_OHM, f0=DESIGN_HZ) -> float:
+    """Largest collector feed inductance that absorbs the stage's Cdev in the combiner of main and aux.
+
+    At this feed the stage's collector capacitor comes to zero; any feed at or below it fits. The
+    answer is math.inf where the section holds the Cdev without a feed. Feeds given with the stages
+    are not used.
+    """
+    if stage not in STAGES:
+        raise ValueError(f"stage must be one of {', '.join(STAGES)}, not {stage!r}")
+    stages = {"main": _stage("main", main), "aux": _stage("aux", aux)}
+    load = _positive("load", load)
+    f0 = _positive("f0", f0)
+
+    z0 = _combiner_sections(stages["main"], stages["aux"], load)["01" if stage == "main" else "02"]
+    omega = 2 * math.pi * f0
+    return _largest_feed(stages[stage].cdev, pi_section(z0, f0).capacitance, omega)
+
+
 def combiner(main, aux, load=LOAD_OHM, f0=DESIGN_HZ) -> Combiner:
     """Lumped parallel Doherty 3 of the CB Doherty paper (Section II, Fig. 1(e)).
 
@@ -105,25 +135,49 @@ def combiner(main, aux, load=LOAD_OHM, f0=DESIGN_HZ) -> Combiner:
     auxiliary current leads the main current by 90 degrees. Solving for each stage to see its own
     Ropt gives Z01^2 = RL Ropt_main (1 + Ropt_main / Ropt_aux) and Z02 = Ropt_main Z03 / Z01 with
     Z03 = 2 RL, which is eqs. (1) and (2) when the two Ropt are equal.
+
+    Each stage is (Ropt, Cdev) or (Ropt, Cdev, feed), feed being the collector's DC feed spiral.
+    The feed sits in shunt at the collector, where a larger capacitor resonates it, so the node
+    keeps the net capacitance its section needs: the collector capacitor is the section's
+    capacitance plus 1 / (w0^2 feed) less Cdev. This lets a feed absorb a Cdev above the section's
+    own, up to the feed that largest_feed gives.
     """
     main = _stage("main", main)
     aux = _stage("aux", aux)
     load = _positive("load", load)
     f0 = _positive("f0", f0)
+    omega = 2 * math.pi * f0
 
-    z03 = 2 * load
-    z01 = math.sqrt(load * main.ropt * (1 + main.ropt / aux.ropt))
-    z02 = main.ropt * z03 / z01
-    s01, s02, s03 = (pi_section(z0, f0) for z0 in (z01, z02, z03))
+    impedances = _combiner_sections(main, aux, load)
+    s01, s02, s03 = (pi_section(impedances[key], f0) for key in ("01", "02", "03"))
 
     # collector capacitors
     remainders = {}
-    for name, stage, section, key, z0 in (("main", main, s01, "01", z01), ("aux", aux, s02, "02", z02)):
-        if stage.cdev > section.capacitance:
-            raise ValueError(f"{name} stage: Cdev of {stage.cdev / FEMTO:.1f} fF exceeds the "
-                             f"{section.capacitance / FEMTO:.1f} fF that section {key} (Z0 {z0:.1f} ohm) "
-                             f"needs at its collector")
-        remainders[name] = section.capacitance - stage.cdev
+    for name, stage, section, key in (("main", main, s01, "01"), ("aux", aux, s02, "02")):
+        needed = section.capacitance
+        resonated = 0.0 if stage.feed is None else 1 / (omega ** 2 * stage.feed)
+        remainder = needed + resonated - stage.cdev
+
+        # A feed of exactly the largest leaves a rounding error either side of zero here. Snap it
+        # to zero, so that such a feed passes and the collector capacitor is left out.
+        if stage.feed is not None and abs(remainder) <= 1e-9 * stage.cdev:
+            remainder = 0.0
+        if remainder < 0:
+            largest = _largest_feed(stage.cdev, needed, omega) / PICO
+            held = (f"the {needed / FEMTO:.1f} fF that section {key} (Z0 {impedances[key]:.1f} ohm) needs at its "
+                    f"collector")
+            if stage.feed is None:
+                advice = f"a collector feed of at most {largest:.1f} pH absorbs it"
+            else:
+                held += (f" plus the {resonated / FEMTO:.1f} fF that its {stage.feed / PICO:.1f} pH collector feed"
+                         f" resonates")
+                advice = f"a feed of at most {largest:.1f} pH absorbs it"
+            raise ValueError(f"{name} stage: Cdev of {stage.cdev / FEMTO:.1f} fF exceeds {held}; {advice}")
+        remainders[name] = remainder
+
+    # Each feed's far end is vcc, which its bypass holds at AC ground, so the feed is drawn to ground.
+    feeds = [Element(f"L_feed_{name}", INDUCTOR, stage.feed, (f"collector_{name}", GROUND))
+             for name, stage in (("main", main), ("aux", aux)) if stage.feed is not None]
 
     elements = [
         *_capacitor("C_main", remainders["main"], "collector_main"),
@@ -133,18 +187,23 @@ def combiner(main, aux, load=LOAD_OHM, f0=DESIGN_HZ) -> Combiner:
         Element("C_junction", CAPACITOR, s02.capacitance + s03.capacitance, ("junction", GROUND)),
         Element("L02", INDUCTOR, s02.inductance, ("collector_aux", "junction")),
         *_capacitor("C_aux", remainders["aux"], "collector_aux"),
+        *feeds,
     ]
-    return Combiner(tuple(elements), {"Z01": z01, "Z02": z02, "Z03": z03}, main, aux, load, f0)
+    impedances = {f"Z{key}": z0 for key, z0 in impedances.items()}
+    return Combiner(tuple(elements), impedances, main, aux, load, f0)
 
 
 def collector_impedance(network: Combiner, stage: str, harmonic: int = 1, other: str = "off") -> complex:
     """Impedance the combiner presents at one stage's collector at harmonic times f0.
 
-    The stage's own Cdev belongs to the device and is left out. With other="off" the other
-    stage's collector holds only its Cdev. With other="on" the other stage also drives the
-    network as at Psat: its current at n f0 is taken with the fundamental's amplitude ratio and
-    n times its 90 degree offset, as if both collector currents had one waveform a quarter
-    period apart, which a class C auxiliary stage only approximates at the harmonics.
+    The stage's own Cdev belongs to the device and is left out; its collector feed belongs to the
+    network and stays in. Each feed ends at vcc, taken here as AC ground through vcc's bypass, so
+    the harmonic impedances hold only while that bypass stays a short at the harmonic asked for.
+    With other="off" the other stage's collector holds only its Cdev and its feed. With other="on"
+    the other stage also drives the network as at Psat: its current at n f0 is taken with the
+    fundamental's amplitude ratio and n times its 90 degree offset, as if both collector currents
+    had one waveform a quarter period apart, which a class C auxiliary stage only approximates at
+    the harmonics.
     """
     if stage not in STAGES:
         raise ValueError(f"stage must be one of {', '.join(STAGES)}, not {stage!r}")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from phenix_tiles.synthesis import (CAPACITOR, GROUND, INDUCTOR, Element, Emitter, branch_voltages, collector_impedance,
-                                    combiner, driver_impedance, interstage)
+                                    combiner, driver_impedance, interstage, largest_feed)
 from test_paper_values import matches_printed
 
 DESIGN_HZ = 28e9
@@ -126,6 +126,119 @@ def test_the_paper_section_two_device_does_not_fit_either():
         combiner((53, 125 * FEMTO), (53, 125 * FEMTO))
 
 
+# COMBINER, COLLECTOR FEEDS
+
+LOAD_PULL_MAIN = (63, 120 * FEMTO)  # the low end of the main stage's load-pull Ropt, the high end of its Cdev
+SECTION_79 = 1 / (OMEGA * math.sqrt(6300))  # each end of a 79.373 ohm pi-section
+
+
+def test_main_stage_at_its_load_pull_needs_its_feed():
+    # Z01 = Z02 = sqrt(2 x 63 x 50) = 79.373 ohm, Z03 = 100 ohm.
+    # L01 = L02 = 79.373 / w0 = 451.16 pH, L03 = 100 / w0 = 568.41 pH.
+    # Each end of 01 and 02 needs 1 / (w0 79.373) = 71.613 fF, each end of 03 56.841 fF.
+    # Without a feed the main collector lacks 120 - 71.613 = 48.387 fF; the feed that makes it up is
+    # 1 / (w0^2 48.387 fF) = 667.72 pH.
+    # A 500 pH feed resonates 1 / (w0^2 500 pH) = 64.618 fF, so C_main = 71.613 + 64.618 - 120 = 16.231 fF.
+    # C_aux = 71.613 - 55 = 16.613 fF; output node and junction 71.613 + 56.841 = 128.454 fF each.
+    with pytest.raises(ValueError, match=r"^main stage: Cdev of 120\.0 fF exceeds the 71\.6 fF that section 01 "
+                                         r"\(Z0 79\.4 ohm\) needs at its collector; a collector feed of at most "
+                                         r"667\.7 pH absorbs it$"):
+        combiner(LOAD_PULL_MAIN, (63, AUX_CDEV))
+
+    feed = 500 * PICO
+    network = combiner((*LOAD_PULL_MAIN, feed), (63, AUX_CDEV))
+    z01 = math.sqrt(6300)
+    expected = {
+        "L01": z01 / OMEGA, "L02": z01 / OMEGA, "L03": 100 / OMEGA,
+        "C_main": 1 / (OMEGA * z01) + 1 / (OMEGA ** 2 * feed) - 120 * FEMTO, "C_aux": 1 / (OMEGA * z01) - AUX_CDEV,
+        "C_out": 1 / (OMEGA * z01) + 1 / (OMEGA * 100), "C_junction": 1 / (OMEGA * z01) + 1 / (OMEGA * 100),
+        "L_feed_main": feed,
+    }
+    printed = {"L01": 451.16 * PICO, "L02": 451.16 * PICO, "L03": 568.41 * PICO, "C_main": 16.231 * FEMTO,
+               "C_aux": 16.613 * FEMTO, "C_out": 128.454 * FEMTO, "C_junction": 128.454 * FEMTO,
+               "L_feed_main": 500 * PICO}
+    assert network.impedances == pytest.approx({"Z01": 79.373, "Z02": 79.373, "Z03": 100.0}, rel=1e-4, abs=0)
+    assert values(network) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert values(network) == pytest.approx(printed, rel=1e-4, abs=0)
+    assert {element.name: element.nodes for element in network.elements}["L_feed_main"] == ("collector_main", GROUND)
+    assert largest_feed("main", LOAD_PULL_MAIN, (63, AUX_CDEV)) == pytest.approx(667.72 * PICO, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("stage, cdev", [("main", 120 * FEMTO), ("aux", 95 * FEMTO)])
+def test_largest_feed_just_inside_and_just_past(stage, cdev):
+    # 1 / (w0^2 (Cdev - 71.613 fF)): 667.72 pH for 120 fF, 1381.50 pH for 95 fF.
+    stages = {"main": (63, MAIN_CDEV), "aux": (63, AUX_CDEV), stage: (63, cdev)}
+    largest = largest_feed(stage, stages["main"], stages["aux"])
+    assert largest == pytest.approx(1 / (OMEGA ** 2 * (cdev - SECTION_79)), rel=1e-12, abs=0)
+    assert largest == pytest.approx({"main": 667.72, "aux": 1381.50}[stage] * PICO, rel=1e-5, abs=0)
+
+    inside = dict(stages, **{stage: (63, cdev, largest * 0.999)})
+    network = combiner(inside["main"], inside["aux"])
+    excess = cdev - SECTION_79
+    assert values(network)[f"C_{stage}"] == pytest.approx(excess * (1 / 0.999 - 1), rel=1e-6, abs=0)
+
+    at = dict(stages, **{stage: (63, cdev, largest)})
+    assert f"C_{stage}" not in values(combiner(at["main"], at["aux"]))
+
+    past = dict(stages, **{stage: (63, cdev, largest * 1.001)})
+    section = "01" if stage == "main" else "02"
+    with pytest.raises(ValueError, match=rf"^{stage} stage: Cdev of {cdev / FEMTO:.1f} fF exceeds the 71\.6 fF "
+                                         rf"that section {section} \(Z0 79\.4 ohm\) needs at its collector plus the "
+                                         rf"[0-9.]+ fF that its [0-9.]+ pH collector feed resonates; a feed of at "
+                                         rf"most [0-9.]+ pH absorbs it$") as failure:
+        combiner(past["main"], past["aux"])
+    resonated, feed, most = (float(number) for number in re.findall(r"([0-9.]+) (?:fF|pH)", str(failure.value))[2:])
+    # printed to 0.1 fF and 0.1 pH
+    assert resonated == pytest.approx(excess / 1.001 / FEMTO, abs=0.05)
+    assert feed == pytest.approx(largest * 1.001 / PICO, abs=0.05)
+    assert most == pytest.approx(largest / PICO, abs=0.05)
+
+
+def test_no_feed_is_needed_where_the_section_holds_cdev():
+    assert largest_feed("main", (35, MAIN_CDEV), (35, AUX_CDEV)) == math.inf
+    assert largest_feed("aux", (35, MAIN_CDEV), (35, AUX_CDEV)) == math.inf
+
+
+@pytest.mark.parametrize("main_feed, aux_feed", [(500 * PICO, 600 * PICO), (600 * PICO, 500 * PICO)])
+def test_each_collector_takes_its_own_feed(main_feed, aux_feed):
+    network = combiner((*LOAD_PULL_MAIN, main_feed), (63, 95 * FEMTO, aux_feed))
+    element = values(network)
+    assert element["L_feed_main"] == main_feed
+    assert element["L_feed_aux"] == aux_feed
+    assert element["C_main"] == pytest.approx(SECTION_79 + 1 / (OMEGA ** 2 * main_feed) - 120 * FEMTO, rel=1e-12, abs=0)
+    assert element["C_aux"] == pytest.approx(SECTION_79 + 1 / (OMEGA ** 2 * aux_feed) - 95 * FEMTO, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("main, aux", [((63, 120 * FEMTO, 500 * PICO), (98, 80 * FEMTO, 400 * PICO)),
+                                       ((98, 80 * FEMTO, 400 * PICO), (63, 120 * FEMTO, 500 * PICO))])
+def test_feeds_leave_f0_unchanged(main, aux):
+    # Each collector's feed and its share of the capacitor cancel at f0, so each stage still sees
+    # Ropt || -Cdev with both on and the back-off load and a short with the auxiliary stage off.
+    network = combiner(main, aux)
+    assert {element.name for element in network.elements} >= {"L_feed_main", "L_feed_aux"}
+    for stage, (ropt, cdev, _) in (("main", main), ("aux", aux)):
+        assert collector_impedance(network, stage, 1, "on") == pytest.approx(parallel(ropt, -cdev), rel=1e-9, abs=0)
+    back_off = parallel(network.impedances["Z01"] ** 2 / 50, -main[1])
+    assert collector_impedance(network, "main", 1, "off") == pytest.approx(back_off, rel=1e-9, abs=0)
+    assert abs(collector_impedance(network, "aux", 1, "off")) < 1e-9
+
+
+def test_second_harmonic_with_feeds_matches_a_hand_ladder():
+    # At 2 f0 each series arm is j 2 Z0 and each section end j 2 / Z0. A feed L adds 1 / (w0^2 L) to its
+    # collector's capacitor, j 2 / (w0 L) at 2 f0, and itself -j / (2 w0 L): j 1.5 / (w0 L) net. The off
+    # auxiliary collector holds its Cdev, so its node is its section's end and its feed's net term.
+    main_feed, aux_feed = 500 * PICO, 800 * PICO
+    z01 = z02 = math.sqrt(6300)
+    z03 = 100
+    aux = 1 / (2j / z02 + 1.5j / (OMEGA * aux_feed))
+    junction = 1 / (1 / (2j * z02 + aux) + 2j / z02 + 2j / z03)
+    out = 1 / (1 / 50 + 2j / z01 + 2j / z03 + 1 / (2j * z03 + junction))
+    collector = 1 / (1 / (2j * z01 + out) + 2j / z01 + 1.5j / (OMEGA * main_feed) - 2j * OMEGA * 120 * FEMTO)
+    network = combiner((*LOAD_PULL_MAIN, main_feed), (63, 95 * FEMTO, aux_feed))
+    assert collector_impedance(network, "main", 2, "off") == pytest.approx(collector, rel=1e-9, abs=0)
+    assert collector == pytest.approx(10.3086 + 139.0898j, abs=1e-3)
+
+
 # COMBINER, IMPEDANCE AT THE COLLECTORS
 
 def test_second_harmonic_at_the_main_collector_matches_a_hand_ladder():
@@ -212,6 +325,28 @@ def test_combiner_needs_both_stages(main, aux, message):
 def test_combiner_needs_a_load_and_a_frequency(load, f0, message):
     with pytest.raises(ValueError, match=message):
         combiner((35, MAIN_CDEV), (35, AUX_CDEV), load=load, f0=f0)
+
+
+@pytest.mark.parametrize("stage", ["main", "aux"])
+@pytest.mark.parametrize("feed", [0, -500 * PICO, float("nan"), "spiral"])
+def test_a_feed_must_be_a_positive_inductance(stage, feed):
+    stages = {"main": (*LOAD_PULL_MAIN, 500 * PICO), "aux": (63, AUX_CDEV)}
+    stages[stage] = (*stages[stage][:2], feed)
+    with pytest.raises(ValueError, match=f"^{stage} collector feed must be a positive number"):
+        combiner(stages["main"], stages["aux"])
+    with pytest.raises(ValueError, match=f"^{stage} collector feed must be a positive number"):
+        largest_feed(stage, stages["main"], stages["aux"])
+
+
+@pytest.mark.parametrize("stage, main, message", [
+    ("driver", LOAD_PULL_MAIN, "stage must be one of main, aux"),
+    (None, LOAD_PULL_MAIN, "stage must be one of main, aux"),
+    ("main", (63, 120 * FEMTO, 500 * PICO, 1), "the main stage needs its Ropt and Cdev"),
+    ("main", (63, None), "main Cdev must be a positive number"),
+])
+def test_largest_feed_needs_a_stage_and_both_stages(stage, main, message):
+    with pytest.raises(ValueError, match=message):
+        largest_feed(stage, main, (63, AUX_CDEV))
 
 
 @pytest.mark.parametrize("stage, harmonic, other, message", [
