@@ -31,6 +31,15 @@ def check(design: dict) -> None:
     area = design["unit_width"] * design["unit_length"]
     if area > 5625 or min(design["unit_width"], design["unit_length"]) < 1.14:
         raise DesignError(f"{design['path']}: key unit_width or unit_length is outside the kit's MIM limits")
+    _, tab = unit_widths(design["currents"]["terminal"]["unit"].design_ma)
+    if tab > design["unit_width"]:
+        raise DesignError(f"{design['path']}: a {tab} um bottom plate tab does not fit the unit's width")
+
+
+def unit_widths(current_ma: float) -> tuple[float, float]:
+    """Width of a unit's TopMetal1 strap and of its Metal5 bottom plate tab for the unit's current."""
+    strap = max(tech.width_for_current("TopMetal1", current_ma), _via_width(current_ma))
+    return strap, max(tech.width_for_current("Metal5", current_ma), strap, tech.METAL_RULES["TopMetal2"].width)
 
 
 def _via_width(current_ma: float, height: float | None = None) -> float:
@@ -56,10 +65,7 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     plate = unit.bbox_per_layer(layout.layer(*tech.LAYERS["TopMetal1"])).to_dtype(layout.dbu)
 
     # WIDTHS
-    strap = max(tech.width_for_current("TopMetal1", unit_current.design_ma), _via_width(unit_current.design_ma))
-    tab = max(tech.width_for_current("Metal5", unit_current.design_ma), strap, tech.METAL_RULES["TopMetal2"].width)
-    if tab > width:
-        raise DesignError(f"{design['path']}: a {tab} um bottom plate tab does not fit the unit's width")
+    strap, tab = unit_widths(unit_current.design_ma)
     row_units = max(placer_columns(design), 1)
     thickness = {name: max(tech.width_for_current("TopMetal2", unit_current.design_ma * count), strap)
                  for name, count in design["capacitors"].items()}

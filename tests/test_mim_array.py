@@ -4,6 +4,7 @@ import pytest
 
 from helpers import build_cells, instance_names, port_labels
 from phenix_tiles import design, mim_array
+from phenix_tiles.router import Current
 
 ROOT = Path(__file__).parent.parent
 TRIM = ROOT / "cells" / "mim_array" / "mim_array_124.toml"
@@ -36,6 +37,19 @@ def test_bypass_holds_at_least_two_picofarads():
 def test_bad_array_is_refused(change, message):
     with pytest.raises(design.DesignError, match=message):
         mim_array.check(dict(design.load(TRIM), **change))
+
+
+@pytest.mark.parametrize("rms_ma, fits", [(20.0, True), (20.01, False)])
+def test_unit_too_narrow_for_its_bottom_plate_tab_is_refused(rms_ma, fits):
+    # Metal5 carries 2 mA/um, so a 10 um unit takes at most 20 mA through its tab.
+    table = design.load(TRIM)
+    terminals = dict(table["currents"]["terminal"], unit=Current(0.0, rms_ma))
+    table["currents"] = dict(table["currents"], terminal=terminals)
+    if fits:
+        mim_array.check(table)
+    else:
+        with pytest.raises(design.DesignError, match="a 10.005 um bottom plate tab does not fit"):
+            mim_array.check(table)
 
 
 def test_ratioed_units_share_one_centroid(built):
