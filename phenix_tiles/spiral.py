@@ -108,6 +108,12 @@ def _cut_layout(width: float, height: float) -> tuple[int, int]:
     return max(columns, 0), max(rows, 0)
 
 
+def landing_cuts(width: float) -> int:
+    """TopVia2 cuts in the square landing where a crossing of this width meets a turn."""
+    columns, rows = _cut_layout(width, width)
+    return columns * rows
+
+
 def cuts_needed(design: dict) -> int:
     current = design["currents"]["terminal"]["winding"].design_ma
     return max(1, math.ceil(current / tech.CURRENT_PER_CUT_MA["TopVia2"] - 1e-9))
@@ -182,9 +188,8 @@ def check(design: dict) -> None:
                           f"{tech.GRID * 1000:g} nm grid; the nearest that do not are "
                           f"{', '.join(f'{value:g}' for value in corner_widths(width))} um")
     cuts = cuts_needed(design)
-    columns, rows = _cut_layout(width, width)
-    if columns * rows < cuts:
-        raise DesignError(f"{path}: key width {width:g} um gives landings of {columns * rows} TopVia2 cuts, "
+    if landing_cuts(width) < cuts:
+        raise DesignError(f"{path}: key width {width:g} um gives landings of {landing_cuts(width)} TopVia2 cuts, "
                           f"and the winding takes {current:.3g} mA, which needs {cuts}")
     if plan(width, spacing, inner, turns, cuts) is None:
         least = least_inner_diameter(width, spacing, turns, cuts)
