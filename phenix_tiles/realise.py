@@ -32,8 +32,8 @@ DIAMETER_STEP = 0.1
 DIAMETERS = 2901  # up to 300 um
 
 # A spiral must still look inductive at the third harmonic, so its self-resonance is held 20 %
-# above it, at 100.8 GHz. At the collector feed's 31 mA no spiral of the grid over about 515 pH
-# meets that, spiral_600p included.
+# above it, at 100.8 GHz. At the collector feed's 31 mA no spiral of the grid over 515 pH meets
+# that; spiral_600p resonates at 78.7 GHz.
 HARMONIC_HZ = 3 * DESIGN_HZ
 RESONANCE_MARGIN = 1.2
 SWEEP_HZ = (1e9, 1e12)
@@ -41,12 +41,14 @@ SWEEP_HZ = (1e9, 1e12)
 FEED_TABLE = Path(__file__).resolve().parent.parent / "cells" / "spiral" / "collector_feed.currents.toml"
 
 # MIM GRID
-# Units stay square and no larger than the base bypass's, and an array holds at most 64.
+# Units stay square, at most 20 um a side like the base bypass's 18.5 um, and an array holds
+# at most 64. A capacitor whose current is not given is taken at 2 V amplitude across it, above
+# the 1.9 V that the 35 mW generated at saturation swings across 50 ohm.
 SIDE_STEP = 0.01  # um
 LEAST_SIDE = 4.0
 LARGEST_SIDE = 20.0
 MOST_UNITS = 64
-VOLTS_RMS = 1.41  # 2 V amplitude across a capacitor whose current is not given
+VOLTS_RMS = 1.41
 MAIN = "top"
 
 

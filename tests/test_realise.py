@@ -142,6 +142,16 @@ def test_self_resonance_margin_just_inside_and_just_past(spiral_500p, scale, pas
         assert reason.startswith("self-resonance 100.8 GHz is under 100.8 GHz")
 
 
+@pytest.mark.parametrize("value, passes", [(515e-12, True), (516e-12, False)])
+def test_search_at_the_resonance_margin_just_inside_and_just_past(value, passes):
+    element = Element("l1", "inductor", value)
+    if passes:
+        assert realise.realise_inductor(element).resonance >= realise.least_resonance()
+    else:
+        with pytest.raises(realise.RealiseError, match="resonates above 100.8 GHz"):
+            realise.realise_inductor(element)
+
+
 def test_default_margin_is_twenty_percent_over_the_third_harmonic():
     assert realise.least_resonance() == pytest.approx(100.8e9, rel=1e-12)
 
@@ -176,7 +186,7 @@ def test_chosen_spiral_is_the_best_that_passes(spiral_500p):
 
 
 def test_spiral_for_600p_against_the_model_and_spiral_600p():
-    # At 1.0 times the third harmonic; at the default margin no spiral reaches 600 pH (next test).
+    # Held to the third harmonic itself, since at the default margin no spiral of 31 mA reaches 600 pH.
     chosen = realise.realise_inductor(Element("l_600p", "inductor", 600.1e-12), margin=1.0)
     metres = (chosen.width * 1e-6, chosen.spacing * 1e-6, chosen.inner_diameter * 1e-6, chosen.turns)
     assert chosen.inductance == pytest.approx(inductor_model.current_sheet_inductance(*metres), rel=1e-12, abs=0)
