@@ -118,15 +118,15 @@ back to -0.41. The edge strips give the stage's plane the whole length of both e
 The design file gives a least width to each RF route, and the router takes the larger of it and
 the width the current needs.
 
-=====================  ==============  ====================================================
-key                    um              routes
-=====================  ==============  ====================================================
-collector_width        16, 8 on the 8  collector bus and exit on TopMetal2
-emitter_feed_width     10              RF trunks and the drops from the feed MIMs
-feed_arm_width         20, 10 on the 8 feed arms on TopMetal1
-base_width             1.3             the base stack into the bypass, which the generator checks
-ground_width           7               the ground strap and bridges
-=====================  ==============  ====================================================
+=====================  ===============  ====================================================
+key                    um               routes
+=====================  ===============  ====================================================
+collector_width        16, 8 on the 8   collector bus and exit on TopMetal2
+emitter_feed_width     10               RF trunks and the drops from the feed MIMs
+feed_arm_width         20, 10 on the 8  feed arms on TopMetal1
+base_width             1.3              the base stack into the bypass, which the generator checks
+ground_width           7                the ground strap and bridges
+=====================  ===============  ====================================================
 
 ``make route`` writes each array's route netlist and its report in build/route. At commit a20786c
 it gives, at 28 GHz, these impedances from a port to its device pins tied together, with the
@@ -159,7 +159,7 @@ ngspice benches at the typical corner, 27 C, one thread.
   reads at 13 points from 2 x 24 to 2 x 30, 3 x 24 to 3 x 30 and 4 x 24 to 4 x 30 GHz. The devices
   keep their junction capacitances at zero bias.
 - Unbiased, pin c driven with 1 V from 24 to 30 GHz, the spread of the units' collector voltage is
-  the largest |Vc| over the smallest at each frequency, and the check keeps the greatest.
+  the largest \|Vc\| over the smallest at each frequency, and the check keeps the greatest.
 - In common base at 0.4 mA an emitter, forced by a DC current out of edc with c at 1.5 V and b at
   0 V, erf driven with 1 V from 24 to 30 GHz, the spread of the units' emitter current is taken the
   same way, read from a zero-volt source in each emitter lead.

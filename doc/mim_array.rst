@@ -34,14 +34,14 @@ Layout
 Sizes
 -----
 
-=================  ===================  ======  =====  ==========================  ==============
-cell               capacitors           unit    grid   use                         size um
-=================  ===================  ======  =====  ==========================  ==============
-mim_array_124      a 0.152, b 0.303,    10 x    1 x 7  binary-weighted trim of      106.3 x 42.7
+=================  ===================  =======  =====  ==========================  ==============
+cell               capacitors           unit     grid   use                         size um
+=================  ===================  =======  =====  ==========================  ==============
+mim_array_124      a 0.152, b 0.303,    10 x     1 x 7  binary-weighted trim of     106.3 x 42.7
                    c 0.606 pF           10 um           the interstage
-mim_array_bypass   top 2.065 pF         18.5 x  2 x 2  base bypass of a             47.9 x 57.8
-                                        18.5 um        common-base stage
-=================  ===================  ======  =====  ==========================  ==============
+mim_array_bypass   top 2.065 pF         18.5 x   2 x 2  base bypass of a            47.9 x 57.8
+                                        18.5 um         common-base stage
+=================  ===================  =======  =====  ==========================  ==============
 
 The capacitances come from the area and perimeter figures of the process specification, 1.5 fF/um2
 and 40 aF/um, and the sizes from ``make build``. ``signoff run signoff/tiles.toml`` passes drc, lvs

@@ -228,15 +228,15 @@ The extractor's reduced form then came to the route check (below) on both arrays
 corners, four times, with the design file's coupling set changed between the runs, and a fifth
 time on hbt_array_28 alone with the skin ladders kept (Results, below).
 
-====================================================  =======  ===============  ==========  =========
+====================================================  =======  ===============  ============  =========
 coupled set of the design file                        K lines  worst K min      worst \|Zc\|  cost
-====================================================  =======  ===============  ==========  =========
-c and erf                                             390      -0.587, 28 fc    +107 %      2.43
-c and erf, ground branches coupled at 0.3 or more     696      -0.229, 28 fc    46 %        not run
-c and erf, ground branches coupled at 0.2 or more     856      -0.198, 28 fc    36 %        not run
-c and erf with every coupled ground branch            2,301    +0.069, 28 fc    26 %        6.93
-the same, skin ladders kept in place of the shunts    2,301    +0.051, 28 fc    17.5 %      not timed
-====================================================  =======  ===============  ==========  =========
+====================================================  =======  ===============  ============  =========
+c and erf                                             390      -0.587, 28 fc    +107 %        2.43
+c and erf, ground branches coupled at 0.3 or more     696      -0.229, 28 fc    46 %          not run
+c and erf, ground branches coupled at 0.2 or more     856      -0.198, 28 fc    36 %          not run
+c and erf with every coupled ground branch            2,301    +0.069, 28 fc    26 %          6.93
+the same, skin ladders kept in place of the shunts    2,301    +0.051, 28 fc    17.5 %        not timed
+====================================================  =======  ===============  ============  =========
 
 The K lines are those of hbt_array_24, the worst differences of the route check, K min against
 0.05 and the collector impedance against 10 %, and the cost the route cost study's whole-run

@@ -28,12 +28,12 @@ along each end, as wide as its heaviest piece and growing away from the body.
 Sizes
 -----
 
-==============  ==========  ========  ==============  ===========  ===========  ============
-cell            arrangement segments  resistance ohm  segment w um segment l um size um
-==============  ==========  ========  ==============  ===========  ===========  ============
-rppd_bias_ref   series      4         1740            2.00         3.08         12.6 x 4.3
-rppd_bias_damp  parallel    6         25              2.34         1.09         26.9 x 13.4
-==============  ==========  ========  ==============  ===========  ===========  ============
+==============  ===========  ========  ==============  ============  ============  ===========
+cell            arrangement  segments  resistance ohm  segment w um  segment l um  size um
+==============  ===========  ========  ==============  ============  ============  ===========
+rppd_bias_ref   series       4         1740            2.00          3.08          12.6 x 4.3
+rppd_bias_damp  parallel     6         25              2.34          1.09          26.9 x 13.4
+==============  ===========  ========  ==============  ============  ============  ===========
 
 rppd_bias_ref feeds the reference of mirror_8 from 1.5 V, and rppd_bias_damp damps the supply
 feed of the driver at 2 mA a segment. The sizes come from ``make build``, and ``signoff run
