@@ -22,6 +22,7 @@ from .corners import Corner
 from .feed_check import FeedError, Unit
 from .large_signal import MeasureError
 from .loadpull import BenchError
+from .twoport import rollett
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "route.toml"
@@ -269,13 +270,6 @@ def unit_rows(point: Point, full: list[dict], reduced: list[dict], limits: dict[
 
 
 # STAGE BENCH
-
-def rollett(s: np.ndarray) -> np.ndarray:
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    numerator = 1 - abs(s[:, 0, 0]) ** 2 - abs(s[:, 1, 1]) ** 2 + abs(delta) ** 2
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return numerator / (2 * abs(s[:, 0, 1] * s[:, 1, 0]))
-
 
 def stage_figures(path: Path) -> dict:
     """K min over the band and S21 at the carrier from the bench's Touchstone file."""
