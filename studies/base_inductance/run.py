@@ -14,7 +14,7 @@ import klayout.db as db
 import numpy as np
 import skrf
 
-from phenix_tiles import kit
+from phenix_tiles import kit, twoport
 from phenix_tiles.corners import Corner, CornerError, read_corners as corners_of
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -74,15 +74,11 @@ def checked(s) -> np.ndarray:
 
 
 def delta(s) -> np.ndarray:
-    s = checked(s)
-    return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+    return twoport.delta(checked(s))
 
 
 def rollett(s) -> np.ndarray:
-    s = checked(s)
-    numerator = 1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta(s)) ** 2
-    with np.errstate(divide="ignore"):
-        return numerator / (2 * abs(s[..., 0, 1] * s[..., 1, 0]))
+    return twoport.rollett(checked(s))
 
 
 def least(frequency, values) -> tuple[float, float]:
