@@ -18,7 +18,9 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 
 Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (Current-density check).
 
-The route extractor reads a built cell's GDS and schematic and writes a netlist of the same subcircuit that gives every route its series R, with its temperature coefficient and skin effect, and its L with the mutual terms its rule keeps (Route extractor). For transients it also writes a reduced netlist whose only mutual terms are those of the collector and emitter feed, and the route check holds the reduced netlist to the full one in small and large signal against the limits of the extractor's design file, benches/route.toml. A command bench puts either netlist in place of an array's schematic with `python3 -m phenix_tiles.route_apply`. The bypass check reads the inductance from every base of an array to its bypass plate back from the GDS and holds it to the design file's limit. The feed check runs each array's route netlist in ngspice and holds every unit's collector impedance at the harmonics, and the spread of the units' collector voltage and emitter current at the carrier, to the design file's limits (Ballasted npn13G2 array).
+The route extractor reads a built cell's GDS and schematic and writes a netlist of the same subcircuit that gives every route its series R, with its temperature coefficient and skin effect, and its L with the mutual terms its rule keeps (Route extractor). For transients it also writes a reduced netlist whose only mutual terms are those of the collector and emitter feed and of the ground branches coupled to them, and the route check holds the reduced netlist to the full one in small and large signal against the limits of the extractor's design file, benches/route.toml. A command bench puts either netlist in place of an array's schematic with `python3 -m phenix_tiles.route_apply`. The bypass check reads the inductance from every base of an array to its bypass plate back from the GDS and holds it to the design file's limit. The feed check runs each array's route netlist in ngspice and holds every unit's collector impedance at the harmonics, and the spread of the units' collector voltage and emitter current at the carrier, to the design file's limits (Ballasted npn13G2 array).
+
+The output stage's networks are computed before its schematic exists. `phenix_tiles.synthesis` gives the element values of the parallel Doherty 3 combiner, with each stage's Cdev and collector feed absorbed, and of the lumped interstage. `phenix_tiles.realise` writes spiral and MIM array design files for those values that the build accepts (Combiner and interstage synthesis). `python3 -m phenix_tiles.sparam_post` is the post script of the stage's sparam bench, which is not written yet. It reads the bench's Touchstone files, both stages biased and the auxiliary stage off, and prints k_min, delta_max, gain_db and main_gain_db, failing on a file it cannot trust.
 
 ## Studies
 
