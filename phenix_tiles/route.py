@@ -927,11 +927,11 @@ def netlist(extraction: Extraction) -> str:
 # REDUCED NETLIST
 # Transient benches run a reduced form. Each branch keeps its DC resistance in series, and its skin
 # ladder becomes one resistor across its inductor, both set so that the branch's impedance at the
-# carrier is the ladder's, which saves the ladder's inner node. Only the branches of the nets the
-# reduction names keep mutual terms, every one of the full netlist among them, a principal block of
-# its matrix, so that the reduced matrix stays positive definite.
+# design file's fit frequency is the ladder's, which saves the ladder's inner node. Only the
+# branches of the nets the reduction names keep mutual terms, every one of the full netlist among
+# them, a principal block of its matrix, so that the reduced matrix stays positive definite.
 
-REDUCTION_KEYS = {"coupled_nets": list, "return_nets": list, "return_coupling": float}
+REDUCTION_KEYS = {"coupled_nets": list, "return_nets": list, "return_coupling": float, "shunt_fit_hz": float}
 
 
 def read_reduction(path) -> dict:
@@ -956,6 +956,8 @@ def read_reduction(path) -> dict:
         raise RouteError(f"{path}: [reduction] coupled_nets and return_nets must name each net once")
     if not (math.isfinite(table["return_coupling"]) and 0 < table["return_coupling"] <= 1):
         raise RouteError(f"{path}: [reduction] return_coupling must lie above 0 and at most 1")
+    if not (math.isfinite(table["shunt_fit_hz"]) and DESIGN_HZ <= table["shunt_fit_hz"] <= 4 * DESIGN_HZ):
+        raise RouteError(f"{path}: [reduction] shunt_fit_hz must lie from the carrier to four times it")
     return table
 
 
@@ -966,7 +968,7 @@ class ReducedBranch:
     shunt: float | None  # ohm across the inductor, None without a skin ladder
 
 
-def reduce_branch(branch: Branch, hz: float = DESIGN_HZ) -> ReducedBranch:
+def reduce_branch(branch: Branch, hz: float) -> ReducedBranch:
     """DC resistance in series with an inductor and its shunt resistor, equal to the branch at hz."""
     if not branch.skin:
         return ReducedBranch(branch.series_resistance, branch.series_inductance, None)
@@ -1007,7 +1009,7 @@ def reduced_block(extraction: Extraction, reduction: dict) -> np.ndarray:
 def reduced_netlist(extraction: Extraction, reduction: dict, source: str) -> tuple[str, dict]:
     schematic = extraction.schematic
     branches = extraction.branches
-    values = [reduce_branch(branch) for branch in branches]
+    values = [reduce_branch(branch, reduction["shunt_fit_hz"]) for branch in branches]
     block = reduced_block(extraction, reduction)
     coupled = reduction["coupled_nets"] + reduction["return_nets"]
     matrix = np.where(block, extraction.full, 0.0)

@@ -37,25 +37,40 @@ def reduced_impedance(value, hz: float) -> complex:
 
 
 @pytest.mark.parametrize("skin", [(0.5, 5e-12), (0.05, 5e-12), (10.0, 1e-12)])
-def test_reduced_branch_equals_the_ladder_at_the_carrier(skin):
+@pytest.mark.parametrize("fit", [1, 2, 4])
+def test_reduced_branch_equals_the_ladder_at_its_fit_frequency(skin, fit):
     item = branch(skin)
-    value = route.reduce_branch(item)
-    assert reduced_impedance(value, DESIGN_HZ) == pytest.approx(full_impedance(item, DESIGN_HZ), rel=1e-9)
+    value = route.reduce_branch(item, fit * DESIGN_HZ)
+    assert reduced_impedance(value, fit * DESIGN_HZ) == pytest.approx(full_impedance(item, fit * DESIGN_HZ),
+                                                                      rel=1e-9, abs=0)
     assert value.resistance == item.resistance  # the DC resistance stays exact
     assert value.inductance >= item.series_inductance
-    # Off the carrier the shunt's loss grows nearly as the square of frequency, where the ladder's
-    # rise levels off at its own resistance, and at 2f0 the two forms part by up to 2 % on these
-    # ladders.
+
+
+@pytest.mark.parametrize("skin", [(0.5, 5e-12), (0.05, 5e-12), (10.0, 1e-12)])
+def test_shunt_loss_grows_as_the_square_of_frequency(skin):
+    # Off its fit frequency the shunt's loss grows nearly as the square of frequency, where the
+    # ladder's rise levels off at its own resistance. Fitted at f0, the two forms part by up to 2 %
+    # at 2f0 on these ladders.
+    item = branch(skin)
+    value = route.reduce_branch(item, DESIGN_HZ)
     rise = reduced_impedance(value, DESIGN_HZ).real - item.resistance
     assert reduced_impedance(value, 2 * DESIGN_HZ).real - item.resistance == pytest.approx(4 * rise, rel=0.1)
     assert abs(reduced_impedance(value, 2 * DESIGN_HZ)) == pytest.approx(abs(full_impedance(item, 2 * DESIGN_HZ)),
                                                                         rel=0.02)
 
 
+def test_fit_frequency_moves_the_shunt():
+    item = branch((0.5, 5e-12))
+    carrier, second = route.reduce_branch(item, DESIGN_HZ), route.reduce_branch(item, 2 * DESIGN_HZ)
+    assert second.shunt != carrier.shunt
+    assert reduced_impedance(second, DESIGN_HZ) != pytest.approx(full_impedance(item, DESIGN_HZ), rel=1e-6, abs=0)
+
+
 @pytest.mark.parametrize("rule", ["negligible", "unfitted"])
 def test_branch_without_a_ladder_keeps_its_series_values(rule):
     item = branch(None, rule=rule)
-    value = route.reduce_branch(item)
+    value = route.reduce_branch(item, 2 * DESIGN_HZ)
     assert (value.resistance, value.inductance, value.shunt) == (item.series_resistance, item.series_inductance, None)
 
 
@@ -71,9 +86,11 @@ def test_design_file_names_the_coupled_nets():
     reduction = route.read_reduction(DESIGN)
     assert (reduction["coupled_nets"], reduction["return_nets"]) == (["c", "erf"], ["gnd"])
     assert 0 < reduction["return_coupling"] <= 1
+    assert reduction["shunt_fit_hz"] == 2 * DESIGN_HZ
 
 
-GOOD = "[reduction]\ncoupled_nets = [\"c\", \"erf\"]\nreturn_nets = [\"gnd\"]\nreturn_coupling = 0.2\n"
+GOOD = ("[reduction]\ncoupled_nets = [\"c\", \"erf\"]\nreturn_nets = [\"gnd\"]\nreturn_coupling = 0.2\n"
+        "shunt_fit_hz = 56e9\n")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -89,6 +106,10 @@ GOOD = "[reduction]\ncoupled_nets = [\"c\", \"erf\"]\nreturn_nets = [\"gnd\"]\nr
     (GOOD.replace("0.2", "nan"), "above 0 and at most 1"),
     (GOOD.replace("0.2", "true"), "return_coupling is missing or not a float"),
     (GOOD + "threshold = 0.1\n", "unknown key threshold"),
+    (GOOD.replace("56e9", "27.9e9"), "from the carrier to four times it"),
+    (GOOD.replace("56e9", "112.1e9"), "from the carrier to four times it"),
+    (GOOD.replace("56e9", "nan"), "from the carrier to four times it"),
+    (GOOD.replace("shunt_fit_hz = 56e9\n", ""), "shunt_fit_hz is missing"),
 ])
 def test_garbled_design_file_fails(tmp_path, text, message):
     with pytest.raises(RouteError, match=message):
@@ -136,7 +157,8 @@ def test_only_the_named_nets_stay_coupled(small):
 
 
 def ground_members(extraction, coupling):
-    reduction = {"coupled_nets": ["c", "erf"], "return_nets": ["gnd"], "return_coupling": coupling}
+    reduction = {"coupled_nets": ["c", "erf"], "return_nets": ["gnd"], "return_coupling": coupling,
+                 "shunt_fit_hz": 2 * DESIGN_HZ}
     block = route.reduced_block(extraction, reduction)
     [ground] = [net for net in extraction.nets if net.port == "gnd"]
     return {extraction.branches[index].name for index in ground.branches if block[index].any()}
@@ -161,7 +183,8 @@ def test_a_return_branch_joins_at_its_coupling(small):
 
 def test_a_net_that_is_not_there_fails(small):
     _, extraction = small
-    reduction = {"coupled_nets": ["c", "nokit"], "return_nets": ["gnd"], "return_coupling": 0.2}
+    reduction = {"coupled_nets": ["c", "nokit"], "return_nets": ["gnd"], "return_coupling": 0.2,
+                 "shunt_fit_hz": 2 * DESIGN_HZ}
     with pytest.raises(RouteError, match="no net labelled nokit"):
         route.reduced_block(extraction, reduction)
 
