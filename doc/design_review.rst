@@ -306,15 +306,15 @@ table when that part is built.
        Pout moves by 0.43 dB, so neither serves the power benches.
      - high
      - The route extractor derives a reduced netlist for transients from the full one. Each
-       branch keeps its DC resistance with a shunt across its inductor for the skin loss, and only
-       the collector and emitter feed nets keep their mutual terms, with the ground branches that
-       couple to them, a principal block of the full matrix. The full netlist serves op and
-       sparam.
-     - ``tests/test_route_reduced.py`` holds one branch to the full one at 28 GHz, the operating
-       point to the full netlist's and the kept terms to the named nets. The route check compares
-       the two netlists (Route extractor, Reduced netlist), and the load-pull bench now runs on
-       the reduced netlist under KLU. The reduced netlist misses its cost limits and part of its
-       accuracy limits, each in signoff/pending with its figure.
+       branch keeps its DC resistance with a shunt across its inductor for the skin loss, fitted
+       at 2f0, and only the collector and emitter feed nets keep their mutual terms, with the
+       ground branches that couple to them, a principal block of the full matrix. The full
+       netlist serves op and sparam.
+     - ``tests/test_route_reduced.py`` holds one branch to the full one at its fit frequency, the
+       operating point to the full netlist's and the kept terms to the named nets. The route check
+       compares the two netlists (Route extractor, Reduced netlist), and the load-pull bench now
+       runs on the reduced netlist under KLU. The reduced netlist misses its cost limits and part of
+       its accuracy limits, each in signoff/pending with its figure.
    * - R21
      - A reduction checked on K to 60 GHz, S21 at 28 GHz and one main-stage point can misplace
        the collector rows' resonance near 84 GHz and misread the far units' Vcb by up to a volt.
@@ -324,10 +324,10 @@ table when that part is built.
        0.1 V and peak transport current within 3 %, with Pout and PAE of both stages at three
        corners.
      - ``python3 -m phenix_tiles.route_check`` and ``tests/test_route_check.py``; CI runs its small
-       signal part on both power arrays, ``make`` the whole. At commit 9d7016f the whole check
-       found Pout and PAE within their limits at all six points, and K min 0.069 high on
-       hbt_array_28 at fast_cold, the far units' impedance up to 25.8 % high at 4f0 and their Vcb
-       up to 0.230 V low, all listed in signoff/pending (Route extractor, Route check).
+       signal part on both power arrays, ``make`` the whole. At commit eadceb0 the whole check
+       found K min, S21, Pout and PAE within their limits everywhere, and the right-hand units'
+       impedance up to 18.3 % high at 4f0, two units' Vcb 0.11 V low and the units' transport
+       current up to 28 % off, all listed in signoff/pending (Route extractor, Route check).
    * - R22
      - A limit on the cost per point ignores rejected points, and five times the schematic on
        each array fills the whole CI hour with the transients of output_stage and cbdpa.
@@ -337,8 +337,8 @@ table when that part is built.
        cores, both in the extractor's design file.
      - ``python3 studies/route_cost/run.py`` measures the reduced netlist of hbt_array_24 whole
        under KLU against the schematic whole and projects the transients (Cost of the route
-       netlist in a power transient). At commit 9d7016f it found 6.93 times the schematic and
-       113.1 minutes, both listed in signoff/pending.
+       netlist in a power transient). At commit eadceb0 it found 5.60 times the schematic and
+       91.3 minutes, both listed in signoff/pending.
 
 Findings from the work
 ----------------------

@@ -102,8 +102,8 @@ Cost of the route netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The small-signal runs above take seconds, but the route netlist is far dearer in a power transient.
-Under KLU the full route netlist of hbt_array_24 costs 46 times the schematic a time point, and
-the transient benches run a reduced form of it instead. The note Cost of the route netlist in a
+Under KLU the full route netlist of hbt_array_24 costs about 50 times the schematic a time point,
+and the transient benches run a reduced form of it instead. The note Cost of the route netlist in a
 power transient gives the runs and what they mean for the CI budget of the output stage.
 
 What follows for the design
