@@ -58,3 +58,11 @@ def box(x: float, y: float, corners: tuple[float, float, float, float]) -> db.DB
     """A box given relative to (x, y)."""
     left, bottom, right, top = corners
     return db.DBox(x + left, y + bottom, x + right, y + top)
+
+
+# UNIT ORDER
+
+def reading_order(x: float, y: float) -> tuple[float, float]:
+    """Sort key of device origins, rows from the top and left to right along each, the order in
+    which the route netlist and the self-heating study number an array's units."""
+    return -y, x

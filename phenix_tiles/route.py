@@ -12,6 +12,7 @@ import numpy as np
 from scipy.sparse.csgraph import connected_components
 
 from . import tech
+from .geometry import reading_order
 from .inductor_model import DESIGN_HZ, InductorError, bar_self_inductance, filament_mutual, shell_factor, skin_ladder
 from .trace import CUT_LAYERS, Sets, TraceError, net_network, plural, read_gds, trace_cell, where
 
@@ -704,7 +705,7 @@ def _devices(routes: Routes, schematic: Schematic):
     number_of = {id(pin): number for number, pin in enumerate(traced.pins)}
     substrates = _substrates(schematic)
     devices = []
-    for device in sorted(traced.devices, key=lambda item: (item.kind, -item.origin[1], item.origin[0])):
+    for device in sorted(traced.devices, key=lambda item: (item.kind, *reading_order(*item.origin[:2]))):
         model = LAYOUT_MODELS[device.kind]
         nodes = [node_of[number_of[id(pin)]] for _, pin in _roles(device)]
         if "sub" in MODELS[model][1]:

@@ -591,6 +591,12 @@ def large_part(points: list[Point], full: Path, reduced: Path, out: Path, files:
 PENDING_ROW = "plan:route_netlist"
 
 
+def pending_key(key: str) -> tuple[str, str]:
+    """The figure and the case pattern of a pending row of the check."""
+    figure, _, pattern = key.removeprefix(f"{PENDING_ROW}:").partition("/")
+    return figure, pattern
+
+
 def read_pending(path: Path = PENDING) -> dict[str, str]:
     """The check's rows of the pending list, each key with its reason."""
     path = Path(path)
@@ -605,7 +611,7 @@ def read_pending(path: Path = PENDING) -> dict[str, str]:
         words = line.split(None, 1)
         if not words or not words[0].startswith(f"{PENDING_ROW}:"):
             continue
-        figure, _, pattern = words[0].removeprefix(f"{PENDING_ROW}:").partition("/")
+        figure, pattern = pending_key(words[0])
         if figure not in LIMIT_KEYS or not pattern:
             raise CheckError(f"{path.name} line {number}: {words[0]} is not {PENDING_ROW}:FIGURE/CASE with FIGURE "
                              f"one of {', '.join(LIMIT_KEYS)}")
@@ -618,7 +624,7 @@ def read_pending(path: Path = PENDING) -> dict[str, str]:
 
 
 def held(row: Row, key: str) -> bool:
-    figure, _, pattern = key.removeprefix(f"{PENDING_ROW}:").partition("/")
+    figure, pattern = pending_key(key)
     return figure == FIGURE_KEYS[row.figure] and fnmatchcase(row.case.replace(" ", "/"), pattern)
 
 
@@ -671,8 +677,7 @@ def stale(rows: list[Row], pending: dict[str, str], checked: tuple[str, ...] = L
     matches no case at all counts only when every case was run, since a check of some arrays leaves
     out the others' rows."""
     holding = {listed(row, pending) for row in rows}
-    return [key for key in pending
-            if key.removeprefix(f"{PENDING_ROW}:").partition("/")[0] in checked and key not in holding
+    return [key for key in pending if pending_key(key)[0] in checked and key not in holding
             and (every or any(held(row, key) for row in rows))]
 
 
@@ -779,7 +784,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", type=Path, default=ROOT / "build",
                         help="build folder with the bias feed's schematic and the spirals' extracted netlists")
     parser.add_argument("--pending", type=Path, default=PENDING,
-                        help="the project's pending list, whose route_check rows hold figures not met yet")
+                        help="the project's pending list, whose plan:route_netlist:FIGURE/CASE rows hold the "
+                             "figures not met yet")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, tech
+from .geometry import reading_order
 
 DEVICE = "npn13G2"
 MODEL = "npn13G2_NX_vbic"
@@ -182,12 +183,11 @@ def unit_centres(gds: Path, cell: str | None = None) -> list[Unit]:
             raise ThermalError(f"{gds.name}: {device.name} has no emitter window")
         for trans in instance.cell_inst.each_cplx_trans():
             centre = trans * window.center()
-            centres.append(((-trans.disp.y, trans.disp.x), round(centre.x * layout.dbu, 4),
+            centres.append((reading_order(trans.disp.x, trans.disp.y), round(centre.x * layout.dbu, 4),
                             round(centre.y * layout.dbu, 4)))
     if not centres:
         raise ThermalError(f"{gds.name} holds no {DEVICE}")
-    # Number by origin with the top row first, as the route extractor numbers its netlist's units,
-    # whose names the load-pull results carry.
+    # The load-pull results carry the route netlist's unit names, so the units are numbered in its order.
     centres.sort(key=lambda item: item[0])
     return [Unit(f"{UNIT_PREFIX}{index + 1}", x, y) for index, (_, x, y) in enumerate(centres)]
 

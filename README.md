@@ -41,20 +41,20 @@ The project needs Python 3.11, the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Ma
 
 The versions below are those on our build machine, each read with the command beside it.
 
-| tool | version | read with | installed in |
-|---|---|---|---|
-| Python | 3.11.7 | `python3.11 --version` | pyenv |
-| KLayout | 0.30.8 | `klayout -v` | /usr/local/bin |
-| Magic | 8.3.629 | `magic --version` | /usr/local/bin |
-| Netgen | 1.5.321 | `netgen -batch quit`, first line | /usr/local/bin |
-| ngspice | 45 | `ngspice --version` | /usr/local/bin |
-| signoff | 1.6c | `signoff --version` | /opt/signoff, linked from /usr/local/bin |
-| ihp-sg13g2 kit | no release number, newest change log entry Unreleased, 2024-10-14 | `head -8 $PDK_ROOT/ihp-sg13g2/CHANGELOG.md` | /opt/pdk |
-| klayout Python module | 0.30.12 | `.venv/bin/python -c "import klayout; print(klayout.__version__)"` | `.venv`, by `make setup` |
+| tool | version | read with |
+|---|---|---|
+| Python | 3.11.7 | `python3.11 --version` |
+| KLayout | 0.30.8 | `klayout -v` |
+| Magic | 8.3.629 | `magic --version` |
+| Netgen | 1.5.321 | `netgen -batch quit`, first line |
+| ngspice | 45 | `ngspice --version` |
+| signoff | 1.6c | `signoff --version` |
+| ihp-sg13g2 kit | no release number, newest change log entry Unreleased, 2024-10-14 | `head -8 $PDK_ROOT/ihp-sg13g2/CHANGELOG.md` |
+| klayout Python module | 0.30.12 | `.venv/bin/python -c "import klayout; print(klayout.__version__)"` |
 
-On our machines the tools and the kit come installed with the machine, so the only install step of ours is `make setup`, which `make` and `make test` run first. It makes the virtual environment and installs the project with its test and plot extras, and runs again when pyproject.toml changes. `.ci/run` also installs make and patch with apt-get where they are missing, and stops when signoff, klayout, magic, netgen or ngspice is not on PATH. We have not run on a machine without them. There, put the same versions on PATH and the kit in a folder of its own, and check each with its command above. `signoff help` is the manual of the sign-off command. The kit's own list of tested tools, `$PDK_ROOT/ihp-sg13g2/versions.txt`, names older releases (KLayout 0.30.3, Magic 8.3.589, ngspice 43) than ours.
+On our machines the tools and the kit come installed with the machine, the tools on PATH, so the only install step of ours is `make setup`, which `make` and `make test` run first. It makes the virtual environment and installs the project with its test and plot extras, and runs again when pyproject.toml changes. `.ci/run` also installs make and patch with apt-get where they are missing, and stops when signoff, klayout, magic, netgen or ngspice is not on PATH. We have not run on a machine without them. There, put the same versions on PATH and the kit in a folder of its own, and check each with its command above. `signoff help` is the manual of the sign-off command. The kit's own list of tested tools, `$PDK_ROOT/ihp-sg13g2/versions.txt`, names older releases (KLayout 0.30.3, Magic 8.3.589, ngspice 43) than ours.
 
-`PDK_ROOT` names the folder that holds ihp-sg13g2, which is /opt/pdk on our machines. Without it the build stops at once with `build: PDK_ROOT is not set to the folder that holds ihp-sg13g2`, and on a folder without the kit with `build: kit ihp-sg13g2 not found under FOLDER`. The machine's own `PDK` names another kit, so the Makefile exports `PDK=ihp-sg13g2` to every target, and a command run by hand outside make needs the same.
+`PDK_ROOT` names the folder that holds ihp-sg13g2. Without it the build stops at once with `build: PDK_ROOT is not set to the folder that holds ihp-sg13g2`, and on a folder without the kit with `build: kit ihp-sg13g2 not found under FOLDER`. The machine's own `PDK` names another kit, so the Makefile exports `PDK=ihp-sg13g2` to every target, and a command run by hand outside make needs the same.
 
 The Python packages are klayout, numpy, scipy, scikit-rf, jinja2, pytest, matplotlib and psutil, all from PyPI. gdstk is not used yet. The kit's PCell library imports KLayout's application module pya, so the device loader gives it a stand-in pya built from klayout.db and klayout.tl. At import the library also reads the names of its parent processes through psutil to choose its KLAYOUT branches, and without psutil it prints `Warning: Python package 'psutil' not found!` once for each of the twelve modules that have one. No process of ours has klayout in its name, so no such branch is taken, and the npn13G2, rppd and cmim PCells that we place have none.
 
@@ -89,7 +89,7 @@ pass pending: 0 pending rows are not on the locked list
 LOCK PASS
 ```
 
-Without the folder, `make lock` prints `LOCK N/A: there is no ../shared, so nothing was compared` and exits 0. The signoff runs then leave the lock out too, tiles still ends in SIGNOFF PASS and `make` exits 0, so a verdict counts only beside LOCK PASS.
+Without the folder, `make lock` ends in LOCK N/A, saying that nothing was compared, and exits 0. The signoff runs then leave the lock out too, tiles still ends in SIGNOFF PASS and `make` exits 0, so a verdict counts only beside LOCK PASS.
 
 `make` exits 0 on SIGNOFF OPEN as on PASS, so the last line of each run is the verdict to read, and build/signoff/NAME/report.json holds the run's checks. While the rows of output_stage and cbdpa stand in signoff/pending, a whole `make` ends its runs as below (the three runs on commit 14b0972).
 
