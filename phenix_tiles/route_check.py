@@ -14,15 +14,13 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
-import skrf
 from scipy import optimize
 
-from . import feed_check, kit, loadpull
+from . import feed_check, kit, loadpull, sparam_post
 from .corners import Corner
 from .feed_check import FeedError, Unit
 from .large_signal import MeasureError
 from .loadpull import BenchError
-from .twoport import rollett
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "route.toml"
@@ -36,9 +34,7 @@ LIMIT_KEYS = ("k_min", "s21_db", "impedance", "pout_db", "pae_points", "vcb_v", 
 # STAGE BENCH
 # The bench and bias of the base inductance study, on the second part's stage.
 STAGE_FILES = ("schematic/rppd_bias_damp.spice", "extracted/spiral_300p.spice", "extracted/spiral_600p.spice")
-BAND_HZ = (1e9, 60e9)
-CARRIER_HZ = 28e9
-GRID_TOLERANCE_HZ = 1e6
+CARRIER_HZ = sparam_post.CARRIER_HZ
 EMITTER_MA = 0.4
 VREF_BRACKET = (0.7, 1.1)
 BIAS_XTOL_V = 5e-6  # a few uA of collector current
@@ -272,30 +268,16 @@ def unit_rows(point: Point, full: list[dict], reduced: list[dict], limits: dict[
 # STAGE BENCH
 
 def stage_figures(path: Path) -> dict:
-    """K min over the band and S21 at the carrier from the bench's Touchstone file."""
+    """K min over the band and S21 at the carrier from the bench's Touchstone file, read as the
+    output stage's sparam bench reads its own."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"ngspice wrote no {path.name}")
     try:
-        network = skrf.Network(str(path))
-    except Exception as error:
-        raise CheckError(f"{path.name} is no Touchstone file ({type(error).__name__}: {error})") from None
-    if network.nports != 2 or network.f.size == 0:
-        raise CheckError(f"{path.name} holds {network.nports} ports at {network.f.size} frequencies")
-    if network.f[0] > BAND_HZ[0] + GRID_TOLERANCE_HZ or network.f[-1] < BAND_HZ[1] - GRID_TOLERANCE_HZ:
-        raise CheckError(f"{path.name} does not span {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz")
-    if not np.all(np.isfinite(network.s)):
-        raise CheckError(f"{path.name} holds nan or inf")
-    carrier = np.flatnonzero(np.isclose(network.f, CARRIER_HZ, rtol=0, atol=GRID_TOLERANCE_HZ))
-    if carrier.size != 1:
-        raise CheckError(f"{path.name} has no point at {CARRIER_HZ / 1e9:g} GHz")
-    band = (network.f >= BAND_HZ[0] - GRID_TOLERANCE_HZ) & (network.f <= BAND_HZ[1] + GRID_TOLERANCE_HZ)
-    k = rollett(network.s[band])
-    if not np.all(np.isfinite(k)):
-        raise CheckError(f"{path.name}: K is not finite at every frequency")
-    least = int(np.argmin(k))
-    return {"k_min": float(k[least]), "k_at_ghz": float(network.f[band][least] / 1e9),
-            "s21_db": float(20 * np.log10(abs(network.s[carrier[0], 1, 0])))}
+        found = sparam_post.figures(sparam_post.read_network(path), path)
+    except sparam_post.PostError as error:
+        raise CheckError(str(error)) from None
+    return {"k_min": found.k_min, "k_at_ghz": found.k_at_hz / 1e9, "s21_db": found.gain_db}
 
 
 def printed(text: str, name: str, log: Path) -> float:

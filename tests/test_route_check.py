@@ -320,28 +320,36 @@ def test_impedances_of_the_wrong_shape_fail():
         route_check.impedance_rows("cell", "XQ1", IMPEDANCE, IMPEDANCE[:, :-1], LIMITS["impedance"])
 
 
-# The stage fixture holds a made-up S at 1, 28, 45 and 60 GHz. With S11 = S22 = 0, K = (1 + p^2) / (2 p)
-# for p = |S12 S21|, 2.6 at 1 GHz, 1.8167 at 28 and 2.125 at 60. At 45 GHz S11 = 0.6, S12 = 0.05j,
-# S21 = 4j and S22 = 0.4, so delta = 0.44 and K = (1 - 0.36 - 0.16 + 0.1936) / 0.4 = 1.684, the least.
-# S21 at 28 GHz is 1.5j, 3.5218 dB.
+# A made-up S from 1 to 60 GHz in 1 GHz steps. With S11 = S22 = 0, K = (1 + p^2) / (2 p) for
+# p = |S12 S21|, 2.6 where S21 = 2 and S12 = 0.1, and 1.8167 at 28 GHz, where S21 = 1.5j and
+# S12 = 0.2. At 45 GHz S11 = 0.6, S12 = 0.05j, S21 = 4j and S22 = 0.4, so delta = 0.44 and
+# K = (1 - 0.36 - 0.16 + 0.1936) / 0.4 = 1.684, the least. S21 at 28 GHz is 1.5j, 3.5218 dB.
 
-def test_stage_figures_of_a_made_up_network():
-    figures = route_check.stage_figures(CASES / "route_check_stage.s2p")
+STAGE_ROWS = {28: "0.0 0.0    0.0 1.5    0.2 0.0    0.0 0.0", 45: "0.6 0.0    0.0 4.0    0.0 0.05   0.4 0.0"}
+
+
+def stage_text(ghz=range(1, 61), rows=STAGE_ROWS) -> str:
+    lines = ["# Hz S RI R 50"]
+    lines += [f"{value}e9    {rows.get(value, '0.0 0.0    2.0 0.0    0.1 0.0    0.0 0.0')}" for value in ghz]
+    return "\n".join(lines) + "\n"
+
+
+def test_stage_figures_of_a_made_up_network(tmp_path):
+    path = tmp_path / "route_stage.s2p"
+    path.write_text(stage_text())
+    figures = route_check.stage_figures(path)
     assert figures == pytest.approx({"k_min": 1.684, "k_at_ghz": 45.0, "s21_db": 20 * math.log10(1.5)})
-
-
-STAGE_TEXT = (CASES / "route_check_stage.s2p").read_text()
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "wrote no"),
-    ("", "no Touchstone file"),
+    ("", "is empty"),
     ("this is no network\n", "no Touchstone file"),
-    (STAGE_TEXT.replace("28e9", "27e9"), "no point at 28 GHz"),
-    (STAGE_TEXT.replace("60e9", "50e9"), "does not span"),
-    (STAGE_TEXT.replace("1e9 ", "2e9 "), "does not span"),
-    (STAGE_TEXT.replace("0.0 1.5", "0.0 nan"), "nan or inf"),
-    (STAGE_TEXT.replace("0.2 0.0 ", "0.0 0.0 "), "K is not finite"),
+    (stage_text([*range(1, 28), 27.5, 28.5, *range(29, 61)]), "0 points within 1 MHz of 28 GHz"),
+    (stage_text(range(1, 51)), "spans 1 to 50 GHz"),
+    (stage_text(range(2, 61)), "spans 2 to 60 GHz"),
+    (stage_text().replace("0.0 1.5", "0.0 nan"), "nan or inf"),
+    (stage_text(rows={**STAGE_ROWS, 30: "0.0 0.0    2.0 0.0    0.0 0.0    0.0 0.0"}), "K is undefined"),
 ], ids=["missing", "empty", "text", "no carrier", "short", "late", "nan", "no feedback"])
 def test_garbled_stage_result_fails(tmp_path, text, message):
     path = tmp_path / "route_stage.s2p"
