@@ -311,11 +311,19 @@ Limits of the present cell
 - The feed check's limits are design targets, not figures derived from the stages' ratings. The
   stages are sized on the new arrays in a later step, whose record of every unit's voltages and
   currents under drive is what holds BVCBO and the knee.
-- The route netlist holds no route capacitance. Where the exit crosses the upper RF trunk and the
-  upper arm, TopMetal2 lies over 16 by 10 and 16 by 20 um of TopMetal1, about 6 fF from collector
-  to emitter feed at the 13 aF/um2 of the process specification. The edge strips lie over the arms'
-  runs, some 5,500 um2 of TopMetal1 with the ribs over the RF trunks, about 70 fF from erf to
-  ground, which the interstage's last section absorbs. Magic's extraction holds both.
+- The route netlist holds no capacitance, so it leaves out all of the arrays' wiring capacitance.
+  Summed over Magic's wiring capacitors between each pair of nets, the extracted netlists of
+  ``signoff run signoff/tiles.toml --only pex`` at commit 9ac7a9f hold the capacitances below. At
+  28 GHz the 331 fF of hbt_array_24 from erf to gnd is about -j17 ohm, which an interstage sized
+  on the route netlist, or a bench run on it, does not see.
+
+  ============  ==========  ==========  ========
+  cell          erf to gnd  erf to edc  c to erf
+  ============  ==========  ==========  ========
+  hbt_array_24  331.3 fF    33.4 fF     10.3 fF
+  hbt_array_28  358.5 fF    36.8 fF     10.5 fF
+  ============  ==========  ==========  ========
+
 - The array is stable in the stage's bench only with its ground joined to the stage along both
   edges. A layout of the stage that joins fewer of the gnd pins has to be run in that bench again.
 - The thermal coupling between units is a hand estimate. Facing units now sit 24.6 um apart across
