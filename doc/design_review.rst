@@ -409,6 +409,6 @@ Findings from the work
 - At the first drive levels the loads of high Q take more than 20 cycles to settle after each step.
   Two of them, run again with 40 cycles a step, settled within 0.011 dB. We have not found which
   network sets this time.
-- Magic's extraction puts five times the edge strips' estimate of capacitance from erf to gnd on the
-  power arrays (Ballasted npn13G2 array, Limits of the present cell), and the spiral model's skin
+- The power arrays' erf has hundreds of fF of wiring capacitance to gnd, which the route netlist
+  leaves out (Ballasted npn13G2 array, Limits of the present cell), and the spiral model's skin
   shell reads R at 28 GHz low.
