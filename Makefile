@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 SPIRAL_CELLS := $(basename $(notdir $(wildcard cells/spiral/spiral_*.toml)))
 CONFIGS := tiles output_stage cbdpa
 
-.PHONY: all setup build extract guard em coupling route bypass feed route-check route-check-small loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
+.PHONY: all setup build extract guard space em coupling route bypass feed route-check route-check-small loadpull loadpull-short mc signoff $(addprefix signoff-,$(CONFIGS)) lock test clean
 
-all: build extract guard em coupling route bypass feed route-check signoff
+all: build extract guard space em coupling route bypass feed route-check signoff
 
 # PYTHON ENVIRONMENT
 setup: $(SETUP)
@@ -35,6 +35,10 @@ extract: build
 guard: build
 	@echo "make: guard ring check on $(CELLS)"
 	$(PYTHON) -m phenix_tiles.guard_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+space: build
+	@echo "make: wide-line space check on $(CELLS)"
+	$(PYTHON) -m phenix_tiles.space_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 em: build
 	@for design in $(DESIGNS); do \

@@ -100,9 +100,11 @@ RF ground and route widths
 
 The RF ground is a TopMetal2 strip over each row's MIM band, which the bypasses' top plates join,
 and a second strip along each long edge over the feed arm's run. Ribs of TopMetal2 join the two
-strips of a row in every gap between tiles, beside the corridor and at both ends. The band strips
-are bridged on TopMetal1 under the collector exit, a strap on the left joins the two rows, and the
-strap drops to the guard ring through a full stack. No part of the ground or the bus is wider than
+strips of a row in every gap between tiles, beside the corridor and at both ends. The ribs beside
+the corridor parallel the collector exit for longer than the run of TM2.bR, so they keep its wider
+space from the exit, while the strip ends, whose runs are shorter, stop at the plain TopMetal2
+space. The band strips are bridged on TopMetal1 under the collector exit, a strap on the left joins
+the two rows, and the strap drops to the guard ring through a full stack. No part of the ground or the bus is wider than
 30 um, so the layout rules ask for no slits.
 
 The edge strips came from the base inductance study. At commit 56a37b0 the arrays had a single gnd

@@ -30,6 +30,9 @@ Layout
   TopMetal2 spine at the left.
 - The kit draws the top plate of a small unit out past the MIM edge and of a large one inside it,
   so the spaces to the plate are taken from the plate itself.
+- Units stand apart in a row by the larger of the TopMetal1 space between their top plates and
+  the Metal5 space between their bottom plates. The bottom plates of both arrays count as wide
+  lines under M5.f, so its wider space sets their pitch.
 
 Sizes
 -----
@@ -37,9 +40,9 @@ Sizes
 =================  ===================  =======  =====  ==========================  ==============
 cell               capacitors           unit     grid   use                         size um
 =================  ===================  =======  =====  ==========================  ==============
-mim_array_124      a 0.152, b 0.303,    10 x     1 x 7  binary-weighted trim of     106.3 x 42.7
+mim_array_124      a 0.152, b 0.303,    10 x     1 x 7  binary-weighted trim of     106.8 x 42.7
                    c 0.606 pF           10 um           the interstage
-mim_array_bypass   top 2.065 pF         18.5 x   2 x 2  base bypass of a            47.9 x 57.8
+mim_array_bypass   top 2.065 pF         18.5 x   2 x 2  base bypass of a            48.1 x 57.8
                                         18.5 um         common-base stage
 =================  ===================  =======  =====  ==========================  ==============
 

@@ -289,12 +289,21 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     strip_left = ground_x - ground / 2
     strip_right = last + right
     bridge = tech.snap(BRIDGE_LANDING)
-    ribs = [ground_x, exit_left - EXIT_SPACE - ground / 2, exit_right + EXIT_SPACE + ground / 2,
-            strip_right - ground / 2] + [x + right + TILE_GAP / 2 for x in column_x[:-1] if x != column_x[split - 1]]
-    for row in range(2):
+
+    def strips(row: int) -> tuple[float, float, list[float]]:
         low, high = sorted((row_y(row, BAND_TOP - bypass_length), row_y(row, BAND_TOP)))
         edge = sorted((row_y(row, row_offset - leg_y - arm / 2 - EDGE_MARGIN),
                        row_y(row, row_offset - leg_y + arm / 2 + EDGE_MARGIN)))
+        return low, high, edge
+
+    # The ribs beside the exit parallel it over their whole length, so they keep the wide-line
+    # space from it, while the strip ends, shorter than the wide-line run, keep the plain one.
+    low, high, edge = strips(0)
+    rib_space = tech.space("TopMetal2", max(collector_width, ground), max(high, edge[1]) - min(low, edge[0]))
+    ribs = [ground_x, exit_left - rib_space - ground / 2, exit_right + rib_space + ground / 2,
+            strip_right - ground / 2] + [x + right + TILE_GAP / 2 for x in column_x[:-1] if x != column_x[split - 1]]
+    for row in range(2):
+        low, high, edge = strips(row)
         for name, (start, stop) in (("left", (strip_left, exit_left - EXIT_SPACE)),
                                     ("right", (exit_right + EXIT_SPACE, strip_right))):
             router.box("gnd", "TopMetal2", db.DBox(start, low, stop, high), f"gnd.row{row}.{name}")

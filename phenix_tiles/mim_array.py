@@ -9,7 +9,7 @@ from .router import Router, total
 TERMINALS = ("unit",)
 
 # GEOMETRY
-UNIT_GAP = 2 * 0.6  # MIM to MIM, twice the bottom plate's enclosure
+PLATE_MARGIN = 0.6  # Metal5 bottom plate beyond its MIM, as the cmim PCell draws it
 LANE_MARGIN = 1.0  # channel edge to the first lane
 SPINE_STEP = 2.0  # beyond the widest spine
 STACK_HEIGHT = 2.2  # Metal5 to TopMetal2 stack: two rows of TopVia1 and one TopVia2
@@ -88,7 +88,8 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     # inside it, so the spaces to the plate come from the plate itself.
     plate_space = tech.METAL_RULES["TopMetal1"].space
     overhang = max(0.0, -plate.left, plate.right - width)
-    gap = max(UNIT_GAP, plate_space + 2 * overhang)
+    bottom_plate = (min(width, length) + 2 * PLATE_MARGIN, length + 2 * PLATE_MARGIN)
+    gap = max(2 * PLATE_MARGIN + tech.space("Metal5", *bottom_plate), plate_space + 2 * overhang)
     com_top = min(-(0.6 + LANE_MARGIN), plate.bottom - plate_space)
     below = -com_top + thickness["com"] + LANE_MARGIN
     com_y = com_top - thickness["com"] / 2

@@ -93,6 +93,23 @@ METAL_RULES = {
     "TopMetal2": MetalRule(2.00, 2.00),
 }
 
+
+@dataclass(frozen=True)
+class WideSpaceRule:
+    name: str
+    width: float  # one of the two lines wider than this
+    run: float  # over a parallel run longer than this
+    space: float
+
+
+# Spaces beside wide lines. TM2.bR is a recommended rule, which the project keeps as a hard one.
+WIDE_SPACE_RULES = {
+    "Metal1": (WideSpaceRule("M1.e", 0.30, 1.0, 0.22), WideSpaceRule("M1.f", 10.0, 10.0, 0.60)),
+    **{metal: (WideSpaceRule(f"M{metal[-1]}.e", 0.39, 1.0, 0.24), WideSpaceRule(f"M{metal[-1]}.f", 10.0, 10.0, 0.60))
+       for metal in ("Metal2", "Metal3", "Metal4", "Metal5")},
+    "TopMetal2": (WideSpaceRule("TM2.bR", 5.0, 50.0, 5.0),),
+}
+
 # Enclosures are the larger two-side values, so a square landing passes on every side.
 VIA_RULES = {
     "Via1": ViaRule(0.19, 0.22, 0.05, 0.05, 0.29),
@@ -199,6 +216,15 @@ EPS0 = 8.8541878128e-12  # F/m
 
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 6)
+
+
+def space(layer: str, width: float, run: float) -> float:
+    """Least space beside a line of this width over a parallel run of this length."""
+    needed = METAL_RULES[layer].space
+    for rule in WIDE_SPACE_RULES.get(layer, ()):
+        if width > rule.width + 1e-9 and run > rule.run + 1e-9:
+            needed = max(needed, rule.space)
+    return needed
 
 
 def line_capacity_ma(layer: str, width: float) -> float:

@@ -22,7 +22,7 @@ def test_each_cell_is_announced_as_it_starts(tmp_path, monkeypatch, capsys):
     assert build.main([str(MIM), str(REF), "--out", str(tmp_path)]) == 0
     assert printed == {"mim_array_124": "build: building mim_array_124\n",
                        "rppd_bias_ref": "build: building rppd_bias_ref\n"}
-    assert capsys.readouterr().out == "build: mim_array_124 106.31 x 42.66 um\nbuild: rppd_bias_ref 12.6 x 4.3 um\n"
+    assert capsys.readouterr().out == "build: mim_array_124 106.79 x 42.66 um\nbuild: rppd_bias_ref 12.6 x 4.3 um\n"
 
 
 def test_announcement_reaches_a_pipe_before_the_failure(tmp_path):

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from helpers import build_cells, instance_names, port_labels, read_top
-from phenix_tiles import design, hbt_array, tech
+from phenix_tiles import design, hbt_array, space_check, tech
 from phenix_tiles.router import Current
 
 ROOT = Path(__file__).parent.parent
@@ -235,6 +235,13 @@ def test_ground_mesh_needs_no_slits(built, path):
     mesh = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["TopMetal2"]))).merged()
     assert not mesh.is_empty()
     assert mesh.sized(-round(15.0 / layout.dbu)).is_empty()
+
+
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda p: p.stem)
+def test_layout_keeps_the_wide_line_spaces(built, path):
+    table = design.load(path)
+    (result,) = space_check.check_gds(str(built / "gds" / f"{table['cell']}.gds"))
+    assert result.ok, result.line()
 
 
 def test_report_states_ballast_and_feed(built):

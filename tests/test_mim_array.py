@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from helpers import build_cells, instance_names, port_labels
-from phenix_tiles import design, mim_array
+from phenix_tiles import design, mim_array, space_check
 from phenix_tiles.router import Current
 
 ROOT = Path(__file__).parent.parent
@@ -73,3 +73,9 @@ def test_layout_holds_every_unit_and_labels_every_port(built, cell, units, ports
     gds = built / "gds" / f"{cell}.gds"
     assert instance_names(gds) == ["cmim"] * units
     assert port_labels(gds) == ports
+
+
+@pytest.mark.parametrize("cell", ["mim_array_124", "mim_array_bypass"])
+def test_layout_keeps_the_wide_line_spaces(built, cell):
+    (result,) = space_check.check_gds(str(built / "gds" / f"{cell}.gds"))
+    assert result.ok, result.line()

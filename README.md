@@ -18,6 +18,8 @@ phenix-tiles is a layout library for the IHP SG13G2 kit that RF product teams re
 
 Each cell that holds an npn13G2 or a MOS device sits in a substrate guard ring. A current table beside each design file gives the DC, rms and peak current of every device terminal, and the router sizes each wire and via array for the current it carries. The EM check then holds the finished layout to the kit's limits on its own (Current-density check).
 
+The kit's KLayout deck checks the spaces beside wide lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) by separating each metal from its own wide part, and on our layouts that separation reports nothing. On the layouts of commit 0708c30 the deck, run through its run_drc.py in deep and in flat mode with its recommended rules on, reported none of the 14 places where these rules were broken, in hbt_array_8, hbt_array_24, hbt_array_28, mim_array_124 and mim_array_bypass. Our space check, `python3 -m phenix_tiles.space_check`, holds every built cell to these rules instead. It takes their values from phenix_tiles/tech.py, which a test compares with the kit's own rule values.
+
 The route extractor reads a built cell's GDS and schematic and writes a netlist of the same subcircuit that gives every route its series R, with its temperature coefficient and skin effect, and its L with the mutual terms its rule keeps (Route extractor). For transients it also writes a reduced netlist whose only mutual terms are those of the collector and emitter feed and of the ground branches coupled to them, and the route check holds the reduced netlist to the full one in small and large signal against the limits of the extractor's design file, benches/route.toml. A command bench puts either netlist in place of an array's schematic with `python3 -m phenix_tiles.route_apply`. The bypass check reads the inductance from every base of an array to its bypass plate back from the GDS and holds it to the design file's limit. The feed check runs each array's route netlist in ngspice and holds every unit's collector impedance at the harmonics, and the spread of the units' collector voltage and emitter current at the carrier, to the design file's limits (Ballasted npn13G2 array).
 
 The output stage's networks are computed before its schematic exists. `phenix_tiles.synthesis` gives the element values of the parallel Doherty 3 combiner, with each stage's Cdev and collector feed absorbed, and of the lumped interstage. `phenix_tiles.realise` writes spiral and MIM array design files for those values that the build accepts (Combiner and interstage synthesis). `python3 -m phenix_tiles.sparam_post` is the post script of the stage's sparam bench, which is not written yet. It reads the bench's Touchstone files, both stages biased and the auxiliary stage off, and prints k_min, delta_max, gain_db and main_gain_db, failing on a file it cannot trust.
@@ -67,7 +69,7 @@ make        # Python environment, every layout and netlist from source, own chec
 make test   # the tests
 ```
 
-`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. The build prints `build: building NAME` as it starts each cell, and make prints each check and signoff configuration as it starts it. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the full and reduced route netlists of every array, into build/route and build/route/reduced), `make route-check` (the reduced route netlists against the full ones, whole, into build/route_check) and `make route-check-small` (its small-signal part), `make bypass` (the base bypass check of every array), `make feed` (the feed check of every array on its route netlist, into build/feed), `make loadpull` (the load-pull of both CB stages at three corners, into build/loadpull, with the contour plot doc/studies/loadpull_contours.png), `make loadpull-short` (a 3 by 3 load grid of the main stage at the typical corner), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
+`make` makes a virtual environment in `.venv` (set `VENV` to put it elsewhere) and builds into `build/`. The build prints `build: building NAME` as it starts each cell, and make prints each check and signoff configuration as it starts it. Smaller targets are `make build`, `make guard` (our guard ring check on every built cell), `make space` (our wide-line space check on every built cell), `make extract` (our own extraction of the spiral cells, which signoff simulates), `make em` (our current-density check on every built cell), `make coupling` (the coupling between spirals of a cell), `make route` (the full and reduced route netlists of every array, into build/route and build/route/reduced), `make route-check` (the reduced route netlists against the full ones, whole, into build/route_check) and `make route-check-small` (its small-signal part), `make bypass` (the base bypass check of every array), `make feed` (the feed check of every array on its route netlist, into build/feed), `make loadpull` (the load-pull of both CB stages at three corners, into build/loadpull, with the contour plot doc/studies/loadpull_contours.png), `make loadpull-short` (a 3 by 3 load grid of the main stage at the typical corner), `make mc` (300 mismatch samples of the mirror bench), `make signoff-tiles` and `make lock`.
 
 CI runs `.ci/run`, which installs what it needs, runs the tests, builds, runs our own checks and the route extractor, runs the feed check on every array, runs the small-signal part of the route check, runs the short load-pull, runs `signoff lock` and the three signoff runs whole, prints signoff/pending and the time of each stage.
 
