@@ -412,3 +412,9 @@ Findings from the work
 - The power arrays' erf has hundreds of fF of wiring capacitance to gnd, which the route netlist
   leaves out (Ballasted npn13G2 array, Limits of the present cell), and the spiral model's skin
   shell reads R at 28 GHz low.
+- The kit's KLayout deck checks the spaces beside wide lines by separating each metal from its own
+  wide part, which reports nothing on our layouts. It so passed ground ribs 2 um beside the
+  collector exit over a run of 77.65 um against TM2.bR, and MIM bottom plates 0.52 um apart against
+  M5.f. Our space check now holds every cell to those rules. With the ribs at the wide-line space,
+  K min of hbt_array_28 at fast_cold in the route check's stage bench, on the full route netlist,
+  falls from 1.006 to 0.990 (Ballasted npn13G2 array, Limits of the present cell).

@@ -191,7 +191,7 @@ corner-fed sizing's best fast_cold load, 31.83+36.87j ohm, and its far units rea
 collector-base at saturation, where the corner-fed array's reached 4.00 V (Route extractor, Route
 check).
 
-The table compares the centre-fed arrays, from ``make feed`` at commit a20786c, with the corner-fed
+The table compares the centre-fed arrays, from ``make feed`` at commit 00b3008, with the corner-fed
 arrays of commit 930846d, whose route netlists we built with ``make build route`` at that commit and
 checked with the feed check of commit a20786c. On the corner-fed arrays the check reproduces the
 driving-point impedances of design review R17, 205 and 280 ohm at 84 GHz on the far units and 6.3
@@ -203,10 +203,10 @@ cell           feed          far unit      far unit at 56, 84,   largest over ea
                                            112 GHz, ohm          2f0, 3f0, 4f0, ohm
 =============  ============  ============  ====================  ========================  =========  =========
 hbt_array_24   corner-fed    XQ12          60.3, 205.4, 127.5    68.8, 306.7, 348.6        1.134      1.309
-hbt_array_24   centre-fed    XQ7           15.7, 25.4, 39.3      16.9, 27.9, 44.7          1.019      1.134
+hbt_array_24   centre-fed    XQ7           15.6, 25.2, 39.0      16.8, 27.7, 44.4          1.019      1.186
 hbt_array_28   corner-fed    XQ14          69.0, 280.5, 102.2    79.7, 374.8, 281.5        1.147      1.329
-hbt_array_28   centre-fed    XQ7           19.7, 34.1, 61.1      21.4, 38.3, 74.4          1.032      1.178
-hbt_array_8    centre-fed    XQ1           6.0, 8.8, 11.8        6.4, 9.4, 12.7            1.001      1.041
+hbt_array_28   centre-fed    XQ7           19.7, 34.1, 61.0      21.4, 38.3, 74.4          1.032      1.241
+hbt_array_8    centre-fed    XQ1           6.0, 8.8, 11.8        6.4, 9.4, 12.8            1.001      1.048
 =============  ============  ============  ====================  ========================  =========  =========
 
 - The centre feed takes the far unit's impedance at 3f0 from 205 and 280 ohm to 25 and 34 ohm, and
@@ -215,8 +215,8 @@ hbt_array_8    centre-fed    XQ1           6.0, 8.8, 11.8        6.4, 9.4, 12.7 
   mirror on the left, and its 4f0 figure rises towards a resonance above the band, 74 ohm at
   120 GHz. It is the closest of the nine figures to its limit.
 - The emitter-side spread follows the arms. They come in from the left and drop right of the exit,
-  and the units take more current from left to right along each row, 0.95 to 1.07 of the mean on
-  hbt_array_24 at 24 GHz and 0.93 to 1.10 on hbt_array_28.
+  and the units take more current from left to right along each row, 0.93 to 1.10 of the mean on
+  hbt_array_24 and 0.91 to 1.12 on hbt_array_28, both at 24 GHz.
 
 While drawing the arms we ran the check on hbt_array_24 with other arm geometries, from copies of
 its design file and generator that the repository does not keep, before the ground reached the
@@ -231,7 +231,7 @@ worst unit and frequency from unequal values in both orders, and fails a missing
 netlist, design file or ngspice output. It also compares one figure with a hand value: the far unit
 of hbt_array_24 at 84 GHz against the reactance of its strap and of the bus from the unit to the
 pin, each a Grover bar. Its 81 um of 16 um TopMetal2 bus is 43.8 pH, and its Metal1 strip and via
-stack add 6.0 pH, 26.3 ohm in all, against the 25.4 ohm of the check. The test holds them within
+stack add 6.0 pH, 26.3 ohm in all, against the 25.2 ohm of the check. The test holds them within
 30 %.
 
 Base bypass
@@ -274,7 +274,7 @@ Both tables name b and edc as DC ports. The EM check then takes the bypass plate
 as the return of the bases' RF current. The bypass is the same PCell as the feed, so the check
 holds its plates to the feed's current, about ten times what the bypass carries.
 
-The EM check reads the finished GDS and the table on its own, and ``make em`` at commit a20786c
+The EM check reads the finished GDS and the table on its own, and ``make em`` at commit 00b3008
 prints the worst utilisation of every net.
 
 =========  ==============================  ==============================  ==============================
@@ -284,7 +284,7 @@ c          0.76, npn13G2 collector pin     0.76, npn13G2 collector pin     0.72,
 b          0.10, Metal1 base link          0.10, Metal1 base link          0.10, Metal1 base link
 erf        0.03, TopMetal1 arm             0.04, TopMetal1 trunk           0.04, TopMetal1 arm
 edc        1.00, Metal4 row trunk          1.00, Metal4 row trunk          1.00, Metal4 row trunk
-gnd        0.01, TopMetal2 strap           0.01, TopMetal2 edge strip      0.01, TopMetal2 edge strip
+gnd        0.01, TopMetal2 rib             0.01, TopMetal2 rib             0.01, TopMetal2 rib
 emitters   0.54, Metal2 to the ballast     0.54, Metal2 to the ballast     0.43, Metal2 to the ballast
 =========  ==============================  ==============================  ==============================
 
@@ -301,9 +301,9 @@ hbt_array_24    24        12     2 x 6   0.507 pF   0.254 pF    45095       231.
 hbt_array_28    28        14     2 x 7   0.507 pF   0.254 pF    50190       257.2 x 195.2
 ==============  ========  =====  ======  =========  ==========  ==========  ============
 
-The size comes from ``make build`` and the area from ``signoff run signoff/tiles.toml`` at commit
-a20786c, which passes drc, lvs and pex on all three cells and catches the three faults of the
-tiles. The centre feed roughly doubles the area of the power arrays, from 23562 and 24305 um2.
+The size comes from ``make build`` and the area from ``signoff run signoff/tiles.toml --only
+drc,lvs,pex`` at commit 00b3008, which passes all three checks on the three cells, and ``make space``
+passes them too. The centre feed roughly doubles the area of the power arrays, from 23562 and 24305 um2.
 The corridor adds 28 um of width, and the feed arms with their lift and edge strips about 88 um of
 height.
 
@@ -313,17 +313,24 @@ Limits of the present cell
 - The feed check's limits are design targets, not figures derived from the stages' ratings. The
   stages are sized on the new arrays in a later step, whose record of every unit's voltages and
   currents under drive is what holds BVCBO and the knee.
+- The ribs beside the corridor keep the wide-line space of TM2.bR from the collector exit, so the
+  ground there lies further from the exit than the strip ends, and two figures fall with that
+  distance. At commit 00b3008 ``make feed`` gives hbt_array_28 an emitter-side spread of 1.241,
+  within 1 % of its limit, and ``make route-check-small`` gives the route check's stage bench on
+  hbt_array_28 a K min of 0.990 at fast_cold on the full route netlist, at 60 GHz, the top of its
+  sweep. The same runs on the layout of commit 0708c30, whose ribs stood at the plain TopMetal2
+  space and broke TM2.bR, gave 1.178 and 1.006.
 - The route netlist holds no capacitance, so it leaves out all of the arrays' wiring capacitance.
   Summed over Magic's wiring capacitors between each pair of nets, the extracted netlists of
-  ``signoff run signoff/tiles.toml --only pex`` at commit 9ac7a9f hold the capacitances below. At
-  28 GHz the 331 fF of hbt_array_24 from erf to gnd is about -j17 ohm, which an interstage sized
+  ``signoff run signoff/tiles.toml --only drc,lvs,pex`` at commit 00b3008 hold the capacitances below.
+  At 28 GHz the 332 fF of hbt_array_24 from erf to gnd is about -j17 ohm, which an interstage sized
   on the route netlist, or a bench run on it, does not see.
 
   ============  ==========  ==========  ========
   cell          erf to gnd  erf to edc  c to erf
   ============  ==========  ==========  ========
-  hbt_array_24  331.3 fF    33.4 fF     10.3 fF
-  hbt_array_28  358.5 fF    36.8 fF     10.5 fF
+  hbt_array_24  332.2 fF    33.4 fF     10.7 fF
+  hbt_array_28  359.4 fF    36.8 fF     11.0 fF
   ============  ==========  ==========  ========
 
 - The array is stable in the stage's bench only with its ground joined to the stage along both

@@ -373,6 +373,12 @@ that CI's small-signal part ends OPEN and fails on any other miss. The re-sizing
 reduced netlist has to replay its chosen points on the full netlist, since the reduced one spreads
 the units' current differently.
 
+With the ribs beside the corridor at the wide-line space of TM2.bR, ``make route-check-small`` at
+commit 00b3008 misses three more figures, all on hbt_array_28, and they stand in signoff/pending
+with the rest. K min at fast_cold is 1.0434 on the reduced netlist against 0.9898 on the full one,
+0.054 high, and the collector impedance of XQ7 and XQ14 at 3f0 is 10.00 and 10.02 % high. The
+large-signal part has not been run on these arrays.
+
 Fitted at the carrier
 ~~~~~~~~~~~~~~~~~~~~~
 
