@@ -104,8 +104,8 @@ strips of a row in every gap between tiles, beside the corridor and at both ends
 the corridor parallel the collector exit for longer than the run of TM2.bR, so they keep its wider
 space from the exit, while the strip ends, whose runs are shorter, stop at the plain TopMetal2
 space. The band strips are bridged on TopMetal1 under the collector exit, a strap on the left joins
-the two rows, and the strap drops to the guard ring through a full stack. No part of the ground or the bus is wider than
-30 um, so the layout rules ask for no slits.
+the two rows, and the strap drops to the guard ring through a full stack. No part of the ground or
+the bus is wider than 30 um, so the layout rules ask for no slits.
 
 The edge strips came from the base inductance study. At commit 56a37b0 the arrays had a single gnd
 pin on the left strap, so the bases of the far units reached the stage's ground through some 130 um
@@ -302,10 +302,10 @@ hbt_array_28    28        14     2 x 7   0.507 pF   0.254 pF    50190       257.
 ==============  ========  =====  ======  =========  ==========  ==========  ============
 
 The size comes from ``make build`` and the area from ``signoff run signoff/tiles.toml --only
-drc,lvs,pex`` at commit 00b3008, which passes all three checks on the three cells, and ``make space``
-passes them too. The centre feed roughly doubles the area of the power arrays, from 23562 and 24305 um2.
-The corridor adds 28 um of width, and the feed arms with their lift and edge strips about 88 um of
-height.
+drc,lvs,pex`` at commit 00b3008, which passes all three checks on the three cells, and ``make
+space`` passes them too. The centre feed roughly doubles the area of the power arrays, from 23562
+and 24305 um2. The corridor adds 28 um of width, and the feed arms with their lift and edge strips
+about 88 um of height.
 
 Limits of the present cell
 --------------------------
@@ -314,7 +314,7 @@ Limits of the present cell
   stages are sized on the new arrays in a later step, whose record of every unit's voltages and
   currents under drive is what holds BVCBO and the knee.
 - The ribs beside the corridor keep the wide-line space of TM2.bR from the collector exit, so the
-  ground there lies further from the exit than the strip ends, and two figures fall with that
+  ground there lies further from the exit than the strip ends, and two figures are worse for that
   distance. At commit 00b3008 ``make feed`` gives hbt_array_28 an emitter-side spread of 1.241,
   within 1 % of its limit, and ``make route-check-small`` gives the route check's stage bench on
   hbt_array_28 a K min of 0.990 at fast_cold on the full route netlist, at 60 GHz, the top of its
@@ -322,8 +322,8 @@ Limits of the present cell
   space and broke TM2.bR, gave 1.178 and 1.006.
 - The route netlist holds no capacitance, so it leaves out all of the arrays' wiring capacitance.
   Summed over Magic's wiring capacitors between each pair of nets, the extracted netlists of
-  ``signoff run signoff/tiles.toml --only drc,lvs,pex`` at commit 00b3008 hold the capacitances below.
-  At 28 GHz the 332 fF of hbt_array_24 from erf to gnd is about -j17 ohm, which an interstage sized
+  ``signoff run signoff/tiles.toml --only drc,lvs,pex`` at commit 00b3008 hold the capacitances
+  below. At 28 GHz the 332 fF of hbt_array_24 from erf to gnd is about -j17 ohm, which an interstage sized
   on the route netlist, or a bench run on it, does not see.
 
   ============  ==========  ==========  ========
