@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from phenix_tiles import kit
+from phenix_tiles import kit, tech
 from phenix_tiles.space_check import check_gds, main
 from phenix_tiles.tech import GRID, LAYERS, METAL_RULES, WIDE_SPACE_RULES
 
@@ -188,6 +188,22 @@ def test_clean_and_bad_files_together_fail(tmp_path, capsys):
     assert main([str(clean)]) == 0
     assert main([str(clean), str(tmp_path / "missing.gds")]) == 1
     assert capsys.readouterr().out.splitlines()[0] == "space check: TOP ok"
+
+
+# SPACE FOR A LINE
+
+@pytest.mark.parametrize("layer, width, run, space", [
+    ("TopMetal2", 5.0, 60.0, 2.0),
+    ("TopMetal2", 5.005, 50.0, 2.0),
+    ("TopMetal2", 5.005, 50.005, 5.0),
+    ("Metal5", 0.39, 20.0, 0.21),
+    ("Metal5", 0.395, 1.005, 0.24),
+    ("Metal5", 10.005, 10.0, 0.24),
+    ("Metal5", 10.005, 10.005, 0.6),
+    ("TopMetal1", 30.0, 100.0, 1.64),
+])
+def test_space_for_width_and_run(layer, width, run, space):
+    assert tech.space(layer, width, run) == space
 
 
 # KIT VALUES
