@@ -17,7 +17,7 @@ PORTS = ("c", "b", "erf", "edc", "gnd")
 # left of the emitter column and the RF feed right of it, both below the npn13G2.
 LANDING = (4.3, 6.3)  # collector stack up to TopMetal1
 BAND_TOP = -3.6  # top edge of both MIMs, clear of the npn13G2 outline
-PLATE_MARGIN = 0.6  # Metal5 bottom plate beyond its MIM, as the cmim PCell draws it
+PLATE_MARGIN = tech.CMIM_PLATE_MARGIN
 BYPASS_GAP = 0.375  # bypass plate to the emitter column on Metal5
 FEED_GAP = 1.8  # bypass MIM to feed MIM, so their wide plates keep the Metal5 space of 0.6 um
 BASE_LINK = (-2.6, -3.05, -1.65)  # left edge, bottom and top of the base stack to Metal5

@@ -9,7 +9,7 @@ from .router import Router, total
 TERMINALS = ("unit",)
 
 # GEOMETRY
-PLATE_MARGIN = 0.6  # Metal5 bottom plate beyond its MIM, as the cmim PCell draws it
+PLATE_MARGIN = tech.CMIM_PLATE_MARGIN
 LANE_MARGIN = 1.0  # channel edge to the first lane
 SPINE_STEP = 2.0  # beyond the widest spine
 STACK_HEIGHT = 2.2  # Metal5 to TopMetal2 stack: two rows of TopVia1 and one TopVia2
@@ -79,7 +79,7 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     # Above a row run one Metal2 lane for each capacitor, below it the lane of the shared
     # bottom plate; each unit reaches them by a TopMetal1 strap up and a via stack down.
     space = tech.METAL_RULES["TopMetal2"].space
-    lane_y, position = {}, 0.6 + LANE_MARGIN
+    lane_y, position = {}, PLATE_MARGIN + LANE_MARGIN
     for name in names:
         lane_y[name] = position + thickness[name] / 2
         position += thickness[name] + space
@@ -90,7 +90,7 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     overhang = max(0.0, -plate.left, plate.right - width)
     bottom_plate = (min(width, length) + 2 * PLATE_MARGIN, length + 2 * PLATE_MARGIN)
     gap = max(2 * PLATE_MARGIN + tech.space("Metal5", *bottom_plate), plate_space + 2 * overhang)
-    com_top = min(-(0.6 + LANE_MARGIN), plate.bottom - plate_space)
+    com_top = min(-(PLATE_MARGIN + LANE_MARGIN), plate.bottom - plate_space)
     below = -com_top + thickness["com"] + LANE_MARGIN
     com_y = com_top - thickness["com"] / 2
 
@@ -128,8 +128,8 @@ def build(design: dict) -> tuple[db.Layout, db.Cell, dict]:
     # Capacitor spines stand on TopMetal1 to the right and leave at the top edge, the bottom
     # plate's on TopMetal2 to the left and leaves at the bottom edge.
     rows_y = [placement.position(row, 0)[1] for row in range(placement.rows)]
-    left = -0.6
-    right = (placement.columns - 1) * pitch[0] + width + 0.6
+    left = -PLATE_MARGIN
+    right = (placement.columns - 1) * pitch[0] + width + PLATE_MARGIN
     top_edge = rows_y[-1] + length + above
     bottom_edge = rows_y[0] - below
     spine_x, position = {}, right + SPINE_STEP

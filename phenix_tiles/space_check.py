@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .tech import LAYERS, WIDE_SPACE_RULES, WideSpaceRule
+from .guard_check import Flat
+from .tech import WIDE_SPACE_RULES, WideSpaceRule
 from .trace import TraceError, read_gds
 
 LISTED_PLACES = 3  # positions named in a line before the rest are counted
@@ -54,15 +55,6 @@ def _um(value: float) -> str:
 
 
 # READING
-
-def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
-    region.merge()
-    return region
-
 
 def check_gds(path: str, cell: str | None = None) -> list[Result]:
     """Check the top cell of a GDS, or the named cell, against the wide-line space rules."""
@@ -148,16 +140,17 @@ def _check_rule(metal: db.Region, wide_source: db.Region, rule: WideSpaceRule, d
 
 
 def check_cell(layout: db.Layout, cell: db.Cell) -> Result:
+    flat = Flat(layout, cell)
     violations = []
     for name, rules in WIDE_SPACE_RULES.items():
-        metal = _region(layout, cell, name)
+        metal = flat.region(name)
         if metal.is_empty():
             continue
 
         # The kit measures from all of TopMetal2 but takes its wide part outside the IND marker.
         wide_source = metal
         if name in MARKER_EXEMPT:
-            wide_source = metal - _region(layout, cell, MARKER_EXEMPT[name])
+            wide_source = metal - flat.region(MARKER_EXEMPT[name])
 
         for rule in rules:
             violation = _check_rule(metal, wide_source, rule, layout.dbu)

@@ -120,6 +120,8 @@ VIA_RULES = {
     "TopVia2": ViaRule(0.90, 1.06, 0.50, 0.50),
 }
 
+CMIM_PLATE_MARGIN = 0.6  # Metal5 bottom plate beyond its MIM, as the cmim PCell draws it
+
 CONTACT = ViaRule(0.16, 0.18, 0.07, 0.07, 0.20)  # Cont on Activ and under Metal1
 ACTIV_WIDTH = 0.15
 ACTIV_SPACE = 0.21
